@@ -1,0 +1,83 @@
+wascol readout: a zero-current and a full-scale row of a 13-row frame
+.include ../circuit/wascol_column.spice
+.include sequencer.inc
+.include replica.inc
+
+* supply and references through their source impedance
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vvr vr_src 0 {vr}
+rvr vr_src vr 50
+vvref vref_src 0 {vref}
+rvref vref_src vref 50
+vvdi vdi_src 0 {vdi}
+rvdi vdi_src vdi 50
+
+* Test current on while it is read from Vr in idle, off for the first row
+* (row 0 of frame 0), on again once that row is back in reset.
+vtest_on test_on 0 pwl(0 1 1.3u 1 1.31u 0 14.2u 0 14.21u 1)
+bvtest vtest_src 0 v = v(vtest_bias)*v(test_on)
+rvtest vtest_src vtest 1k
+
+* sequencer: normal mode, tint 250 clocks (12.5 us), 13 rows
+vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
+vstart start 0 pwl(0 0 1.5u 0 1.502u {vdd})
+vmode mode 0 0
+vtint tint_code 0 250
+vrows rows_code 0 12
+
+xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+cload out 0 5p
+
+.control
+save v(out) v(sel) v(rst) v(vr) v(vdd) i(vvr) i(vsupply) v(xcol.xpix.pix)
+tran 1n 27.7u 0 10n
+
+* test current, read from Vr while the pixel is held in reset
+meas tran ivr avg i(vvr) from=0.8u to=1.2u
+let itest = -ivr
+
+* row 0 of frame 0 (zero current) and of frame 1 (full scale)
+meas tran sel_rise1 when v(sel)=0.5 rise=1
+meas tran sel_fall1 when v(sel)=0.5 fall=1
+meas tran sel_fall2 when v(sel)=0.5 fall=2
+let before_sel = sel_rise1 - 5n
+meas tran pix_first find v(xcol.xpix.pix) at=before_sel
+meas tran vr_first find v(vr) at=before_sel
+
+* clock 19 of the row and clock 3 of the next, both in the valid window
+let t_zero = sel_fall1 + 375n
+let t_zero_late = sel_fall1 + 575n
+let t_full = sel_fall2 + 375n
+let t_full_late = sel_fall2 + 575n
+meas tran vzero find v(out) at=t_zero
+meas tran vzero_late find v(out) at=t_zero_late
+meas tran vfull find v(out) at=t_full
+meas tran vfull_late find v(out) at=t_full_late
+
+* power over frame 1
+meas tran isupply avg i(vsupply) from=14.5u to=27.5u
+meas tran vsupply_avg avg v(vdd) from=14.5u to=27.5u
+
+let tint = 250*50n
+let charge_fc = itest*tint*1e15
+let cg = 1e3*(vfull - vzero)/charge_fc
+let power = -1e3*isupply*vsupply_avg
+let pix_err = 1e3*(pix_first - vr_first)
+let droop_zero = 1e3*abs(vzero - vzero_late)
+let droop_full = 1e3*abs(vfull - vfull_late)
+let droop = max(droop_zero, droop_full)
+let vzero_mv = 1e3*vzero
+let vfull_mv = 1e3*vfull
+let itest_na = 1e9*itest
+
+echo "itest_na = $&itest_na"
+echo "vzero_mv = $&vzero_mv"
+echo "vfull_mv = $&vfull_mv"
+echo "charge_fc = $&charge_fc"
+echo "cg_mv_per_fc = $&cg"
+echo "power_mw = $&power"
+echo "pix_start_err_mv = $&pix_err"
+echo "hold_droop_mv = $&droop"
+.endc
+.end

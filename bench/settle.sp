@@ -1,0 +1,53 @@
+wascol settling: zero-current row, select held 2 us for the final value
+.include ../circuit/wascol_column.spice
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vvr vr_src 0 {vr}
+rvr vr_src vr 50
+vvref vref_src 0 {vref}
+rvref vref_src vref 50
+vvdi vdi_src 0 {vdi}
+rvdi vdi_src vdi 50
+vvtest vtest 0 0
+
+* row timing as the sequencer gives it, with the select and sample held
+vamp_rst amp_rst_src 0 pwl(0 {vdd} 0.7u {vdd} 0.702u 0)
+vrst rst_src 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0)
+vsel sel_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
+vsample sample_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
+rs_amp_rst amp_rst_src amp_rst 200
+rs_rst rst_src rst 200
+rs_sel sel_src sel 200
+rs_sample sample_src sample 200
+
+xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+cload out 0 5p
+
+.control
+save v(sel) v(amp_out) v(xcol.hold) v(vg) v(xcol.xpix.pix)
+tran 0.2n 2.8u 0 1n
+meas tran t_sel when v(sel)=0.5 rise=1
+let t_final = t_sel + 2u
+let t_mid = t_sel + 1u
+let t_250 = t_sel + 250n
+let t_before = t_sel - 2n
+meas tran v_final find v(xcol.hold) at=t_final
+meas tran v_mid find v(xcol.hold) at=t_mid
+meas tran v_start find v(amp_out) at=t_before
+meas tran pix_250 find v(xcol.xpix.pix) at=t_250
+meas tran vg_250 find v(vg) at=t_250
+
+let err = abs(v(xcol.hold) - v_final)
+meas tran t_last when err=0.6m cross=last
+
+let settle = 1e9*(t_last - t_sel)
+let step = 1e3*(v_final - v_start)
+let slope = 1e3*(v_final - v_mid)
+let pix_err = 1e3*(pix_250 - vg_250)
+echo "step_mv = $&step"
+echo "settle_ns = $&settle"
+echo "pix_vg_err_mv = $&pix_err"
+echo "slope_mv_per_us = $&slope"
+.endc
+.end

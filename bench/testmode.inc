@@ -1,0 +1,74 @@
+* Test-mode run shared by the testmode decks: five Vref steps and the AC reference
+.include ../circuit/wascol_column.spice
+.include sequencer.inc
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vvr vr_src 0 {vr}
+rvr vr_src vr 50
+vvdi vdi_src 0 {vdi}
+rvdi vdi_src vdi 50
+vvtest vtest 0 0
+
+* The tester's Vref source steps down by 25 + 31.25 (n - 1) mV as vref_step
+* asks for point n, with a 10 ns time constant.
+bvref vref_src 0 v = {vref} - u(v(step_code) - 0.5)*(0.025 + 0.03125*(v(step_code) - 1))
+bstep step_code 0 v = (4*v(step2) + 2*v(step1) + v(step0))/{vdd}
+rvref vref_src vref 50
+cvref vref 0 200p
+
+vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
+vstart start 0 pwl(0 0 1.0u 0 1.002u {vdd})
+vmode mode 0 {vdd}
+vtint tint_code 0 250
+vrows rows_code 0 12
+
+xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+cload out 0 5p
+
+* Reference: a second column at the third point's levels, reset and select
+* open, Vref and amp_out AC-grounded, an AC source on vg. A lone Ca at the
+* same levels gives the part that is taken off.
+vref_ac vref_ac 0 {vref - 0.0875}
+vvg_ac vg_ac 0 dc {vref - 0.0875} ac 1
+vamp_ac amp_out_ac 0 0.5
+vlow_ac low_ac 0 0
+vhigh_ac high_ac 0 {vdd}
+xcol_ac out_ac vg_ac amp_out_ac low_ac low_ac high_ac low_ac vr vref_ac vdi vtest vdd 0 wascol_column
+cload_ac out_ac 0 5p
+vca_top ca_top 0 dc {vref - 0.0875} ac 1
+vca_bot ca_bot 0 0.5
+xca_ref ca_top ca_bot wascol_ca
+
+.control
+save v(out) v(sample) v(vref) v(vg) i(vvg_ac) i(vca_top)
+tran 1n 6.2u 0 10n
+echo "step vref_v vout_v vg_v" > testmode_points.txt
+let k = 1
+while k <= 5
+  let sample_fall = -1
+  meas tran sample_fall when v(sample)=0.5 fall=$&k
+  if sample_fall > 0
+    let t_read = sample_fall + 425n
+    let t_level = sample_fall - 25n
+    meas tran vout find v(out) at=t_read
+    meas tran vref_level find v(vref) at=t_level
+    meas tran vg_level find v(vg) at=t_level
+    echo "$&k $&vref_level $&vout $&vg_level" >> testmode_points.txt
+  else
+    echo "missing point $&k" >> testmode_points.txt
+  end
+  let k = k + 1
+end
+
+ac lin 1 100k 100k
+let omega = 2*pi*100k
+let c_total = -imag(i(vvg_ac))/omega
+let c_a = -imag(i(vca_top))/omega
+let cx_pf = 1e12*(c_total - c_a)
+let ca_pf = 1e12*c_a
+echo "cx_pf ca_pf" > testmode_ac.txt
+echo "$&cx_pf $&ca_pf" >> testmode_ac.txt
+echo "cx_pf = $&cx_pf"
+echo "ca_pf = $&ca_pf"
+.endc

@@ -1,0 +1,34 @@
+wascol zero level: one zero-current row through the sequencer
+.include ../circuit/wascol_column.spice
+.include sequencer.inc
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vvr vr_src 0 {vr}
+rvr vr_src vr 50
+vvref vref_src 0 {vref}
+rvref vref_src vref 50
+vvdi vdi_src 0 {vdi}
+rvdi vdi_src vdi 50
+vvtest vtest 0 0
+
+* one-row frame, shortest integration
+vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
+vstart start 0 pwl(0 0 1.0u 0 1.002u {vdd})
+vmode mode 0 0
+vtint tint_code 0 7
+vrows rows_code 0 0
+
+xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+cload out 0 5p
+
+.control
+save v(out) v(sel)
+tran 1n 2.2u 0 10n
+meas tran sel_fall when v(sel)=0.5 fall=1
+let t_read = sel_fall + 375n
+meas tran vout find v(out) at=t_read
+let vout_mv = 1e3*vout
+echo "vout_mv = $&vout_mv"
+.endc
+.end

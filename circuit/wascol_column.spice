@@ -1,0 +1,37 @@
+* wascol column: pixel of row 0, bus, charge amplifier, S&H, buffer, bias, drivers
+.include wascol_pixel.spice
+.include wascol_bus.spice
+.include wascol_drivers.spice
+.include wascol_ota.spice
+.include wascol_ca.spice
+.include wascol_rstsw.spice
+.include wascol_sh.spice
+.include wascol_buffer.spice
+.include wascol_bias.spice
+
+* amp_rst sel rst sample are logic levels from the sequencer. vg and amp_out are
+* brought out for the test-mode reference and for probing; benches leave them open.
+.subckt wascol_column out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd vss
+
+xdrivers amp_rst sel rst sample amp_rst_t amp_rst_b sel_t sel_b rst_t rst_b sample_t sample_b
++ vdd vss wascol_drivers
+
+* row 0 sits at the far end of the bus
+xpix bus_far rst_b sel_t sel_b vr vref vdi vtest det vdd vss wascol_pixel
+xbus vg bus_far vr vref vdd vss wascol_bus
+
+xota vref vg amp_out ibias_ota vdd vss wascol_ota
+xca vg amp_out wascol_ca
+xrstsw vg amp_out amp_rst_t amp_rst_b vdd vss wascol_rstsw
+xsh amp_out hold sample_t sample_b vdd vss wascol_sh
+xbuffer hold_buf out ibias_buf vdd vss wascol_buffer
+xbias ibias_ota ibias_buf vdd vss wascol_bias
+
+* wire estimates between the core cells and out to the buffer
+cw_vg vg vss 5f
+cw_amp amp_out vss 10f
+rw_hold hold hold_buf 20
+cw_hold hold_buf vss 10f
+cw_out out vss 20f
+
+.ends wascol_column
