@@ -47,6 +47,9 @@ end
 
 * output currents at the last crossing, interpolated
 let j = crossing
+if j < 1
+  let j = 1
+end
 let ea = excess[j-1]
 let eb = excess[j]
 let f = ea / (ea - eb)

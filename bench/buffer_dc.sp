@@ -13,7 +13,7 @@ rsrc src in 2k
 chold in 0 1p
 
 .control
-save v(in) v(out) i(vmeas) i(vin)
+save v(in) v(out) i(vmeas)
 let worst = 0
 foreach ib 7u 14u 10u
   alter ibref dc = $ib
@@ -25,6 +25,7 @@ foreach ib 7u 14u 10u
   meas dc supply find i(vmeas) at=0.5
   let offset_mv = 1e3 * offset
   let follow_mv = 1e3 * follow
+  * own supply plus the bias current taken in
   let supply_ua = 1e6 * supply + $ib * 1e6
   echo "bias $ib: offset $&offset_mv mV, follow error $&follow_mv mV, supply $&supply_ua uA"
   if follow_mv > worst

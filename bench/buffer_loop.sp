@@ -1,9 +1,9 @@
 wascol buffer loop gain, 5 pF load
 .include ../circuit/wascol_buffer.spice
 
-* The feedback tie of wascol_buffer is inside the block, so this copy of its
-* devices takes the inverting gate out as inn. Every line must match the cell
-* but the last one.
+* wascol_buffer ties its inverting gate to out inside the block. This copy
+* brings that gate out as inn and must match the cell line for line otherwise.
+* copy_mismatch compares the two, closed loop, over frequency.
 .subckt wascol_buffer_open in inn out ibias vdd vss
 XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNM1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -48,7 +48,7 @@ clb outb 0 5p
 vinjb innb outb dc 0 ac 0
 iinjb 0 outb dc 0 ac 1
 
-* The copy with its loop closed against the cell itself, driven together
+* copy with its loop closed against the cell, driven together
 vstep srcc src dc 0 ac 1
 ibc vdd ibc 10u
 xc inc innc outc ibc vdd 0 wascol_buffer_open
@@ -73,6 +73,9 @@ foreach ib 7u 14u 10u
   foreach level 0.3 0.8
     alter vin dc = $level
     ac dec 40 1 1g
+
+    * Tv from the voltage run, Ti as the current into the driving side over
+    * the current into the gate, combined as (Tv Ti - 1) / (Tv + Ti + 2)
     let tv = -v(outa) / v(inna)
     let ti = (1 + i(vinjb)) / (-i(vinjb))
     let tloop = (tv * ti - 1) / (tv + ti + 2)

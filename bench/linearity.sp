@@ -36,7 +36,7 @@ xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 .control
-save v(out) v(sel) v(xcol.xpix.pix)
+save v(out) v(sel) v(vr) v(xcol.xpix.pix)
 tran 1n 88.85u 0 10n
 compose codes values 7 31 56 80 104 128 153 177 201 226 250
 echo "tint_s vout_v" > linearity_points.txt

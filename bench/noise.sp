@@ -25,12 +25,13 @@ ecombine_vg combined combined_b vg_reset 0 1
 ecombine_amp combined_b 0 amp_reset 0 -1
 
 * transfer: select closed, S&H tracking
-* Capacitive feedback leaves the DC point of vg undefined, so a noiseless
-* 1e12 Ohm resistor ties amp_out to vg. amp_out then sits near vref instead of
-* the 0.3 V zero-signal level, which is accepted for the estimate.
+* Capacitive feedback leaves the DC point of vg undefined, so a 1e9 H choke
+* ties amp_out to vg. It is open from well below 10 kHz up. A 1e12 Ohm resistor
+* loses to the leakage at vg there, which railed amp_out. amp_out sits near vref
+* instead of the 0.3 V zero-signal level, which is accepted for the estimate.
 xtransfer out_transfer vg_transfer amp_transfer low high low high vr vref vdi low vdd 0 wascol_column
 cload_transfer out_transfer 0 5p
-rdc_transfer amp_transfer vg_transfer 1e12 noisy=0
+ldc_transfer amp_transfer vg_transfer 1e9
 
 * capacitance at vg just after the reset opens, the rest AC-grounded
 xcap out_cap vg_cap amp_cap low low high low vr vref vdi low vdd 0 wascol_column
@@ -77,10 +78,11 @@ noise v(vg_reset) vnoise_in dec 20 10k 10G
 noise v(xreset.xpix.pix) vnoise_in dec 20 10k 10G
 noise v(xtransfer.hold) vnoise_in dec 20 10k 10G
 noise v(buffer_out) vnoise_in dec 20 10k 10G
-noise v(itest_density) vnoise_in dec 20 10 100M
+noise v(itest_density) vnoise_in dec 20 10 100Meg
 noise v(combined) vnoise_in dec 20 10k 10G
 
 setplot new
+set results_plot = $curplot
 let amp_reset_vg_v = noise2.onoise_total
 let pix_reset_v = noise4.onoise_total
 let transfer_v = noise6.onoise_total
@@ -114,7 +116,7 @@ while k < points
   let k = k + 1
 end
 
-setplot unknown1
+setplot $results_plot
 echo "pix_reset_v = $&pix_reset_v"
 echo "amp_reset_vg_v = $&amp_reset_vg_v"
 echo "gain_reset = $&gain_reset"

@@ -6,9 +6,9 @@
 * amplifier reset
 XMamp_rst_an amp_rst_a1 amp_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
 XMamp_rst_ap amp_rst_a1 amp_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
-XMamp_rst_bn amp_rst_a2 amp_rst_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
+XMamp_rst_bn amp_rst_a2 amp_rst_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
 XMamp_rst_bp amp_rst_a2 amp_rst_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slowed to match the pass-gate path
-XMamp_rst_cn amp_rst_c1 amp_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gate and both latch inputs
+XMamp_rst_cn amp_rst_c1 amp_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pass gate and both latch inputs
 XMamp_rst_cp amp_rst_c1 amp_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gate and both latch inputs
 XMamp_rst_gn amp_rst_c2 vdd amp_rst_c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, one inverter delay
 XMamp_rst_gp amp_rst_c2 vss amp_rst_c1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate, one inverter delay
@@ -24,9 +24,9 @@ XMamp_rst_op amp_rst_b amp_rst_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.
 * sample
 XMsample_an sample_a1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
 XMsample_ap sample_a1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
-XMsample_bn sample_a2 sample_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
+XMsample_bn sample_a2 sample_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
 XMsample_bp sample_a2 sample_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slowed to match the pass-gate path
-XMsample_cn sample_c1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gate and both latch inputs
+XMsample_cn sample_c1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pass gate and both latch inputs
 XMsample_cp sample_c1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gate and both latch inputs
 XMsample_gn sample_c2 vdd sample_c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, one inverter delay
 XMsample_gp sample_c2 vss sample_c1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate, one inverter delay
@@ -42,9 +42,9 @@ XMsample_op sample_b sample_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.0 a
 * row select
 XMsel_an sel_a1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
 XMsel_ap sel_a1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
-XMsel_bn sel_a2 sel_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
+XMsel_bn sel_a2 sel_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
 XMsel_bp sel_a2 sel_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slowed to match the pass-gate path
-XMsel_cn sel_c1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gate and both latch inputs
+XMsel_cn sel_c1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pass gate and both latch inputs
 XMsel_cp sel_c1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gate and both latch inputs
 XMsel_gn sel_c2 vdd sel_c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, one inverter delay
 XMsel_gp sel_c2 vss sel_c1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate, one inverter delay
@@ -60,9 +60,9 @@ XMsel_op sel_b sel_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=1.0 ad=0.2059
 * pixel reset
 XMrst_an rst_a1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
 XMrst_ap rst_a1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
-XMrst_bn rst_a2 rst_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
+XMrst_bn rst_a2 rst_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match the pass-gate path
 XMrst_bp rst_a2 rst_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slowed to match the pass-gate path
-XMrst_cn rst_c1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gate and both latch inputs
+XMrst_cn rst_c1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pass gate and both latch inputs
 XMrst_cp rst_c1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gate and both latch inputs
 XMrst_gn rst_c2 vdd rst_c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, one inverter delay
 XMrst_gp rst_c2 vss rst_c1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate, one inverter delay
