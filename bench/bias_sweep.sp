@@ -4,11 +4,11 @@ wascol bias loop-broken sweep
 vsup vdd 0 {vdd}
 xbias ota buf vdd 0 wascol_bias
 
-* consumer diodes
+* consumer diodes, as the OTA and the buffer have them
 vmota ota dota 0
-xnota dota dota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnota dota dota 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 vmbuf buf dbuf 0
-xnbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * The mirror gate line is held by vbreak, so every mirror branch carries the
 * current that the line sets, and the loop's pull on the line (weak-inversion

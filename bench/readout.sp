@@ -63,7 +63,7 @@ let tint = 250*50n
 let charge_fc = itest*tint*1e15
 let cg = 1e3*(vfull - vzero)/charge_fc
 let power = -1e3*isupply*vsupply_avg
-let pix_err = 1e3*(pix_first - vr_first)
+let pix_err = abs(1e3*(pix_first - vr_first))
 let droop_zero = 1e3*abs(vzero - vzero_late)
 let droop_full = 1e3*abs(vfull - vfull_late)
 let droop = max(droop_zero, droop_full)

@@ -43,8 +43,8 @@ meas tran t_last when err=0.6m cross=last
 
 let settle = 1e9*(t_last - t_sel)
 let step = 1e3*(v_final - v_start)
-let slope = 1e3*(v_final - v_mid)
-let pix_err = 1e3*(pix_250 - vg_250)
+let slope = abs(1e3*(v_final - v_mid))
+let pix_err = abs(1e3*(pix_250 - vg_250))
 echo "step_mv = $&step"
 echo "settle_ns = $&settle"
 echo "pix_vg_err_mv = $&pix_err"

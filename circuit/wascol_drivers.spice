@@ -16,10 +16,10 @@ XMamp_rst_xn amp_rst_c2 amp_rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad
 XMamp_rst_xp amp_rst_c2 amp_rst_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMamp_rst_yn amp_rst_a2 amp_rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMamp_rst_yp amp_rst_a2 amp_rst_c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
-XMamp_rst_tn amp_rst_t amp_rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for 1 to 3 ns edges into 100 fF
-XMamp_rst_tp amp_rst_t amp_rst_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for 1 to 3 ns edges into 100 fF
-XMamp_rst_on amp_rst_b amp_rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for 1 to 3 ns edges into 100 fF
-XMamp_rst_op amp_rst_b amp_rst_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for 1 to 3 ns edges into 100 fF
+XMamp_rst_tn amp_rst_t amp_rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into 100 fF
+XMamp_rst_tp amp_rst_t amp_rst_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long channel for 1 to 3 ns edges into 100 fF
+XMamp_rst_on amp_rst_b amp_rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into 100 fF
+XMamp_rst_op amp_rst_b amp_rst_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long channel for 1 to 3 ns edges into 100 fF
 
 * sample
 XMsample_an sample_a1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
@@ -34,10 +34,10 @@ XMsample_xn sample_c2 sample_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.
 XMsample_xp sample_c2 sample_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMsample_yn sample_a2 sample_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMsample_yp sample_a2 sample_c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
-XMsample_tn sample_t sample_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into 50 fF
-XMsample_tp sample_t sample_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for 1 to 3 ns edges into 50 fF
-XMsample_on sample_b sample_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into 50 fF
-XMsample_op sample_b sample_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for 1 to 3 ns edges into 50 fF
+XMsample_tn sample_t sample_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into 50 fF
+XMsample_tp sample_t sample_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long channel for 1 to 3 ns edges into 50 fF
+XMsample_on sample_b sample_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into 50 fF
+XMsample_op sample_b sample_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long channel for 1 to 3 ns edges into 50 fF
 
 * row select
 XMsel_an sel_a1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
@@ -52,10 +52,10 @@ XMsel_xn sel_c2 sel_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 XMsel_xp sel_c2 sel_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMsel_yn sel_a2 sel_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMsel_yp sel_a2 sel_c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
-XMsel_tn sel_t sel_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
-XMsel_tp sel_t sel_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
-XMsel_on sel_b sel_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
-XMsel_op sel_b sel_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.71 l=1.0 ad=0.2059 as=0.2059 pd=2.0 ps=2.0 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_tn sel_t sel_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_tp sel_t sel_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.0 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_on sel_b sel_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_op sel_b sel_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1.0 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
 
 * pixel reset
 XMrst_an rst_a1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge
@@ -70,8 +70,8 @@ XMrst_xn rst_c2 rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 XMrst_xp rst_c2 rst_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMrst_yn rst_a2 rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMrst_yp rst_a2 rst_c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
-XMrst_tn rst_t rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
-XMrst_tp rst_t rst_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
-XMrst_on rst_b rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
-XMrst_op rst_b rst_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
+XMrst_tn rst_t rst_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
+XMrst_tp rst_t rst_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.0 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
+XMrst_on rst_b rst_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
+XMrst_op rst_b rst_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.0 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into Mrst and 20 fF
 .ends

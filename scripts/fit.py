@@ -174,6 +174,9 @@ def report_testmode(directory):
         print(f"point{step}_vout_mv = {1e3 * point['vout_v']:.3f}")
         print(f"point{step}_vg_err_mv = {1e3 * (point['vg_v'] - point['vref_v']):.3f}")
         print(f"point{step}_residual_mv = {1e3 * fit['residuals'][index]:.3f}")
+    kept = [i for i in range(len(points)) if i not in fit["excluded"]]
+    print(f"residual_max_mv = {1e3 * max(abs(fit['residuals'][i]) for i in kept):.3f}")
+    print(f"vg_err_max_mv = {1e3 * max(abs(p['vg_v'] - p['vref_v']) for p in points):.3f}")
     print(f"points_excluded = {len(fit['excluded'])}")
     print(f"ratio_fit = {fit['ratio']:.4f}")
     print(f"ratio_ac = {ratio_ac:.4f}")

@@ -108,6 +108,9 @@ def test_testmode_report(tmp_path):
     assert values["ratio_fit"] == pytest.approx(3.5, abs=1e-3)
     assert values["ratio_ac"] == pytest.approx(3.6, abs=1e-3)
     assert values["ratio_err_pct"] == pytest.approx(100 * 0.1 / 3.6, abs=1e-2)
+    assert values["residual_max_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert values["vg_err_max_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert values["points_excluded"] == 0
 
 
 def test_linearity_report(tmp_path):
