@@ -133,6 +133,8 @@ let total = onoise_total
 set hold_v = "$&total"
 
 * results
+* amp_reset_vg_v is the reset's charge over C_total, so that gain_reset takes
+* it to the output as Q/Ca.
 setplot new
 let pix_reset_v = $pix_reset_v
 let amp_reset_vg_v = $reset_charge/$c_total

@@ -18,6 +18,7 @@ XMtest_rep vtest vtest 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8
 * small-signal capacitance at pix through the closed reset, 0.9 to 1.5 V,
 * with the test current off so that pix sits at vr
 alter itest_ref dc = 0
+
 let level = vector(7)*0.1 + 0.9
 let cap = vector(7)
 let k = 0
@@ -37,6 +38,11 @@ echo "cint_1v5_pf = $&cap_high"
 let charge = 0.1/3*(cap[0] + 4*cap[1] + 2*cap[2] + 4*cap[3] + 2*cap[4] + 4*cap[5] + cap[6])
 let cint_pf = charge/0.6*1e12
 echo "cint_pf = $&cint_pf"
+
+* leakage out of pix with the test current off, pix at vr
+op
+let pix_leak_pa = -i(vvr)*1e12
+echo "pix_leak_pa = $&pix_leak_pa"
 
 * test current with pix held at vr
 alter vvr dc = 1.5

@@ -56,5 +56,11 @@ let tend = tsel + 250n
 meas tran final find err at=tend
 let pix_err_mv = final*1e3
 echo "pix_err_mv = $&pix_err_mv"
+
+* charge into the held bus, from 5 ns before the select edge
+let tstart = tsel - 5n
+meas tran charge integ i(vvg) from=tstart to=tend
+let charge_fc = charge*1e15
+echo "charge_fc = $&charge_fc"
 .endc
 .end

@@ -24,6 +24,9 @@ rs_sample sample_src sample 200
 xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
+* Leakage into vg is measured here, so the solver's own junction conductance
+* (default gmin, about 0.1 nA on the bus) is taken down.
+.option gmin=1e-15
 .control
 save v(sel) v(amp_out) v(xcol.hold) v(vg) v(xcol.xpix.pix)
 tran 0.2n 2.8u 0 1n

@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the column, with
+its cause and the fix. Figures are schematic simulations at the corner named.
+
+Charge amplifier
+----------------
+
+Gain of 51 to 55 dB at first
+   The short input pair (L = 0.2 um, about 30 uS of output conductance)
+   loaded the folding node. The pair is now cascoded (M1C, M2C, gates on two
+   diodes near 1.4 V), which adds about 15 dB.
+
+pfet cascode bias at 0.25 V
+   A plain low-density diode gave 1.55 V of Vsg. A triode-plus-diode replica
+   (XMPA, XMPC) now sets it.
+
+nfet cascode sinks drifting over corners
+   A fixed diode set the nfet cascode bias. A weak-inversion replica over a
+   triode device (XMNC over XMNB) now keeps the sink nodes near 4 UT.
+
+Phase margin in reset only 41.5 degrees at tt
+   The folding-node and mirror poles sat too near the 80 MHz reset crossover.
+   Shorter pfet cascodes, fingered folding-node devices with drains on inner
+   strips, a smaller mirror (10/0.5) and a 0.3 um input cascode brought it to
+   67 degrees. A larger reset switch or an output capacitor gave only 1 to 7
+   degrees and slowed the transfer, so neither was kept.
+
+More branch current for speed
+   19 uA per folded branch dropped the gain at 0.3 V out to 54 dB, so the
+   branches stay near 10 uA.
+
+Reset switch charge injection
+   -2.7 fC at ss_cold with a 10 um nfet, which outweighed the pfet's charge.
+   The nfet is now 7 um; the injection is within 1.6 fC at every corner.
+
+Gain at the bottom of the output range
+   The amplifier gives 50 dB at 0.18 V out at tt and 42.5 dB at ff_hot, not the
+   planned 60 dB. With 0.18 V across two devices at 85 C even an ideal
+   weak-inversion stack at 10 uA reaches only about 56 dB, and smaller branch
+   currents break the reset phase margin. The test-mode fit therefore drops
+   points read below 0.2 V instead of relying on gain there.
+
+Sample-and-hold
+---------------
+
+Pedestal of -6.7 mV with a 1.3 mV nonlinear part
+   The first switch (10/10 um devices) carried too much channel charge and
+   had no cancellation. The switch is now an nfet of 4 um and an lvt pfet of
+   16 um with half-size dummies on the hold side.
+
+Output buffer and bias
+----------------------
+
+Start-up shown without a start-up circuit
+   With ``uic`` the pfet gates start at 0 V, so both supply ramps started the
+   bias even with the start-up device removed. The start-up bench now also
+   holds a copy at full supply in the zero-current state, which stays at
+   0.12 nA without the start-up device and starts in 0.41 us with it.
+
+Buffer offset sigma 2.64 mV
+   The lvt pfet pair (100/0.5) and its loads were too small for the lvt
+   mismatch coefficient. Pair 160/1, sinks 32/2 and mirror 28/2 give 1.42 mV
+   over 10 samples at tt.
+
+Buffer phase margin 57.8 degrees at ff_hot after that
+   The larger top mirror's gate area (about 1 pF) made a pole near 30 MHz.
+   The Miller capacitor went from 3.1 to 4.1 pF, giving 63.8 degrees.
+
+Benches and co-simulation
+-------------------------
+
+Sequencer one clock early in ngspice
+   The clock bridge had separate low and high thresholds (0.4 and 0.6 vdd),
+   so a time step that landed inside the band gave an unknown state, and
+   Icarus took 0 to x and x to 1 as two rising edges. With a 10 ns maximum
+   step ``amp_rst`` fell at 1.1797 us instead of 1.2291 us. The bridges now
+   have one threshold at vdd/2, and the timing is the same at every step
+   size tried.
+
+AC reference after the transient
+   A second analysis in a deck with d_cosim sets the co-simulator up again
+   with no ports, so the test mode's ``.ac`` reference failed after its
+   transient. The reference is now a 5 mV, 1 MHz sine on vg in the same
+   transient, read from the quadrature part of its current. It gave
+   1.579 pF, against 1.580 pF from an ``.ac`` run with the sequencer
+   removed.
+
+Transfer-phase noise with no DC point
+   A 1e12 Ohm resistor from vg to vref lost to leakage at vg, so vg sat at
+   1.53 V, amp_out railed and only the S&H's kT/C was left. A noiseless
+   1e9 H choke from amp_out to vg now holds the operating point.
+
+Reset noise read as a voltage at vg
+   The bus wire's thermal noise and the amplifier's coupling only move charge
+   inside the vg network and do not change its total, which is what the
+   transfer puts on Ca. The noise bench now senses the reset switch's current
+   and integrates it to the frozen charge.
+
+Replica noise on the test gate
+   The bench's replica passed its own noise to vtest and raised the test
+   current's noise from 0.45 to 0.62 mV. vtest now has a 1 uF bench
+   capacitor, as a tester's bias line has.
