@@ -13,9 +13,11 @@ rvref vref_src vref 50
 vvdi vdi_src 0 {vdi}
 rvdi vdi_src vdi 50
 
-* Test current on while it is read from Vr in idle, off for the first row
-* (row 0 of frame 0), on again once that row is back in reset.
-vtest_on test_on 0 pwl(0 1 1.3u 1 1.31u 0 14.2u 0 14.21u 1)
+* The full-scale row comes first (row 0 of frame 0) with the test current on
+* from the start, and the zero-current row second. The gate is switched off
+* while row 0 is back in reset, because switching it on couples the gate step
+* onto the small det node, which then takes several hundred ns to come back.
+vtest_on test_on 0 pwl(0 1 14.2u 1 14.21u 0)
 bvtest vtest_src 0 v = v(vtest_bias)*v(test_on)
 rvtest vtest_src vtest 1k
 
@@ -29,27 +31,34 @@ vrows rows_code 0 12
 xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
+* The test current is read from the Vr supply of a second pixel, same devices
+* and same vdi and vtest, held in reset beside the column. The column's own Vr
+* also carries the leakage of the bus's 127 unselected pixels.
+xpix_meter bus_meter 0 0 vdd vr_meter vref vdi vtest det_meter vdd 0 wascol_pixel
+vvr_meter vr_meter 0 {vr}
+vbus_meter bus_meter 0 {vref}
+
 .control
-save v(out) v(sel) v(rst) v(vr) v(vdd) i(vvr) i(vsupply) v(xcol.xpix.pix)
+save v(out) v(sel) v(rst) v(vr) v(vdd) i(vvr_meter) i(vsupply) v(xcol.xpix.pix)
 tran 1n 27.7u 0 10n
 
-* test current, read from Vr while the pixel is held in reset
-meas tran ivr avg i(vvr) from=0.8u to=1.2u
-let itest = -ivr
+* test current, in idle before the first row
+meas tran imeter avg i(vvr_meter) from=1.0u to=1.4u
+let itest = -imeter
 
-* row 0 of frame 0 (zero current) and of frame 1 (full scale)
-meas tran sel_rise1 when v(sel)=0.5 rise=1
+* row 0 of frame 0 (full scale) and of frame 1 (zero current)
 meas tran sel_fall1 when v(sel)=0.5 fall=1
 meas tran sel_fall2 when v(sel)=0.5 fall=2
-let before_sel = sel_rise1 - 5n
-meas tran pix_first find v(xcol.xpix.pix) at=before_sel
-meas tran vr_first find v(vr) at=before_sel
+meas tran release1 when v(rst)=0.5 fall=1
+let before_release = release1 - 2n
+meas tran pix_first find v(xcol.xpix.pix) at=before_release
+meas tran vr_first find v(vr) at=before_release
 
 * clock 19 of the row and clock 3 of the next, both in the valid window
-let t_zero = sel_fall1 + 375n
-let t_zero_late = sel_fall1 + 575n
-let t_full = sel_fall2 + 375n
-let t_full_late = sel_fall2 + 575n
+let t_full = sel_fall1 + 375n
+let t_full_late = sel_fall1 + 575n
+let t_zero = sel_fall2 + 375n
+let t_zero_late = sel_fall2 + 575n
 meas tran vzero find v(out) at=t_zero
 meas tran vzero_late find v(out) at=t_zero_late
 meas tran vfull find v(out) at=t_full

@@ -24,9 +24,11 @@ rs_sample sample_src sample 200
 xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
-* Leakage into vg is measured here, so the solver's own junction conductance
-* (default gmin, about 0.1 nA on the bus) is taken down.
-.option gmin=1e-15
+* The output slope is read to microvolts, so the solver's own junction
+* conductance (default gmin, about 0.1 nA on the bus) is taken down and the
+* time steps are held to a tighter tolerance; at the default reltol the charge
+* error alone gave 0.8 mV/us at ss_hot.
+.option gmin=1e-15 reltol=1e-5
 .control
 save v(sel) v(amp_out) v(xcol.hold) v(vg) v(xcol.xpix.pix)
 tran 0.2n 2.8u 0 1n
