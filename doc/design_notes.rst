@@ -50,6 +50,25 @@ Pedestal of -6.7 mV with a 1.3 mV nonlinear part
    had no cancellation. The switch is now an nfet of 4 um and an lvt pfet of
    16 um with half-size dummies on the hold side.
 
+Pixel and drivers
+-----------------
+
+Pixel leakage at ss_hot
+   With the pix-side select device at 5/0.35 um, pix leaked 199 pA at ss_hot
+   through short-channel threshold roll-off. At 8/0.5 um it leaks 30 pA, and
+   the pair's on-resistance at ss_cold rose from 10.7 to 14.5 kOhm.
+
+Unequal driver edges
+   pfet_01v8 pull-ups made the rising edges about 40% slower than the falling
+   ones at ss_cold, and complementary outputs crossed 0.6 to 0.8 ns apart. The
+   output stages now pull up with lvt pfets, each edge is tuned on its own,
+   and the worst true/complement skew is 0.19 ns at ss_hot.
+
+Cint read at 0.07 pF
+   The 20 nA test current through the subthreshold reset device pulled pix
+   off Vr during the capacitance sweep. The sweep now runs with the test
+   current off.
+
 Output buffer and bias
 ----------------------
 
@@ -86,6 +105,31 @@ AC reference after the transient
    transient, read from the quadrature part of its current. It gave
    1.579 pF, against 1.580 pF from an ``.ac`` run with the sequencer
    removed.
+
+Test gate switched on just before a row
+   Switching vtest on with a 10 ns edge coupled the step onto the small det
+   node, which went from 0.6 V to 3.7 V at ss_hot, and the test transistor
+   took about 600 ns to pull it back. The full-scale integration started in
+   that window and lost about 2% of its charge (1.970 mV/fC at tt). The
+   readout bench now reads the full-scale row first, with the gate on from
+   the start, and switches it off while the row is back in reset; the gain at
+   tt is 1.994 mV/fC.
+
+Test current read from the column's Vr
+   The column's Vr also feeds the bus's 127 unselected pixels, whose select
+   devices leak about 3 nA at ss_hot, so the charge was overstated and the
+   gain read 1.507 mV/fC there. The current is now read from the Vr supply of
+   a second pixel held in reset beside the column: 20.08 nA and
+   1.761 mV/fC at ss_hot.
+
+Output slope at ss_hot
+   The settle bench showed 0.80 mV/us of drift after the select at ss_hot, and
+   1.24 us of settling. The DC leakage into vg, with vg and amp_out held at
+   their levels, was only 30 pA; the drift was the transient solver's charge
+   error at the default reltol of 1e-3 (0.039 mV/us at 1e-5). The solver's
+   own junction conductance (gmin, about 0.1 nA on the bus) added to it at
+   ff_hot. The settle bench now runs at reltol 1e-5 with gmin at 1e-15, and
+   settles in 114 ns at ss_hot.
 
 Transfer-phase noise with no DC point
    A 1e12 Ohm resistor from vg to vref lost to leakage at vg, so vg sat at

@@ -134,4 +134,6 @@ Second review
      - medium
      - The fit leaves out and counts points read below 0.2 V.
      - ``scripts/fit.py`` unit test with the clipped fifth point; testmode
-       held to 5% at ff_hot (low capacitance) as well as tt.
+       held to 5% at ff_hot (low capacitance) as well as tt. At ff_hot the
+       MIM reads 0.440 pF, the ratio 3.54 and the fifth point 0.226 V, so no
+       point was dropped there (testmode bench, schematic).
