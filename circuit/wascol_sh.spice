@@ -2,8 +2,8 @@
 .subckt wascol_sh in hold smp smp_b vdd vss
 
 * switch
-XMN in smp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; carries the low end, small for little charge
-XMP in smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; under 5 kOhm up to 0.9 V at ss_cold
+XMN in smp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the low end, small for little charge
+XMP in smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 5 kOhm up to 0.9 V at ss_cold
 
 * Half-size dummies on the hold side take back the channel charge that the
 * switch releases there, so the pedestal stays flat over the signal range.
@@ -11,5 +11,5 @@ XMND hold smp_b hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMPD hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold capacitor
-XCS hold vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1.00 pF at tt
+XCS hold vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.00 pF at tt
 .ends wascol_sh
