@@ -1,9 +1,9 @@
 Design review
 =============
 
-The column plan was reviewed before any design work by reading it against the
-specification, working concrete cases through it at the worst corner. The
-findings below are each covered by a bench figure, a testbench check or a
+The findings below come from reading the column plan against the
+specification before any design work, with concrete cases worked through at
+the worst corner. Each is covered by a bench figure, a testbench check or a
 unit test, named in the last column; "pending" names the stage that brings
 the cover. The figures themselves are in the README's table of results and in
 ``signoff/pending``.
@@ -114,8 +114,11 @@ the cover. The figures themselves are in the README's table of results and in
      - ``scripts/fit.py`` unit test (20 nA over 12.5 us on 0.5 pF is
        0.40 mV); ``noise`` bench.
 
-Second review
--------------
+Second reading of the plan
+--------------------------
+
+This case was found by reading the plan and the specification, with no
+simulation; the column was then run at the corner that shows it.
 
 .. list-table::
    :header-rows: 1

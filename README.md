@@ -26,9 +26,9 @@ points.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/wascol.toml` on 2026-12-20 at the commit that added this
-table; each value is the worst over the corners listed. The corners are tt
+All figures are from the schematic (no layout is drawn yet), as printed by
+`signoff run signoff/wascol.toml` in `.ci/run` on a clean clone on
+2026-12-20; each value is the worst over the corners listed. The corners are tt
 (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot
 (1.98 V, 85 C).
 
