@@ -53,6 +53,7 @@ def cbus_ratio(vref, vout, floor=TEST_FLOOR_V):
         "slope": slope,
         "offset": offset,
         "residuals": residuals,
+        "kept": kept,
         "excluded": excluded,
     }
 
@@ -169,14 +170,14 @@ def report_testmode(directory):
     vout = [p["vout_v"] for p in points]
     fit = cbus_ratio(vref, vout)
     ratio_ac = caps[0]["cx_pf"] / caps[0]["ca_pf"]
+    vg_errors = [p["vg_v"] - p["vref_v"] for p in points]
     for index, point in enumerate(points):
         step = int(point["step"])
         print(f"point{step}_vout_mv = {1e3 * point['vout_v']:.3f}")
-        print(f"point{step}_vg_err_mv = {1e3 * (point['vg_v'] - point['vref_v']):.3f}")
+        print(f"point{step}_vg_err_mv = {1e3 * vg_errors[index]:.3f}")
         print(f"point{step}_residual_mv = {1e3 * fit['residuals'][index]:.3f}")
-    kept = [i for i in range(len(points)) if i not in fit["excluded"]]
-    print(f"residual_max_mv = {1e3 * max(abs(fit['residuals'][i]) for i in kept):.3f}")
-    print(f"vg_err_max_mv = {1e3 * max(abs(p['vg_v'] - p['vref_v']) for p in points):.3f}")
+    print(f"residual_max_mv = {1e3 * max(abs(fit['residuals'][i]) for i in fit['kept']):.3f}")
+    print(f"vg_err_max_mv = {1e3 * max(abs(e) for e in vg_errors):.3f}")
     print(f"points_excluded = {len(fit['excluded'])}")
     print(f"ratio_fit = {fit['ratio']:.4f}")
     print(f"ratio_ac = {ratio_ac:.4f}")
