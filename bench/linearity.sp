@@ -3,14 +3,9 @@ wascol linearity: integration-time sweep of 11 rows through the sequencer
 .include sequencer.inc
 .include replica.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vvr vr_src 0 {vr}
-rvr vr_src vr 50
+.include supplies.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
-vvdi vdi_src 0 {vdi}
-rvdi vdi_src vdi 50
 rvtest vtest_bias vtest 1k
 
 * Tint codes 7 to 250 clocks in ten equal steps. Each point starts the

@@ -2,14 +2,9 @@ wascol read noise: .noise of the column in reset, transfer and hold, an estimate
 .include ../circuit/wascol_column.spice
 .include replica.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vvr vr_src 0 {vr}
-rvr vr_src vr 50
+.include supplies.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
-vvdi vdi_src 0 {vdi}
-rvdi vdi_src vdi 50
 vlow low 0 0
 vhigh high 0 {vdd}
 vnoise_in noise_in 0 dc 0 ac 1
@@ -146,7 +141,7 @@ let itest_a = $itest_a
 let tint_s = 12.5e-6
 let fstart_hz = 10k
 let vg_reset_v = $vg_reset
-let copy_error_pct = 100*($vg_sense - $vg_reset)/$vg_reset
+let copy_error_pct = 100*abs($vg_sense - $vg_reset)/$vg_reset
 let c_total_pf = 1e12*$c_total
 let amp_transfer_v = $amp_transfer_v
 

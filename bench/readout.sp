@@ -4,14 +4,9 @@ wascol readout: a zero-current and a full-scale row of a 13-row frame
 .include replica.inc
 
 * supply and references through their source impedance
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vvr vr_src 0 {vr}
-rvr vr_src vr 50
+.include supplies.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
-vvdi vdi_src 0 {vdi}
-rvdi vdi_src vdi 50
 
 * The full-scale row comes first (row 0 of frame 0) with the test current on
 * from the start, and the zero-current row second. The gate is switched off

@@ -2,12 +2,7 @@
 .include ../circuit/wascol_column.spice
 .include sequencer.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vvr vr_src 0 {vr}
-rvr vr_src vr 50
-vvdi vdi_src 0 {vdi}
-rvdi vdi_src vdi 50
+.include supplies.inc
 vvtest vtest 0 0
 
 * The tester's Vref source steps down by 25 + 31.25 (n - 1) mV as vref_step

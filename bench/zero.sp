@@ -2,14 +2,9 @@ wascol zero level: one zero-current row through the sequencer
 .include ../circuit/wascol_column.spice
 .include sequencer.inc
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vvr vr_src 0 {vr}
-rvr vr_src vr 50
+.include supplies.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
-vvdi vdi_src 0 {vdi}
-rvdi vdi_src vdi 50
 vvtest vtest 0 0
 
 * one-row frame, shortest integration
