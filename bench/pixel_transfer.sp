@@ -26,7 +26,7 @@ rvg near vg 5
 vvg vg 0 {vref}
 
 * switch resistance: a second pixel, selected, with 1 uA drawn through Minj
-xron bus_ron vdd 0 0 vr vref vdi 0 det_ron vdd 0 wascol_pixel
+xron bus_ron vdd vdd 0 vr vref vdi 0 det_ron vdd 0 wascol_pixel
 vbus_ron bus_ron 0 {vref}
 iron det_ron 0 1u
 
