@@ -4,7 +4,7 @@ wascol buffer unity-gain DC transfer
 vsup vdd 0 {vdd}
 vmeas vdd vddbuf 0
 ibref vdd ibias 10u
-xbuf in out ibias vddbuf 0 wascol_buffer
+xbuf in out out ibias vddbuf 0 wascol_buffer
 cload out 0 5p
 
 * held sample: transmission gate resistance and the hold capacitor

@@ -1,5 +1,5 @@
 * wascol output buffer: two-stage Miller follower, lvt pfet pair into a folded cascode
-.subckt wascol_buffer in out ibias vdd vss
+.subckt wascol_buffer in inn out ibias vdd vss
 
 * bias lines from the 10 uA input
 XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same density and L as the sinks
@@ -31,8 +31,6 @@ XN2 out o1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 XP2 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ ten times XPB, p2 near 60 MHz into 5 pF
 XCC o1 out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, crossover near 7 MHz with 64 degrees or more
 
-* inverting input, tied to out
-* bench/buffer_loop.sp keeps a copy of this block with this gate brought out,
-* so any change here goes into that copy too.
-XMI1 s1 out tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as XMI2
+* inverting input, tied to out in the column
+XMI1 s1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as XMI2
 .ends

@@ -2,10 +2,7 @@
 .include wascol_pixel.spice
 .include wascol_bus.spice
 .include wascol_drivers.spice
-.include wascol_ota.spice
-.include wascol_ca.spice
-.include wascol_rstsw.spice
-.include wascol_sh.spice
+.include wascol_core.spice
 .include wascol_buffer.spice
 .include wascol_bias.spice
 
@@ -20,11 +17,9 @@ xdrivers amp_rst sel rst sample amp_rst_t amp_rst_b sel_t sel_b rst_t rst_b samp
 xpix bus_far rst_b sel_t sel_b vr vref vdi vtest det vdd vss wascol_pixel
 xbus vg bus_far vr vref vdd vss wascol_bus
 
-xota vref vg amp_out ibias_ota vdd vss wascol_ota
-xca vg amp_out wascol_ca
-xrstsw vg amp_out amp_rst_t amp_rst_b vdd vss wascol_rstsw
-xsh amp_out hold sample_t sample_b vdd vss wascol_sh
-xbuffer hold_buf out ibias_buf vdd vss wascol_buffer
+* vg, the amplifier's inn and the reset switch's side of vg are joined here
+xcore vg vg vg amp_out hold vref ibias_ota amp_rst_t amp_rst_b sample_t sample_b vdd vss wascol_core
+xbuffer hold_buf out out ibias_buf vdd vss wascol_buffer
 xbias ibias_ota ibias_buf vdd vss wascol_bias
 
 * wire estimates between the core cells and out to the buffer

@@ -200,29 +200,38 @@ def report_linearity(directory):
 
 def report_noise(directory):
     terms = read_table(os.path.join(directory, "noise_terms.txt"),
-                       ["pix_reset_v", "amp_reset_vg_v", "gain_reset", "transfer_v", "hold_v"])
-    params = read_table(os.path.join(directory, "noise_params.txt"),
-                        ["itest_a", "tint_s", "ca_f", "fstart_hz"])
+                       ["fstart_hz", "pix_reset_v", "amp_reset_vg_v", "gain_reset", "transfer_v", "hold_v"])
+    params = read_table(os.path.join(directory, "noise_params.txt"), ["itest_a", "tint_s", "ca_f"])
     spectrum = read_table(os.path.join(directory, "noise_test_current.txt"),
                           ["freq_hz", "si_a2_per_hz"])
-    if len(terms) != 1 or len(params) != 1:
-        raise FitError("noise_terms.txt and noise_params.txt need one data row each")
-    term, param = terms[0], params[0]
-    amp_reset = term["amp_reset_vg_v"] * term["gain_reset"]
-    read_noise = rms_sum([term["pix_reset_v"], amp_reset, term["transfer_v"], term["hold_v"]])
-    test_noise = integrated_charge_noise_v([p["freq_hz"] for p in spectrum],
-                                           [p["si_a2_per_hz"] for p in spectrum],
-                                           param["tint_s"], param["ca_f"], param["fstart_hz"])
+    if len(params) != 1:
+        raise FitError("noise_params.txt needs one data row")
+    starts = [term["fstart_hz"] for term in terms]
+    if len(set(starts)) != len(starts):
+        raise FitError("noise_terms.txt repeats a starting frequency")
+    param = params[0]
     shot = shot_noise_v(param["itest_a"], param["tint_s"], param["ca_f"])
-    print(f"fstart_hz = {param['fstart_hz']:.4g}")
-    print(f"vn_pix_reset_mv = {1e3 * term['pix_reset_v']:.4f}")
-    print(f"vn_amp_reset_mv = {1e3 * amp_reset:.4f}")
-    print(f"vn_transfer_mv = {1e3 * term['transfer_v']:.4f}")
-    print(f"vn_hold_mv = {1e3 * term['hold_v']:.4f}")
     print(f"vn_shot_mv = {1e3 * shot:.4f}")
-    print(f"vn_test_current_mv = {1e3 * test_noise:.4f}")
-    print(f"vn_mv = {1e3 * read_noise:.4f}")
-    print(f"vn_full_mv = {1e3 * rms_sum([read_noise, test_noise]):.4f}")
+    read_worst = full_worst = None
+    for term in terms:
+        label = f"{term['fstart_hz']:.0f}hz"
+        amp_reset = term["amp_reset_vg_v"] * term["gain_reset"]
+        read_noise = rms_sum([term["pix_reset_v"], amp_reset, term["transfer_v"], term["hold_v"]])
+        test_noise = integrated_charge_noise_v([p["freq_hz"] for p in spectrum],
+                                               [p["si_a2_per_hz"] for p in spectrum],
+                                               param["tint_s"], param["ca_f"], term["fstart_hz"])
+        full_noise = rms_sum([read_noise, test_noise])
+        print(f"vn_pix_reset_{label}_mv = {1e3 * term['pix_reset_v']:.4f}")
+        print(f"vn_amp_reset_{label}_mv = {1e3 * amp_reset:.4f}")
+        print(f"vn_transfer_{label}_mv = {1e3 * term['transfer_v']:.4f}")
+        print(f"vn_hold_{label}_mv = {1e3 * term['hold_v']:.4f}")
+        print(f"vn_test_current_{label}_mv = {1e3 * test_noise:.4f}")
+        print(f"vn_{label}_mv = {1e3 * read_noise:.4f}")
+        print(f"vn_full_{label}_mv = {1e3 * full_noise:.4f}")
+        read_worst = read_noise if read_worst is None else max(read_worst, read_noise)
+        full_worst = full_noise if full_worst is None else max(full_worst, full_noise)
+    print(f"vn_mv = {1e3 * read_worst:.4f}")
+    print(f"vn_full_mv = {1e3 * full_worst:.4f}")
 
 
 REPORTS = {"testmode": report_testmode, "linearity": report_linearity, "noise": report_noise}

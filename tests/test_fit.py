@@ -158,19 +158,42 @@ def test_flicker_current_noise_grows_as_fstart_falls():
     assert low > high > 0
 
 
-def test_noise_report(tmp_path):
-    (tmp_path / "noise_terms.txt").write_text(
-        "pix_reset_v amp_reset_vg_v gain_reset transfer_v hold_v\n0.0001 0.00006 5.0 0.0002 0.0001\n")
-    (tmp_path / "noise_params.txt").write_text("itest_a tint_s ca_f fstart_hz\n20e-9 12.5e-6 0.5e-12 10\n")
+def write_noise_case(path, rows):
+    header = "fstart_hz pix_reset_v amp_reset_vg_v gain_reset transfer_v hold_v"
+    (path / "noise_terms.txt").write_text("\n".join([header] + rows) + "\n")
+    (path / "noise_params.txt").write_text("itest_a tint_s ca_f\n20e-9 12.5e-6 0.5e-12\n")
     freq = [10 ** (k / 4) for k in range(4, 41)]
     lines = ["freq_hz si_a2_per_hz"] + [f"{f:.6e} {2 * fit.ELECTRON_CHARGE * 20e-9:.6e}" for f in freq]
-    (tmp_path / "noise_test_current.txt").write_text("\n".join(lines) + "\n")
+    (path / "noise_test_current.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_report(tmp_path):
+    write_noise_case(tmp_path, ["10 0.0001 0.00006 5.0 0.0002 0.0001"])
     result = run_report("noise", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["vn_amp_reset_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert values["vn_amp_reset_10hz_mv"] == pytest.approx(0.3, rel=1e-3)
     assert values["vn_mv"] == pytest.approx(1e3 * math.sqrt(1e-8 + 9e-8 + 4e-8 + 1e-8), rel=1e-3)
     assert values["vn_shot_mv"] == pytest.approx(0.40, abs=0.005)
-    assert values["vn_test_current_mv"] == pytest.approx(0.40, rel=0.02)
+    assert values["vn_test_current_10hz_mv"] == pytest.approx(0.40, rel=0.02)
     (tmp_path / "noise_params.txt").unlink()
+    assert run_report("noise", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_row_takes_the_larger_start(tmp_path, order):
+    # 10 Hz keeps more transfer noise than 10 kHz; either order of rows
+    rows = ["10 0.0001 0.00006 5.0 0.0004 0.0001", "10000 0.0001 0.00006 5.0 0.0002 0.0001"]
+    write_noise_case(tmp_path, rows[::order])
+    result = run_report("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    larger = 1e3 * math.sqrt(1e-8 + 9e-8 + 16e-8 + 1e-8)
+    assert values["vn_10hz_mv"] == pytest.approx(larger, rel=1e-3)
+    assert values["vn_mv"] == pytest.approx(larger, rel=1e-3)
+    assert values["vn_full_mv"] > values["vn_full_10000hz_mv"]
+
+
+def test_noise_report_refuses_a_repeated_start(tmp_path):
+    write_noise_case(tmp_path, ["10 0.0001 0.00006 5.0 0.0002 0.0001"] * 2)
     assert run_report("noise", tmp_path).returncode != 0
