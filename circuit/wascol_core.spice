@@ -11,5 +11,5 @@
 xota vref inn amp_out ibias vdd vss wascol_ota
 xca vg amp_out wascol_ca
 xrstsw vg_sw amp_out amp_rst amp_rst_b vdd vss wascol_rstsw
-xsh amp_out hold sample sample_b vdd vss wascol_sh
+xsh amp_out hold sample sample_b vref vdd vss wascol_sh
 .ends wascol_core
