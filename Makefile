@@ -36,5 +36,27 @@ signoff: rtl
 
 test: pytest signoff
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := wascol_ota wascol_ca wascol_rstsw wascol_sh wascol_core
+
+.PHONY: layout layout-png
+
+# Each cell script writes its GDS into build/layout, and the core reads them
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@set -e; cd build/layout; for cell in $(LAYOUT_CELLS); do \
+	  echo "magic $$cell"; \
+	  $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1 || true; \
+	  test -s $$cell.gds || { tail -n 20 $$cell.log; echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
+
+layout-png: layout
+	@if [ -n "$(PYTHON_EXE)" ]; then \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/wascol_core.gds doc/wascol_core.png; \
+	else \
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/wascol_core.gds -rd png=doc/wascol_core.png; \
+	fi
+
 clean:
 	rm -rf build

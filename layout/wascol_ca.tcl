@@ -1,0 +1,30 @@
+# Feedback capacitor Ca, one 0.5 pF MIM
+# start from an empty cell, never from a saved one
+file delete -force wascol_ca.mag
+load wascol_ca -silent
+cellname delete (UNNAMED)
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc w 15.66 l 15.66
+select cell xc
+move to -8.76um -8.03um
+
+# top plate is the met4 over capm, bottom plate the met4 strip on the east edge
+pin top met4 -1.0 -0.5 0.0 0.5
+pin bot met4 8.24 -0.5 8.76 0.5
+
+select top cell
+writeall force
+gds write wascol_ca.gds
+quit -noprompt
