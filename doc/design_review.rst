@@ -140,3 +140,92 @@ simulation; the column was then run at the corner that shows it.
        held to 5% at ff_hot (low capacitance) as well as tt. At ff_hot the
        MIM reads 0.440 pF, the ratio 3.54 and the fifth point 0.226 V, so no
        point was dropped there (testmode bench, schematic).
+
+Review of the first landing
+---------------------------
+
+The column as first built was run again at more corners and cases, and the
+plan for the drawn core, the model and the flow was read against it. The
+first four cases come from simulation of that column, the last four from
+reading it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At ff, 85 C and 1.62 V, with the select open and the test gate at
+       0 V, pix lost 32 mV over 12.5 us (1.3 nA out of Cint), because the
+       select's gate sits only 0.12 V above pix at Vr = 1.5 V.
+     - high
+     - The select is a T-switch of three lvt pfets. While the row is
+       unselected the node next to pix (hi) is held at vr by a full-Vt pfet
+       and the node next to the bus (mid) at vref, so neither end device
+       has voltage across it in the dark. Cint was trimmed for the wider
+       pix-side device.
+     - ``pixel_dark`` bench, row ``pixel_dark_droop`` (at most 1 mV) at that
+       corner in ``signoff/wascol_crossings.toml``; ``select_ron`` and
+       ``settle`` at ss_cold; planted fault ``pixel_hold_rail``.
+   * - 15
+     - Vr and Vref applied 1 us before vdd drive about 10 mA through the
+       pixel and bus pfet junctions into their unpowered wells.
+     - medium
+     - The operating conditions state the order (vdd first, or Vr and Vref
+       at most vdd + 0.3 V).
+     - ``supply_order`` bench: Vr current before vdd and the first zero row
+       after it, against a column powered in order.
+   * - 16
+     - The noise estimate started at 10 kHz, but the row reset takes slow
+       noise back only from the part of the amplifier's noise that the
+       transfer gain carries.
+     - medium
+     - The noise bench integrates from 10 Hz and from 10 kHz, with the
+       transfer choke raised to 1e13 H so that it is open at 10 Hz, and the
+       row takes the larger.
+     - ``noise`` bench, both figures at tt and ss_hot; unit test that the
+       larger is taken in either order.
+   * - 17
+     - The reset-phase margin came from an ideal bias and lumped bus
+       capacitance, with no layout capacitance at the folding nodes.
+     - high
+     - The loop bench breaks the loop at the core's ``inn`` port on the
+       extracted core, and prints the loops with the bias cell, bus and
+       pixel beside the locked figures.
+     - ``loop`` bench at every corner (``pm_reset_real_deg``,
+       ``pm_transfer_real_deg`` beside the rows).
+   * - 18
+     - The open S&H couples amp_out to hold through its switch straps, and
+       the next row's reset lifts amp_out by up to 0.68 V inside the valid
+       window.
+     - medium
+     - The single transmission gate gave 1.23 fF in the first drawn core,
+       from its own source and drain strips, so the S&H became a T-switch
+       with the middle node clamped to vref while holding.
+     - Row ``hold_coupling`` (at most 0.3 fF, read from the extracted
+       netlist) in ``signoff/wascol_core.toml``; ``hold_valid_window`` at
+       every corner on the extracted core.
+   * - 19
+     - A model whose Ca is the lone kit MIM misses 3 mV at full scale.
+     - high
+     - The model takes its effective Ca and offset from a closed-loop run of
+       the extracted core.
+     - pending: comes with the model.
+   * - 20
+     - With the reset switch inside the drawn core, the noise bench's copy
+       of the column with a sense source could not be built.
+     - medium
+     - The core brings the reset switch's side of vg out as ``vg_sw``; the
+       noise bench wires the cells with the sense source between ``vg`` and
+       ``vg_sw``, and the copy and its row are gone.
+     - ``noise`` bench on the extracted core.
+   * - 21
+     - Switch controls decoded from the slot counter can glitch after
+       synthesis.
+     - medium
+     - Every switch and tester output straight from a flip-flop.
+     - pending: comes with the sequencer's flow.
