@@ -15,14 +15,20 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Magic puts about 0.09 fF/um2 between the plates on top of the device, so
+# the side is trimmed until device, plates and straps give 0.500 pF at tt.
+set side 15.28
+
+# south-west corner fixed, so the core's straps meet the same plate edges
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc w 15.66 l 15.66
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc w $side l $side
 select cell xc
 move to -8.76um -8.03um
+set east [expr {[lindex [box values] 2] / 200.0}]
 
 # top plate is the met4 over capm, bottom plate the met4 strip on the east edge
 pin top met4 -1.0 -0.5 0.0 0.5
-pin bot met4 8.24 -0.5 8.76 0.5
+pin bot met4 [expr {$east - 0.52}] -0.5 $east 0.5
 
 select top cell
 writeall force

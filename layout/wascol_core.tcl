@@ -49,7 +49,6 @@ foreach name {inp inn out ibias vdd vss} {
     set piny($name) [expr {($y1 + $y2) / 400.0}]
 }
 set edge [expr {[lindex $ota 2] / 200.0}]
-set width [expr {$edge + 55.1}]
 
 # Floorplan: amplifier west, Ca over the reset switch, S&H and Cs east.
 # Ca's bottom plate starts 0.8 um under the amplifier's out pin, so the out
@@ -69,6 +68,13 @@ set sx [expr {$edge + 24.4}]
 set sy [expr {$piny(vss) + 4.0}]
 place wascol_sh xsh $sx $sy
 
+# cell extents (um) for the straps that meet their edges
+select cell xca
+set caright [expr {[lindex [box values] 2] / 200.0}]
+select cell xsh
+set width [expr {[lindex [box values] 2] / 200.0 + 0.03}]
+select clear
+
 # rails continue the amplifier's
 set vddy $piny(vdd)
 set vssy $piny(vss)
@@ -82,17 +88,22 @@ rect met2 [expr {$bx - 0.25}] [expr {$ry - 3.75}] [expr {$bx + 0.25}] [expr {$yo
 stack $bx [expr {$yout - 1.2}] 2 3
 rect met3 [expr {$bx - 0.3}] [expr {$yout - 1.2}] [expr {$bx + 0.3}] [expr {$yout - 0.7}]
 set inx [expr {$sx - 1.75}]
-rect met3 [expr {$cax + 8.6}] [expr {$sy + 17.6}] [expr {$inx + 0.3}] [expr {$sy + 18.6}]
+rect met3 [expr {$caright - 0.16}] [expr {$sy + 17.6}] [expr {$inx + 0.3}] [expr {$sy + 18.6}]
 rect met2 [expr {$sx - 2.0}] [expr {$sy + 16.0}] [expr {$sx - 1.5}] [expr {$sy + 18.6}]
 stack $inx [expr {$sy + 18.1}] 2 3
 
 # reset switch and S&H supplies
 set vx [expr {$cax + 9.5}]
 rect met1 [expr {$rx - 0.25}] [expr {$ry + 5.4}] [expr {$vx + 0.4}] [expr {$ry + 5.9}]
-rect met1 $vx [expr {$ry + 5.4}] [expr {$vx + 0.4}] [expr {$sy + 22.0}]
-rect met1 $vx [expr {$sy + 21.4}] [expr {$sx - 1.9}] [expr {$sy + 22.0}]
-rect met1 [expr {$sx + 3.3}] [expr {$sy + 21.4}] [expr {$sx + 3.9}] [expr {$vddy + 0.4}]
+rect met1 $vx [expr {$ry + 5.4}] [expr {$vx + 0.4}] [expr {$sy + 22.8}]
+rect met1 $vx [expr {$sy + 22.2}] [expr {$sx - 1.9}] [expr {$sy + 22.8}]
+rect met1 [expr {$sx + 2.3}] [expr {$sy + 22.2}] [expr {$sx + 2.9}] [expr {$vddy + 0.4}]
 rect met1 [expr {$rx + 3.6}] [expr {$vssy - 0.4}] [expr {$rx + 3.98}] [expr {$ry - 4.0}]
+
+# vref from the amplifier's inp to the S&H clamp, in metal3 over the vss rail
+stack $pinx(inp) $piny(inp) 2 3
+rect met3 [expr {$pinx(inp) - 0.25}] 0.05 [expr {$pinx(inp) + 0.25}] $piny(inp)
+rect met3 [expr {$pinx(inp) - 0.25}] 0.05 [expr {$sx + 1.4}] 0.55
 
 # vg_sw strap toward the inn and vg ports
 rect met2 [expr {$rx - 1.6}] [expr {$ry + 1.25}] [expr {$rx - 1.1}] [expr {$yinn - 0.9}]
@@ -102,13 +113,13 @@ pin vg met4 1 [expr {$edge + 4.0}] [expr {$yout - 0.3}] [expr {$edge + 5.0}] [ex
 pin inn met2 2 [expr {$edge - 0.6}] [expr {$yinn - 0.25}] [expr {$edge + 0.4}] [expr {$yinn + 0.25}]
 pin vg_sw met2 3 [expr {$rx - 1.6}] [expr {$yinn - 1.4}] [expr {$rx - 1.1}] [expr {$yinn - 0.9}]
 pin amp_out met3 4 [expr {$cax + 9.3}] [expr {$sy + 17.85}] [expr {$cax + 9.8}] [expr {$sy + 18.35}]
-pin hold met4 5 [expr {$sx + 8.5}] [expr {$sy + 8.1}] [expr {$sx + 9.5}] [expr {$sy + 9.1}]
+pin hold met4 5 [expr {$sx + 12.2}] [expr {$sy + 4.1}] [expr {$sx + 13.2}] [expr {$sy + 5.1}]
 pin vref met2 6 [expr {$pinx(inp) - 0.3}] [expr {$piny(inp) - 0.3}] [expr {$pinx(inp) + 0.3}] [expr {$piny(inp) + 0.3}]
 pin ibias met2 7 [expr {$pinx(ibias) - 0.3}] [expr {$piny(ibias) - 0.3}] [expr {$pinx(ibias) + 0.3}] [expr {$piny(ibias) + 0.3}]
 pin amp_rst met1 8 [expr {$rx + 2.75}] [expr {$ry - 7.5}] [expr {$rx + 3.25}] [expr {$ry - 7.0}]
 pin amp_rst_b met1 9 [expr {$rx - 0.25}] [expr {$ry - 7.5}] [expr {$rx + 0.25}] [expr {$ry - 7.0}]
-pin sample met2 10 [expr {$sx - 0.3}] [expr {$sy - 4.4}] [expr {$sx + 0.2}] [expr {$sy - 3.9}]
-pin sample_b met2 11 [expr {$sx - 0.3}] [expr {$sy + 22.3}] [expr {$sx + 0.2}] [expr {$sy + 22.8}]
+pin sample met2 10 [expr {$sx - 1.2}] [expr {$sy + 3.05}] [expr {$sx - 0.7}] [expr {$sy + 3.35}]
+pin sample_b met2 11 [expr {$sx - 1.2}] [expr {$sy + 3.7}] [expr {$sx - 0.7}] [expr {$sy + 4.0}]
 pin vdd met1 12 [expr {$width - 1.0}] [expr {$vddy - 0.4}] $width [expr {$vddy + 0.4}]
 pin vss met1 13 [expr {$width - 1.0}] [expr {$vssy - 0.4}] $width [expr {$vssy + 0.4}]
 
