@@ -22,9 +22,7 @@ xcore vg vg vg amp_out hold vref ibias_ota amp_rst_t amp_rst_b sample_t sample_b
 xbuffer hold_buf out out ibias_buf vdd vss wascol_buffer
 xbias ibias_ota ibias_buf vdd vss wascol_bias
 
-* wire estimates between the core cells and out to the buffer
-cw_vg vg vss 5f
-cw_amp amp_out vss 10f
+* wire estimates from the core out to the buffer
 rw_hold hold hold_buf 20
 cw_hold hold_buf vss 10f
 cw_out out vss 20f
