@@ -97,17 +97,22 @@ proc wire {name nets map} {
     }
 }
 
+# One strip extended to a height
+proc stripto {name i y} {
+    set x [strip $name $i]
+    if {$y > [geo $name top]} {
+        vstrip $x [geo $name top] $y
+    } else {
+        vstrip $x $y [geo $name bot]
+    }
+}
+
 # Strips of one net joined to a height (rail, tap strip or gate bar)
 proc extend {name nets net y} {
     set i 0
     foreach n $nets {
         if {$n eq $net} {
-            set x [strip $name $i]
-            if {$y > [geo $name top]} {
-                vstrip $x [geo $name top] $y
-            } else {
-                vstrip $x $y [geo $name bot]
-            }
+            stripto $name $i $y
         }
         incr i
     }
@@ -131,227 +136,266 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Floorplan
-
-set left 8.5
-set width 62.3
-set rightx [expr {$left + $width}]
-
-# vertical metal1 lines in the side channels
-set pitch 0.6
-set k 0
-foreach net {vss vdd vbp vcp vcn vcas vcna tail fold1} {
-    set line($net) [expr {0.9 + $k * $pitch}]
-    incr k
+proc line {x y1 y2} {
+    rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
-set k 0
-foreach net {drain1 drain2 fold2 mirror out} {
-    set line($net) [expr {$rightx + 0.9 + $k * $pitch}]
-    incr k
-}
-set edge [expr {$rightx + 0.9 + 5 * $pitch + 0.4}]
 
 set nfet nfet_01v8
 set pfet pfet_01v8_lvt
 
-# Row N3: tail and bias sinks, one device with ibias on the gate
-set ndiff3 1.4
-place bias $nfet 6.25 1 48 $left [expr {$ndiff3 - 0.13}] 1 0
-set biasnets {}
-foreach d {tail tail tail tail tail vbp tail tail tail vcp tail ibias ibias tail vcp tail tail tail vbp tail tail tail tail tail} {
-    lappend biasnets vss $d
-}
-lappend biasnets vss
-wire bias $biasnets {tail 2.3 vbp 3.9 vcp 5.5}
-extend bias $biasnets vss 0.8
-extend bias $biasnets ibias [padtop bias]
-set y [padtop bias]
-bar [expr {$left - 0.8}] [expr {[finger bias 47] + 0.48}] $y
-tap ibias [expr {$left - 0.5}] $y
-set pin(ibias) [list $y left]
+# Floorplan. Every pfet finger has the schematic's width, because the lvt
+# model's current depends strongly on it. The fold, mirror and out nodes are
+# joined by straight strips and short tracks, bias nets use the left channel.
 
-# Row N2: input pair, 1D common centroid of single-finger units with dummies
-set ndiff2 10.14
-set unitpitch 1.2
-set pairx [expr {$rightx - 2.0 - 18 * $unitpitch}]
-set y2 [expr {$ndiff2 - 0.44}]
-set inpy [expr {$y2 + 7.5 + 0.44 + 0.275 + 0.11}]
-set inny [expr {$inpy + 0.6}]
+set edge 63.8
+set left 5.0
+set ptop 40.4
+set railtop [expr {$ptop + 1.9}]
+set raily [expr {$ptop + 1.3}]
+set pitch 0.6
 set k 0
-foreach unit {D A B B A B A A B A B B A B A A B D} {
-    set name pair$k
-    set x [expr {$pairx + $k * $unitpitch}]
-    place $name $nfet 7.5 0.2 1 $x $y2 1 1
-    set fx [finger $name 0]
-    set ptop [padtop $name]
-    set pbottom [padbottom $name]
-
-    # the unused gate pad alone is under the metal1 minimum area
-    if {$unit eq "D"} {
-        rect m1 [expr {$fx - 0.145}] [expr {$ptop - 0.115}] [expr {$fx + 0.145}] [expr {$ptop + 0.24}]
-    } else {
-        rect m1 [expr {$fx - 0.145}] [expr {$pbottom - 0.24}] [expr {$fx + 0.145}] [expr {$pbottom + 0.115}]
-    }
-    switch $unit {
-        A {
-            wire $name {tail drain1} {tail 11.0 drain1 13.0}
-            rect m1 [expr {$fx - 0.145}] [expr {$ptop - 0.115}] [expr {$fx + 0.145}] [expr {$inpy + 0.22}]
-            tap inp $fx $inpy
-        }
-        B {
-            wire $name {tail drain2} {tail 11.0 drain2 15.0}
-            rect m1 [expr {$fx - 0.145}] [expr {$ptop - 0.115}] [expr {$fx + 0.145}] [expr {$inny + 0.22}]
-            tap inn $fx $inny
-        }
-        D {
-            # gate, source and drain shorted to the tap strip below
-            rect m1 $x [expr {[padbottom $name] - 0.115}] [expr {$x + 0.78}] [expr {[geo $name bot] + 0.3}]
-            rect m1 [expr {$x + 0.24}] 8.9 [expr {$x + 0.54}] [expr {[padbottom $name]}]
-            mcon [expr {$x + 0.39}] 8.9
-        }
-    }
+foreach net {vss vdd vbp vcn vcas} {
+    set line($net) [expr {0.9 + $k * $pitch}]
     incr k
 }
-set pin(inp) [list $inpy left]
-set pin(inn) [list $inny right]
+set line(vcp) 63.0
 
-# Row N1: input cascodes XM1C/XM2C (ABBA), diode stack and XMNB
-set ndtop1 26.43
-place xmnb $nfet 3 1 1 $left [expr {$ndtop1 - 3 - 0.13}] 1 0
-place xmd1 $nfet 5 1 2 [expr {[right xmnb] + 1.2}] [expr {$ndtop1 - 5 - 0.13}] 1 0
-place xmd2 $nfet 5 1 2 [expr {[right xmd1] + 1.2}] [expr {$ndtop1 - 5 - 0.13}] 1 0
-set map1 {fold1 22.4 drain1 21.2 vcas 24.5 vss 25.2 drain2 25.2 vcna 25.9 vcasd 25.9 fold2 25.9}
-wire xmnb {vss vcna} $map1
-wire xmd1 {vss vcasd vss} $map1
-extend xmd1 {vss vcasd vss} vcasd [padtop xmd1]
-bar [expr {[finger xmd1 0] - 0.48}] [expr {[finger xmd1 1] + 0.48}] [padtop xmd1]
-wire xmd2 {vcasd vcas vcasd} $map1
-extend xmd2 {vcasd vcas vcasd} vcas [padtop xmd2]
-set y [padtop xmnb]
-bar [expr {$left - 0.8}] [expr {[finger xmnb 0] + 0.48}] $y
-tap vcn [expr {$left - 0.5}] $y
-
-set cascx [expr {$pairx + 3.0}]
-set k 0
-foreach unit {A B B A} {
-    set name casc$k
-    place $name $nfet 6 0.3 2 [expr {$cascx + $k * 2.0}] [expr {$ndtop1 - 6 - 0.13}] 1 0
-    if {$unit eq "A"} {
-        wire $name {drain1 fold1 drain1} $map1
-    } else {
-        wire $name {drain2 fold2 drain2} $map1
-    }
-    incr k
-}
-bar [expr {[finger xmd2 0] - 0.48}] [expr {[finger casc3 1] + 0.145}] [padtop xmd2]
-
-# Row N4: mirror XMN5/XMN6, cascodes XMN3/XMN4 (ABBA) and XMNC
-set ndiff4 28.9
-set map4 {vss 29.2 mirror 29.2 sink1 29.8 sink2 30.4 vcna 31.0 out 31.0}
-set mirrorx [expr {$left + 20.0}]
-place xmnc $nfet 2.5 0.5 4 [expr {$mirrorx - 4.7}] [expr {$ndiff4 - 0.13}] 1 0
-set ncnets {vcna vcn vcna vcn vcna}
-wire xmnc $ncnets $map4
-extend xmnc $ncnets vcn [padtop xmnc]
-place sinks $nfet 2.5 0.5 8 $mirrorx [expr {$ndiff4 - 0.44}] 0 1
-set sinknets {vss sink1 vss sink2 vss sink2 vss sink1 vss}
-wire sinks $sinknets $map4
-set y [padbottom sinks]
-set gapx [expr {[right sinks] + 0.7}]
-bar [expr {[finger sinks 0] - 0.23}] [expr {$gapx + 0.13}] $y
-tap mirror $gapx $y
-
-set k 0
-foreach unit {A B B A} {
-    set name ncas$k
-    place $name $nfet 2.5 0.5 2 [expr {[right sinks] + 1.4 + $k * 2.3}] [expr {$ndiff4 - 0.13}] 1 0
-    if {$unit eq "A"} {
-        wire $name {sink1 mirror sink1} $map4
-    } else {
-        wire $name {sink2 out sink2} $map4
-    }
-    incr k
-}
-set y [padtop xmnc]
-bar [expr {$left - 0.8}] [expr {[finger ncas3 1] + 0.23}] $y
-tap vcn [expr {$left - 0.5}] $y
-
-# Row P2: XMPA, XMPC and the pfet cascodes XMP3/XMP4 (ABBA)
-set pdiff2 34.3
-set map2 {vcpa 34.8 out 34.8 fold1 35.5 fold2 36.2 mirror 36.9}
-place xmpa $pfet 1 1.5 1 $left [expr {$pdiff2 - 0.31}] 1 0
-wire xmpa {vdd vcpa} $map2
-extend xmpa {vdd vcpa} vdd 33.3
-mcon [strip xmpa 0] 33.3
-place xmpc $pfet 3.5 0.7 4 [expr {[right xmpa] + 0.5}] [expr {$pdiff2 - 0.31}] 1 0
-set pcnets {vcpa vcp vcpa vcp vcpa}
-wire xmpc $pcnets $map2
-set k 0
-foreach unit {A B B A} {
-    set name pcas$k
-    place $name $pfet 3.5 0.7 2 [expr {$left + 26.0 + $k * 3.1}] [expr {$pdiff2 - 0.31}] 1 0
-    if {$unit eq "A"} {
-        wire $name {fold1 mirror fold1} $map2
-    } else {
-        wire $name {fold2 out fold2} $map2
-    }
-    incr k
-}
-set y [padtop xmpc]
-extend xmpc $pcnets vcp $y
-set fx [finger xmpa 0]
-rect m1 [expr {$fx - 0.73}] [expr {[padtop xmpa] - 0.115}] [expr {$fx + 0.73}] [expr {$y + 0.115}]
-bar [expr {$left - 0.8}] [expr {[finger pcas3 1] + 0.33}] $y
-tap vcp [expr {$left - 0.5}] $y
-
-# Row P1: top current sources, one device with vbp on the gate
-set pdiff1 39.24
-place tops $pfet 5 2 26 $left [expr {$pdiff1 - 0.5}] 0 1
+# XMP1/XMP2: one row of 5 um fingers, gate bar on top, drains down to the fold tracks
+set fold1y [expr {$ptop - 4.2}]
+set fold2y [expr {$ptop - 6.5}]
+place tops $pfet 5 2 20 $left [expr {$ptop - 5 - 0.31}] 1 0
 set topnets {}
-foreach d {fold1 fold2 fold1 fold2 fold2 vcn vbp vcas fold1 fold1 fold2 fold1 fold2} {
+foreach d {fold1 fold2 fold2 fold1 fold2 fold1 fold1 fold2 fold2 fold1} {
     lappend topnets vdd $d
 }
 lappend topnets vdd
-wire tops $topnets {fold1 39.8 fold2 40.6 vcn 41.4 vcas 42.2}
-set y [padbottom tops]
-extend tops $topnets vbp $y
-bar [expr {$left - 0.8}] [expr {[finger tops 25] + 0.98}] $y
+wire tops $topnets [list fold1 $fold1y fold2 $fold2y]
+for {set i 1} {$i < 20} {incr i 2} {
+    if {[lindex $topnets $i] eq "fold2"} {
+        stripto tops $i [expr {$fold2y - 0.22}]
+    }
+}
+
+# sources straight up to the rail over the gate bar
+for {set i 0} {$i <= 20} {incr i 2} {
+    set x [strip tops $i]
+    via $x [expr {$ptop - 0.5}]
+    rect m2 [expr {$x - 0.2}] [expr {$ptop - 0.5}] [expr {$x + 0.2}] $raily
+    via $x $raily
+}
+set y [padtop tops]
+bar [expr {$left - 0.8}] [expr {[finger tops 19] + 0.98}] $y
 tap vbp [expr {$left - 0.5}] $y
 
-# Rails and taps
+# Cascodes XMP3/XMP4, XMPC and XMPA at the right end of the row
+place xmp3 $pfet 14 0.7 1 52.5 [expr {$ptop - 14 - 0.31}] 1 0
+place xmp4 $pfet 14 0.7 1 54.7 [expr {$ptop - 14 - 0.31}] 1 0
+place xmpc $pfet 14 0.7 1 57.4 [expr {$ptop - 14 - 0.31}] 1 0
+tap fold1 [strip xmp3 0] $fold1y
+tap fold2 [strip xmp4 1] $fold2y
+stripto xmpc 1 [padtop xmpc]
+set y [padtop xmp3]
+bar [expr {[finger xmp3 0] - 0.33}] [expr {[strip xmpc 1] + 0.115}] $y
+tap vcp [expr {([right xmp4] + [geo xmpc x]) / 2.0}] $y
+hit vcp $y $line(vcp)
 
-set railtop 45.5
-extend tops $topnets vdd [expr {$railtop - 0.8}]
-rect m1 0 [expr {$railtop - 0.8}] $edge $railtop
-ntap 0.4 [expr {$edge - 0.4}] [expr {$railtop - 0.4}]
+# XMPA sits under the rail with its gate pad tied to XMPC's drain
+place xmpa $pfet 1 1.5 1 59.6 [expr {$ptop - 1 - 0.5}] 0 1
+set y [padbottom xmpa]
+rect m1 [expr {[strip xmpc 1] - 0.115}] [expr {$y - 0.115}] [expr {[finger xmpa 0] + 0.73}] [expr {$y + 0.115}]
+stripto xmpa 1 [expr {$railtop - 1.0}]
+tap vcpa [strip xmpc 0] [expr {$ptop - 0.5}]
+tap vcpa [strip xmpa 0] [expr {$ptop - 0.5}]
+
+# Bias sources XMPB/XMPN/XMPS below the left end of the row, in the same well
+set biastop [expr {$ptop - 8.0}]
+place biasp $pfet 5 2 6 $left [expr {$biastop - 5 - 0.31}] 1 0
+set biaspnets {vdd vbp vdd vcn vdd vcas vdd}
+wire biasp $biaspnets [list vdd [expr {$biastop - 4.4}] vcn [expr {$biastop - 2.9}] vcas [expr {$biastop - 1.4}]]
+stripto biasp 1 [padtop biasp]
+set y [padtop biasp]
+bar [expr {$left - 0.8}] [expr {[finger biasp 5] + 0.98}] $y
+tap vbp [expr {$left - 0.5}] $y
+
+# N band under the row: cascodes XM1C/XM2C with drains up to the fold tracks
+set ntop [expr {$ptop - 7.4}]
+place casc1 $nfet 12 0.3 2 [expr {[strip tops 19] - 0.735}] [expr {$ntop - 12 - 0.44}] 0 1
+place casc2 $nfet 12 0.3 2 [expr {[strip tops 17] - 0.735}] [expr {$ntop - 12 - 0.44}] 0 1
+set drain1x 39.8
+set drain2x 40.4
+wire casc1 {drain1 fold1 drain1} [list drain1 [expr {$ntop - 3.0}]]
+wire casc2 {drain2 fold2 drain2} [list drain2 [expr {$ntop - 5.0}]]
+hit drain1 [expr {$ntop - 3.0}] $drain1x
+hit drain2 [expr {$ntop - 5.0}] $drain2x
+stripto casc1 1 [geo tops bot]
+stripto casc2 1 [geo tops bot]
+set vcasy [padbottom casc1]
+bar [expr {[finger casc2 0] - 0.145}] [expr {[finger casc1 1] + 0.145}] $vcasy
+tap vcas [expr {([right casc2] + [geo casc1 x]) / 2.0}] $vcasy
+
+# Diode stack, XMNC and XMNB
+set vcny 15.225
+place xmnb $nfet 3 1 1 22.0 [expr {$ntop - 3 - 0.44}] 0 1
+place xmnc $nfet 10 0.5 1 24.4 [expr {$ntop - 10 - 0.44}] 0 1
+place xmd1 $nfet 10 1 1 27.0 [expr {$ntop - 10 - 0.44}] 0 1
+place xmd2 $nfet 10 1 1 29.4 [expr {$ntop - 10 - 0.44}] 0 1
+set map [list vss [expr {$ntop - 0.9}] vcna [expr {$ntop - 1.6}] vcasd [expr {$ntop - 2.3}]]
+wire xmnb {vss vcna} $map
+wire xmnc {vcna vcn} $map
+wire xmd1 {vss vcasd} $map
+wire xmd2 {vcasd vcas} $map
+
+# single-finger diodes: the bar reaches over to the drain strip
+foreach name {xmnc xmd1 xmd2} {
+    stripto $name 1 [padbottom $name]
+    bar [expr {[finger $name 0] - [geo $name half]}] [expr {[strip $name 1] + 0.115}] [padbottom $name]
+}
+stripto xmnc 1 [expr {$vcny - 0.22}]
+tap vcn [strip xmnc 1] $vcny
+stripto xmd2 1 [expr {$vcasy - 0.22}]
+tap vcas [strip xmd2 1] $vcasy
+set fx [finger xmnb 0]
+rect m1 [expr {$fx - 0.15}] [expr {$vcny - 0.22}] [expr {$fx + 0.15}] [padbottom xmnb]
+tap vcn $fx $vcny
+
+# Mirror XMN5/XMN6 and cascodes XMN3/XMN4, each drain straight under its pfet
+set mtop [expr {$ptop - 14.9}]
+place sinks $nfet 10 0.5 2 50.41 [expr {$mtop - 10 - 0.13}] 1 0
+place xmn3 $nfet 10 0.5 1 [expr {[strip xmp3 1] - 0.935}] [expr {$mtop - 10 - 0.44}] 0 1
+place xmn4 $nfet 10 0.5 1 [expr {[strip xmp4 0] - 0.145}] [expr {$mtop - 10 - 0.44}] 0 1
+set map {sink1 17.0 sink2 18.0}
+wire sinks {sink1 vss sink2} $map
+wire xmn3 {sink1 mirror} $map
+wire xmn4 {out sink2} $map
+stripto xmn3 1 [geo xmp3 bot]
+stripto xmn4 0 [geo xmp4 bot]
+bar [expr {[finger sinks 0] - 0.23}] [expr {[strip xmn3 1] + 0.115}] [padtop sinks]
+bar [expr {[finger xmn3 0] - 0.23}] [expr {[right xmn4] + 0.6}] $vcny
+tap vcn [expr {[right xmn4] + 0.4}] $vcny
+set outy 16.3
+tap out [strip xmn4 0] $outy
+
+# Input pair: ABBA BAAB units of two fingers, dummies at both ends
+set pairtop 12.4
+set pairbottom 4.9
+set inpy [expr {$pairtop + 0.385}]
+set inny [expr {$inpy + 0.6}]
+set inpby [expr {$pairbottom - 0.385}]
+set innby [expr {$inpby - 0.6}]
+set inpx 41.0
+set count 0
+set x 41.5
+foreach unit {D A B B A B A A B D} {
+    set name pair[incr count]
+    if {$unit eq "D"} {
+        place $name $nfet 7.5 0.2 1 $x [expr {$pairbottom - 0.44}] 1 1
+        set fx [finger $name 0]
+        rect m1 [expr {$fx - 0.145}] [expr {[padtop $name] - 0.115}] [expr {$fx + 0.145}] [expr {[padtop $name] + 0.24}]
+        rect m1 $x [expr {[padbottom $name] - 0.115}] [expr {$x + 0.78}] [expr {$pairbottom + 0.3}]
+        rect m1 [expr {$x + 0.24}] 3.0 [expr {$x + 0.54}] [padbottom $name]
+        mcon [expr {$x + 0.39}] 3.0
+        set x [expr {$x + 0.78 + 0.6}]
+        continue
+    }
+    place $name $nfet 7.5 0.2 2 $x [expr {$pairbottom - 0.44}] 1 1
+    if {$unit eq "A"} {
+        set gate inp
+        set net drain1
+        set high $inpy
+        set low $inpby
+    } else {
+        set gate inn
+        set net drain2
+        set high $inny
+        set low $innby
+    }
+    wire $name [list tail $net tail] [list tail 5.6 $net [expr {$unit eq "A" ? 7.9 : 10.2}]]
+    set fx [finger $name 1]
+    rect m1 [expr {$fx - 0.145}] [expr {[padtop $name] - 0.115}] [expr {$fx + 0.145}] [expr {$high + 0.22}]
+    tap $gate $fx $high
+    set fx [finger $name 0]
+    rect m1 [expr {$fx - 0.145}] [expr {$low - 0.22}] [expr {$fx + 0.145}] [expr {[padbottom $name] + 0.115}]
+    tap $gate $fx $low
+    set x [expr {$x + 1.27 + 0.6}]
+}
+set innx [expr {$x - 0.6 + 0.48}]
+hit drain1 7.9 $drain1x
+hit drain2 10.2 $drain2x
+foreach {gate x} [list inp $inpx inn $innx] {
+    set high [expr {$gate eq "inp" ? $inpy : $inny}]
+    set low [expr {$gate eq "inp" ? $inpby : $innby}]
+    tap $gate $x $high
+    tap $gate $x $low
+    line $x [expr {$low - 0.22}] [expr {$high + 0.22}]
+}
+foreach {net x top bottom} [list drain1 $drain1x [expr {$ntop - 3.0}] 7.9 drain2 $drain2x [expr {$ntop - 5.0}] 10.2] {
+    via $x $top
+    via $x $bottom
+    line $x [expr {$bottom - 0.22}] [expr {$top + 0.22}]
+}
+
+# Tail and bias sinks: one device with ibias on the gate
+place bias $nfet 12.5 1 24 $left 1.27 1 0
+set biasnets {}
+foreach d {tail tail tail vbp tail tail ibias tail tail vcp tail tail} {
+    lappend biasnets vss $d
+}
+lappend biasnets vss
+wire bias $biasnets {vcp 2.0 tail 5.6 vbp 9.0}
+extend bias $biasnets vss 0.8
+extend bias $biasnets ibias [padtop bias]
+set y [padtop bias]
+bar [expr {$left - 0.8}] [expr {[finger bias 23] + 0.48}] $y
+tap ibias [expr {$left - 0.5}] $y
+
+# Rails, taps and wells
+
+rect m1 0 [expr {$railtop - 1.0}] $edge [expr {$railtop - 0.2}]
+ntap 0.4 [expr {$edge - 0.4}] $raily
 rect m1 0 0 $edge 0.8
 ptap 0.4 [expr {$edge - 0.4}] 0.4
-foreach x [list 1.5 [expr {$edge - 1.5}]] {
-    foreach y {0.4 45.1} {
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-}
-for {set x 4.0} {$x < $edge - 2.0} {set x [expr {$x + 3.0}]} {
-    foreach y {0.4 45.1} {
+for {set x 1.2} {$x < $edge - 0.5} {set x [expr {$x + 2.5}]} {
+    foreach y [list 0.4 $raily] {
         rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 }
 
-foreach y {8.9 19.6 27.6} {
-    ptap [expr {$line(vss) - 0.3}] [expr {$rightx + 0.3}] $y
-    mcon $line(vss) $y
-    hit vss $y $line(vss)
-}
-ntap [expr {$line(vdd) - 0.3}] [expr {$rightx + 0.3}] 33.3
-mcon $line(vdd) 33.3
-hit vdd 33.3 $line(vdd)
-rect nwell 0 32.6 $edge [expr {$railtop + 0.3}]
+ptap [expr {$line(vss) - 0.3}] 37.0 16.0
+mcon $line(vss) 16.0
+hit vss 16.0 $line(vss)
+ptap 39.5 61.0 14.2
+ptap 40.5 61.0 3.0
+foreach y {3.0 14.2} {mcon 60.5 $y}
+line 60.5 0.4 14.35
+stripto sinks 1 14.2
+mcon [strip sinks 1] 14.2
 
-# out is brought to the right edge next to inn
-set pin(out) [list 19.8 right]
-hit out 19.8 $line(out)
+# substrate tap along the top of the cascode row
+set y [expr {$ntop + 0.65}]
+ptap 21.0 50.2 $y
+stripto xmnb 0 $y
+mcon [strip xmnb 0] $y
 
-# Tracks, channel lines and pins
+ntap [expr {$line(vdd) - 0.3}] 19.5 26.7
+mcon $line(vdd) 26.7
+hit vdd 26.7 $line(vdd)
+
+# well tap beside the cascodes, tied up to the rail
+ntap 59.7 62.6 29.0
+mcon 62.35 29.0
+line 62.35 28.85 [expr {$railtop - 0.6}]
+
+rect nwell 0 [expr {$ptop - 5.4}] $edge $railtop
+rect nwell 52.0 [expr {$ptop - 14.4}] $edge [expr {$ptop - 5.4}]
+rect nwell 0 26.2 20.0 [expr {$ptop - 5.4}]
+
+# Pins: ibias and inp on the left, inn and out on the right
+set pin(ibias) [list [padtop bias] left]
+set pin(inp) [list $inpy left]
+set pin(inn) [list $inny right]
+set pin(out) [list $outy right]
+
+# Tracks and channel lines
 
 foreach key [array names tracks] {
     lassign $key net y
@@ -365,23 +409,24 @@ foreach key [array names tracks] {
         }
         lassign $span($net) ylow yhigh
         set span($net) [list [expr {min($ylow, $y)}] [expr {max($yhigh, $y)}]]
-        if {$y != 33.3 && !($net eq "vss" && ($y == 8.9 || $y == 19.6 || $y == 27.6))} {
+        if {!($net eq "vss" && $y == 16.0) && !($net eq "vdd" && $y == 26.7)} {
             via $x $y
         }
     }
     if {[info exists pin($net)] && [lindex $pin($net) 0] == $y} {
         if {[lindex $pin($net) 1] eq "left"} {set low 0.22} else {set high [expr {$edge - 0.22}]}
     }
+    # the fold tracks are kept narrow for the fold pole
+    set half [expr {$net in {fold1 fold2} ? 0.1 : 0.15}]
     if {$low != $high} {
-        rect m2 [expr {$low - 0.22}] [expr {$y - 0.15}] [expr {$high + 0.22}] [expr {$y + 0.15}]
+        rect m2 [expr {$low - 0.22}] [expr {$y - $half}] [expr {$high + 0.22}] [expr {$y + $half}]
     }
 }
 set span(vss) [list 0.4 [lindex $span(vss) 1]]
-set span(vdd) [list [lindex $span(vdd) 0] [expr {$railtop - 0.4}]]
+set span(vdd) [list [lindex $span(vdd) 0] $raily]
 foreach net [array names span] {
     lassign $span($net) ylow yhigh
-    set x $line($net)
-    rect m1 [expr {$x - 0.15}] [expr {$ylow - 0.22}] [expr {$x + 0.15}] [expr {$yhigh + 0.22}]
+    line $line($net) [expr {$ylow - 0.22}] [expr {$yhigh + 0.22}]
 }
 
 # Port patches and labels
@@ -391,12 +436,11 @@ foreach net {inp inn out ibias} {
     lassign $pin($net) y side
     if {$side eq "left"} {set x1 0} else {set x1 [expr {$edge - 0.6}]}
     rect m2 $x1 [expr {$y - 0.3}] [expr {$x1 + 0.6}] [expr {$y + 0.3}]
-    box [um $x1] [um [expr {$y - 0.3}]] [um [expr {$x1 + 0.6}]] [um [expr {$y + 0.3}]]
     label $net FreeSans 0.5 0 0 0 c metal2
     port make $order
     incr order
 }
-foreach {net y} [list vdd [expr {$railtop - 0.4}] vss 0.4] {
+foreach {net y} [list vdd $raily vss 0.4] {
     box [um [expr {$edge / 2.0 - 0.3}]] [um [expr {$y - 0.3}]] [um [expr {$edge / 2.0 + 0.3}]] [um [expr {$y + 0.3}]]
     label $net FreeSans 0.5 0 0 0 c metal1
     port make $order
