@@ -22,23 +22,22 @@ xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 * Reference: a second column at the third point's levels, reset and select
-* open, Vref and amp_out held, a 5 mV sine at 1 MHz on vg; the capacitance is
-* the quadrature part of its current. A lone Ca at the same levels gives the
-* part that is taken off. An .ac after the transient is not used because
+* open, Vref held. A 5 mV sine at 1 MHz on vg gives all the capacitance at vg
+* from the quadrature part of its current, and a 5 mV sine at 1.5 MHz on
+* amp_out gives, from the same current, the feedback capacitance between vg
+* and amp_out (Ca with its plate and strap capacitance and the open reset
+* switch), which is taken off. An .ac after the transient is not used because
 * d_cosim is set up again with no ports for a second analysis.
 vref_ac vref_ac 0 {vref - 0.0875}
 vvg_ac vg_ac 0 sin({vref - 0.0875} 5m 1meg)
-vamp_ac amp_out_ac 0 0.5
+vamp_ac amp_out_ac 0 sin(0.5 5m 1.5meg)
 vlow_ac low_ac 0 0
 vhigh_ac high_ac 0 {vdd}
 xcol_ac out_ac vg_ac amp_out_ac low_ac low_ac high_ac low_ac vr vref_ac vdi vtest vdd 0 wascol_column
 cload_ac out_ac 0 5p
-vca_top ca_top 0 sin({vref - 0.0875} 5m 1meg)
-vca_bot ca_bot 0 0.5
-xca_ref ca_top ca_bot wascol_ca
 
 .control
-save v(out) v(sample) v(vref) v(vg) i(vvg_ac) i(vca_top)
+save v(out) v(sample) v(vref) v(vg) i(vvg_ac)
 tran 1n 6.2u 0 10n
 echo "step vref_v vout_v vg_v" > testmode_points.txt
 let k = 1
@@ -58,14 +57,16 @@ while k <= 5
   let k = k + 1
 end
 
-* C = -2/(T A omega) * integral of i cos(omega t) over whole periods
+* C = -2/(T A omega) * integral of i cos(omega t) over whole periods; the
+* window holds 4 periods of the vg drive and 6 of the amp_out drive
 let omega = 2*pi*1e6
+let omega_amp = 2*pi*1.5e6
 let i_vg_cos = i(vvg_ac)*cos(omega*time)
-let i_ca_cos = i(vca_top)*cos(omega*time)
-meas tran q_vg integ i_vg_cos from=1u to=6u
-meas tran q_ca integ i_ca_cos from=1u to=6u
-let c_total = -2*q_vg/(5u*5m*omega)
-let c_a = -2*q_ca/(5u*5m*omega)
+let i_amp_cos = i(vvg_ac)*cos(omega_amp*time)
+meas tran q_vg integ i_vg_cos from=1u to=5u
+meas tran q_amp integ i_amp_cos from=1u to=5u
+let c_total = -2*q_vg/(4u*5m*omega)
+let c_a = 2*q_amp/(4u*5m*omega_amp)
 let cx_pf = 1e12*(c_total - c_a)
 let ca_pf = 1e12*c_a
 echo "cx_pf ca_pf" > testmode_ac.txt
