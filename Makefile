@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout clean
+.PHONY: all rtl logic pytest signoff test readout crossings clean
 
 all: rtl
 
@@ -35,6 +35,10 @@ signoff: rtl
 	done
 
 test: pytest signoff
+
+# Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
