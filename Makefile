@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout clean
+.PHONY: all rtl logic pytest signoff test readout crossings clean
 
 all: rtl
 
@@ -28,7 +28,7 @@ pytest:
 readout: rtl
 	signoff sim signoff/wascol.toml readout --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(RUNS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
@@ -57,6 +57,10 @@ layout-png: layout
 	else \
 	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/wascol_core.gds -rd png=doc/wascol_core.png; \
 	fi
+
+# Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
