@@ -146,3 +146,88 @@ Replica noise on the test gate
    The bench's replica passed its own noise to vtest and raised the test
    current's noise from 0.45 to 0.62 mV. vtest now has a 1 uF bench
    capacitor, as a tester's bias line has.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+These entries were met while closing the corners and drawing the core. The
+corner named with each figure is a locked corner or one of the crossing
+corners of ``signoff/wascol_crossings.toml``; the run is named with it.
+
+Dark leakage out of pix at ff, 85 C, 1.62 V
+   With the select open, pix lost 32.5 mV over 12.5 us at that corner
+   (``pixel_dark``, schematic), 1.3 nA through the pix-side lvt pfet, whose
+   gate sits only 0.12 V above pix at Vr = 1.5 V while its other side was
+   clamped at vref. Three attempts were made and recorded:
+
+   1. A longer pix-side device (24/1 um in place of 8/0.5 um): 12.8 mV, with
+      the select's Ron at ss_cold unchanged (14.6 kOhm).
+   2. Two 32/1 um devices in series on the pix side: 7.4 mV, Ron 19.9 kOhm
+      at ss_cold, too near the 20 kOhm row for what it bought.
+   3. Three devices in series with the node next to pix (hi) held at vr by a
+      full-Vt pfet while the row is unselected, and mid held at vref as
+      before: 0.55 mV with a 32/1 um pix-side device.
+
+   The third was kept. Its first sizing put 40 um2 of select gate in the
+   transfer path, whose channel charge lifted the zero level from 0.32 to
+   0.385 V at tt and 0.416 V at ff_hot, with full scale at 0.997 V there
+   (``readout``, schematic). The pix-side device went back to 8/0.5 um, the
+   middle one is 8/0.35 um (its leakage only runs from vr into vref), and the
+   hi hold is 2/0.35 um so that the middle device's leakage moves hi by
+   under 0.2 mV. The droop is 0.815 mV at that corner
+   (``signoff run signoff/wascol_crossings.toml``), and the select's Ron at
+   ss_cold is 18.2 kOhm against 20. Cint was trimmed (l from 6.4 to 6.21 um)
+   for the changed parasitics. With signal at the same corner the pix-side
+   device now leaks into pix from hi: 20 nA over 12.5 us moved pix by
+   469 mV against 503 mV at 1.98 V (a hand-run ngspice deck on the pixel,
+   schematic), about 7% of the signal at that crossing only.
+
+Supply order
+   With Vr and Vref applied 1 us before vdd (``supply_order``), Vr sources
+   10.6 mA at ss_cold through the pixel and bus pfet junctions into their
+   unpowered wells. The first zero row read after vdd is up is 13.2 mV low
+   there, because the pixel's mid node is left at 1.71 V and its clamp
+   (an nfet with 0.72 V of gate drive to vref at ss_cold) cannot pull it back
+   in 2 us. The operating conditions state the order instead: vdd first, or
+   Vr and Vref at most vdd + 0.3 V.
+
+Noise below 10 kHz
+   The noise estimate started at 10 kHz on the grounds that the row reset
+   takes slow noise back. It does so only for the part of the amplifier's
+   noise that the transfer gain carries. The bench now integrates from 10 Hz
+   as well, with the transfer choke raised from 1e9 to 1e13 H (1e9 H is only
+   63 GOhm at 10 Hz against Ca's 32 GOhm), and the row takes the larger.
+
+Charge amplifier layout and the reset phase margin
+   The first drawn amplifier routed the folding and mirror nodes through side
+   channels (33 fF on each folding node) and gave 55.5 degrees in reset at
+   ss_hot on the extracted core. Direct drain drops and short folding tracks
+   brought it back to 60.5 degrees. Drawing an lvt pfet with other finger
+   widths than the schematic's changed its current by up to 47%, because
+   ngspice under signoff runs with ``ngbehavior=hsa``, where the finger count
+   of pfet_01v8_lvt enters the model; every lvt pfet is drawn at the
+   schematic's W/nf.
+
+Coupling from amp_out to hold
+   The single transmission gate of the first drawn S&H gave 1.23 fF from
+   amp_out to hold in the extraction, from its own source and drain strips,
+   against the 0.3 fF budget. The S&H is now a T-switch with the middle node
+   clamped to vref while holding, which reads 0.0032 fF.
+
+Ca and Magic's plate capacitance
+   Magic adds about 0.09 fF/um2 between a MIM's plates on top of the device
+   (9.5 fF on a 10 um square MIM, 35.8 fF on a 20 um one), plus the straps.
+   The feedback capacitance in the extracted core was 4.5% high, enough to
+   take the typical conversion gain below its window. Ca's MIM was trimmed
+   from 15.66 to 15.28 um, so that the MIM's model value (476.2 fF at tt)
+   and the extracted capacitance between vg (with vg_sw) and amp_out
+   (24.1 fF) come to 500.3 fF. Where that plate capacitance is an artefact of
+   the extraction, silicon will show the gain about 4.5% high; the test mode
+   measures Cx against the same Ca either way.
+
+Test-mode reference with a drawn Ca
+   The AC reference took Ca off as a lone schematic MIM, which no longer
+   matched the extracted core's feedback capacitance, and the fit read 7.8%
+   off at tt. The reference now drives amp_out with its own sine and takes
+   off the capacitance it measures between vg and amp_out (0.5006 pF at tt),
+   which gives 1.58% (``testmode``, extracted core, tt).
