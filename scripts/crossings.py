@@ -104,17 +104,39 @@ def run_case(bench, corner):
 
 
 def parse(text, bench, corner):
-    """Figures and row verdicts from signoff sim's printout."""
-    figures = None
+    """Row verdicts from signoff sim's printout, and whether it read figures at all."""
+    figures_read = any(line.startswith(f"{bench} {corner}: ") for line in text.splitlines())
     verdicts = []
-    prefix = f"{bench} {corner}: "
     for line in text.splitlines():
-        if line.startswith(prefix):
-            figures = [item.strip() for item in line[len(prefix):].split(", ")]
         match = re.match(r"row (\S+), (met|missed)(?: on the schematic)?: (.*?)(?: at " + re.escape(corner) + r")?$", line)
         if match:
             verdicts.append((match.group(1), match.group(2), match.group(3)))
-    return figures, verdicts
+    return figures_read, verdicts
+
+
+def printed_figures(bench, corner):
+    """Every "name = number" line that the deck printed, in order; a range where repeated.
+
+    signoff's own summary line shortens long lists, so the table reads the deck's log.
+    """
+    log = f"{WORK}/runs/{bench}.{corner}/spec/{bench}/{corner}/run.log"
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                try:
+                    values.setdefault(match.group(1), []).append(float(match.group(2)))
+                except ValueError:
+                    values.setdefault(match.group(1), []).append(match.group(2))
+    figures = []
+    for name, numbers in values.items():
+        if len(numbers) == 1 or len(set(map(str, numbers))) == 1:
+            figures.append(f"{name}={numbers[0]:.5g}" if isinstance(numbers[0], float) else f"{name}={numbers[0]}")
+        else:
+            numeric = [number for number in numbers if isinstance(number, float)]
+            figures.append(f"{name}={min(numeric):.5g}..{max(numeric):.5g}")
+    return figures
 
 
 def row_scope(rows):
@@ -178,6 +200,12 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
     text.append(
         "The MIM capacitors are the only kit passives in the column, so res and cap move\n"
         "together and only cap is listed.\n")
+    text.append(
+        "Note that the kit's skewed corners move the lvt pfet further than ss and ff do.\n"
+        "In its parameter files the lvt pfet's threshold magnitude grows by 149 mV at sf\n"
+        "and falls by 155 mV at fs, against 90 mV either way at ss and ff, and the nfet is\n"
+        "27 mV faster at sf and 27 mV slower at fs. So sf is the slowest corner for every\n"
+        "lvt pfet switch and fs the leakiest, whatever the corner names suggest.\n")
     body = [list(describe_corner(corner)) for corner in crossings["corner"]]
     text.append(rst_table(["Corner", "Process", "Supply (V)", "Temperature (C)", "MIM"], body, [22, 10, 12, 14, 10]))
 
@@ -255,7 +283,8 @@ def main():
         for future in concurrent.futures.as_completed(futures):
             bench, corner = futures[future]
             output, cpu = future.result()
-            figures, verdicts = parse(output, bench, corner)
+            figures_read, verdicts = parse(output, bench, corner)
+            figures = printed_figures(bench, corner) if figures_read else None
             results[(bench, corner)] = (figures, verdicts, cpu)
             state = "failed" if figures is None else "missed" if any(v[1] == "missed" for v in verdicts) else "held"
             print(f"{bench} {corner}: {state}, {cpu:.0f} s CPU", flush=True)
