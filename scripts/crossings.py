@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import datetime
+import json
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ CROSSINGS = "signoff/wascol_crossings.toml"
 COLUMN = "signoff/wascol.toml"
 WORK = "build/crossings"
 ROWS_CONFIG = f"{WORK}/wascol_rows.toml"
+RESULTS = f"{WORK}/results.json"
 DOC = "doc/crossings.rst"
 
 # shortest bench of each block, longest runs first
@@ -169,12 +171,12 @@ def rst_table(header, body, widths):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "signoff"],
                            capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes to circuit/ or bench/" if dirty else "")
+    return head + (" with uncommitted changes to circuit/, bench/ or signoff/" if dirty else "")
 
 
-def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
+def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, design):
     corners = [corner["name"] for corner in crossings["corner"]]
     misses = []
     failures = []
@@ -199,7 +201,12 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
     text.append("Corners\n-------\n")
     text.append(
         "The MIM capacitors are the only kit passives in the column, so res and cap move\n"
-        "together and only cap is listed.\n")
+        "together and only cap is listed. ss_1v62_cold and ss_1v62_hot are the column's\n"
+        "ss_cold and ss_hot, run again so that the new crossings stand beside them. For\n"
+        "passives against transistors we take 1.62 V and 85 C. Slow devices with the MIM\n"
+        "low settle slowest there, because gm is lowest hot and a low Ca cuts the\n"
+        "feedback factor. Fast devices with the MIM high leak most there, because the off\n"
+        "selects see the least gate drive at the low supply.\n")
     text.append(
         "Note that the kit's skewed corners move the lvt pfet further than ss and ff do.\n"
         "In its parameter files the lvt pfet's threshold magnitude grows by 149 mV at sf\n"
@@ -211,7 +218,7 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
 
     text.append("Run\n---\n")
     text.append(
-        f"Started {started:%Y-%m-%d %H:%M} UTC on commit {commit()}, {len(results)} runs, "
+        f"Started {started:%Y-%m-%d %H:%M} UTC on commit {design}, {len(results)} runs, "
         f"{cpu_total / 60:.1f} min of CPU and {wall_total / 60:.1f} min of wall time "
         f"with at most {MAX_JOBS} runs at once.\n")
 
@@ -255,14 +262,26 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--doc-only", action="store_true", help=f"write {DOC} again from {RESULTS}")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= MAX_JOBS:
         sys.exit(f"crossings: --jobs must be 1 to {MAX_JOBS}")
 
     crossings = load(CROSSINGS)
     column = load(COLUMN)
-    write_rows_config(crossings, column)
     scope = row_scope(rows_of(COLUMN) + crossings.get("spec", []))
+
+    if arguments.doc_only:
+        with open(RESULTS) as handle:
+            saved = json.load(handle)
+        results = {tuple(key.split(" ")): tuple(value) for key, value in saved["results"].items()}
+        started = datetime.datetime.fromisoformat(saved["started"])
+        misses, failures = write_doc(DOC, crossings, results, scope, started,
+                                     saved["cpu"], saved["wall"], saved["design"])
+        print(f"crossings: {DOC} written again from {RESULTS}")
+        return 1 if failures else 0
+
+    write_rows_config(crossings, column)
 
     corner_names = [corner["name"] for corner in crossings["corner"]]
     bench_names = [bench for bench, _ in BENCHES]
@@ -276,6 +295,7 @@ def main():
              for corner in corner_names if not arguments.corner or corner in arguments.corner]
 
     os.makedirs(f"{WORK}/logs", exist_ok=True)
+    design = commit()
     started = datetime.datetime.now(datetime.timezone.utc)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -293,7 +313,12 @@ def main():
 
     # a partial run leaves the committed table alone
     path = f"{WORK}/partial.rst" if arguments.bench or arguments.corner else DOC
-    misses, failures = write_doc(path, crossings, results, scope, started, cpu_total, wall)
+    if path == DOC:
+        with open(RESULTS, "w") as handle:
+            json.dump({"started": started.isoformat(), "cpu": cpu_total, "wall": wall, "design": design,
+                       "results": {f"{bench} {corner}": value for (bench, corner), value in results.items()}},
+                      handle)
+    misses, failures = write_doc(path, crossings, results, scope, started, cpu_total, wall, design)
     print(f"crossings: {len(results)} runs, {cpu_total:.0f} s CPU, {wall:.0f} s wall; "
           f"{len(misses)} rows missed, {len(failures)} runs failed; table in {path}")
     return 1 if failures else 0
