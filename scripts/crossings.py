@@ -110,9 +110,11 @@ def parse(text, bench, corner):
     figures_read = any(line.startswith(f"{bench} {corner}: ") for line in text.splitlines())
     verdicts = []
     for line in text.splitlines():
-        match = re.match(r"row (\S+), (met|missed)(?: on the schematic)?: (.*?)(?: at " + re.escape(corner) + r")?$", line)
+        match = re.match(r"row (\S+), ([^:]+): (.*?)(?: at " + re.escape(corner) + r")?$", line)
         if match:
-            verdicts.append((match.group(1), match.group(2), match.group(3)))
+            state = match.group(2).replace(" on the schematic", "")
+            detail = match.group(3).split("; if it is right")[0]
+            verdicts.append((match.group(1), state, detail))
     return figures_read, verdicts
 
 
@@ -239,8 +241,8 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, d
             for name, state, detail in verdicts:
                 note = scope.get(name, "")
                 lines.append(f"{name} {state}: {detail} ({note})")
-                if state == "missed" and note != "stretch":
-                    misses.append((bench, corner, name, detail, note))
+                if state != "met" and note != "stretch":
+                    misses.append((bench, corner, name, f"{state}: {detail}", note))
             body.append([corner, "\n".join(figures), "\n".join(lines) or "no row", f"{cpu:.0f}"])
         text.append(rst_table(["Corner", "Figures", "Rows", "CPU (s)"], body, [14, 34, 46, 6]))
 
@@ -250,7 +252,9 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, d
     else:
         body = [[bench, corner, name, detail, note] for bench, corner, name, detail, note in misses]
         body += [[bench, corner, "run failed", f"see {WORK}/logs/{bench}.{corner}.log", ""] for bench, corner in failures]
-        text.append(rst_table(["Bench", "Corner", "Row", "Figure and limit", "Row's corners"], body, [14, 16, 18, 36, 16]))
+        text.append("Every row that was missed or that signoff could not read is listed, with the\n"
+                    "corners where the row binds in CI.\n")
+        text.append(rst_table(["Bench", "Corner", "Row", "Verdict", "Row's corners"], body, [14, 16, 18, 36, 16]))
 
     with open(path, "w") as handle:
         handle.write("\n".join(text))
@@ -306,7 +310,7 @@ def main():
             figures_read, verdicts = parse(output, bench, corner)
             figures = printed_figures(bench, corner) if figures_read else None
             results[(bench, corner)] = (figures, verdicts, cpu)
-            state = "failed" if figures is None else "missed" if any(v[1] == "missed" for v in verdicts) else "held"
+            state = "failed" if figures is None else "held" if all(v[1] == "met" for v in verdicts) else "missed"
             print(f"{bench} {corner}: {state}, {cpu:.0f} s CPU", flush=True)
     wall = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     cpu_total = sum(cpu for _, _, cpu in results.values())
