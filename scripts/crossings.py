@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import datetime
+import json
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ CROSSINGS = "signoff/wascol_crossings.toml"
 COLUMN = "signoff/wascol.toml"
 WORK = "build/crossings"
 ROWS_CONFIG = f"{WORK}/wascol_rows.toml"
+RESULTS = f"{WORK}/results.json"
 DOC = "doc/crossings.rst"
 
 # shortest bench of each block, longest runs first
@@ -104,17 +106,41 @@ def run_case(bench, corner):
 
 
 def parse(text, bench, corner):
-    """Figures and row verdicts from signoff sim's printout."""
-    figures = None
+    """Row verdicts from signoff sim's printout, and whether it read figures at all."""
+    figures_read = any(line.startswith(f"{bench} {corner}: ") for line in text.splitlines())
     verdicts = []
-    prefix = f"{bench} {corner}: "
     for line in text.splitlines():
-        if line.startswith(prefix):
-            figures = [item.strip() for item in line[len(prefix):].split(", ")]
-        match = re.match(r"row (\S+), (met|missed)(?: on the schematic)?: (.*?)(?: at " + re.escape(corner) + r")?$", line)
+        match = re.match(r"row (\S+), ([^:]+): (.*?)(?: at " + re.escape(corner) + r")?$", line)
         if match:
-            verdicts.append((match.group(1), match.group(2), match.group(3)))
-    return figures, verdicts
+            state = match.group(2).replace(" on the schematic", "")
+            detail = match.group(3).split("; if it is right")[0]
+            verdicts.append((match.group(1), state, detail))
+    return figures_read, verdicts
+
+
+def printed_figures(bench, corner):
+    """Every "name = number" line that the deck printed, in order; a range where repeated.
+
+    signoff's own summary line shortens long lists, so the table reads the deck's log.
+    """
+    log = f"{WORK}/runs/{bench}.{corner}/spec/{bench}/{corner}/run.log"
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                try:
+                    values.setdefault(match.group(1), []).append(float(match.group(2)))
+                except ValueError:
+                    values.setdefault(match.group(1), []).append(match.group(2))
+    figures = []
+    for name, numbers in values.items():
+        if len(numbers) == 1 or len(set(map(str, numbers))) == 1:
+            figures.append(f"{name}={numbers[0]:.5g}" if isinstance(numbers[0], float) else f"{name}={numbers[0]}")
+        else:
+            numeric = [number for number in numbers if isinstance(number, float)]
+            figures.append(f"{name}={min(numeric):.5g}..{max(numeric):.5g}")
+    return figures
 
 
 def row_scope(rows):
@@ -147,12 +173,12 @@ def rst_table(header, body, widths):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "signoff"],
                            capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes to circuit/ or bench/" if dirty else "")
+    return head + (" with uncommitted changes to circuit/, bench/ or signoff/" if dirty else "")
 
 
-def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
+def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, design):
     corners = [corner["name"] for corner in crossings["corner"]]
     misses = []
     failures = []
@@ -177,13 +203,24 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
     text.append("Corners\n-------\n")
     text.append(
         "The MIM capacitors are the only kit passives in the column, so res and cap move\n"
-        "together and only cap is listed.\n")
+        "together and only cap is listed. ss_1v62_cold and ss_1v62_hot are the column's\n"
+        "ss_cold and ss_hot, run again so that the new crossings stand beside them. For\n"
+        "passives against transistors we take 1.62 V and 85 C. Slow devices with the MIM\n"
+        "low settle slowest there, because gm is lowest hot and a low Ca cuts the\n"
+        "feedback factor. Fast devices with the MIM high leak most there, because the off\n"
+        "selects see the least gate drive at the low supply.\n")
+    text.append(
+        "Note that the kit's skewed corners move the lvt pfet further than ss and ff do.\n"
+        "In its parameter files the lvt pfet's threshold magnitude grows by 149 mV at sf\n"
+        "and falls by 155 mV at fs, against 90 mV either way at ss and ff, and the nfet is\n"
+        "27 mV faster at sf and 27 mV slower at fs. So sf is the slowest corner for every\n"
+        "lvt pfet switch and fs the leakiest, whatever the corner names suggest.\n")
     body = [list(describe_corner(corner)) for corner in crossings["corner"]]
     text.append(rst_table(["Corner", "Process", "Supply (V)", "Temperature (C)", "MIM"], body, [22, 10, 12, 14, 10]))
 
     text.append("Run\n---\n")
     text.append(
-        f"Started {started:%Y-%m-%d %H:%M} UTC on commit {commit()}, {len(results)} runs, "
+        f"Started {started:%Y-%m-%d %H:%M} UTC on commit {design}, {len(results)} runs, "
         f"{cpu_total / 60:.1f} min of CPU and {wall_total / 60:.1f} min of wall time "
         f"with at most {MAX_JOBS} runs at once.\n")
 
@@ -204,8 +241,8 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
             for name, state, detail in verdicts:
                 note = scope.get(name, "")
                 lines.append(f"{name} {state}: {detail} ({note})")
-                if state == "missed" and note != "stretch":
-                    misses.append((bench, corner, name, detail, note))
+                if state != "met" and note != "stretch":
+                    misses.append((bench, corner, name, f"{state}: {detail}", note))
             body.append([corner, "\n".join(figures), "\n".join(lines) or "no row", f"{cpu:.0f}"])
         text.append(rst_table(["Corner", "Figures", "Rows", "CPU (s)"], body, [14, 34, 46, 6]))
 
@@ -215,7 +252,9 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total):
     else:
         body = [[bench, corner, name, detail, note] for bench, corner, name, detail, note in misses]
         body += [[bench, corner, "run failed", f"see {WORK}/logs/{bench}.{corner}.log", ""] for bench, corner in failures]
-        text.append(rst_table(["Bench", "Corner", "Row", "Figure and limit", "Row's corners"], body, [14, 16, 18, 36, 16]))
+        text.append("Every row that was missed or that signoff could not read is listed, with the\n"
+                    "corners where the row binds in CI.\n")
+        text.append(rst_table(["Bench", "Corner", "Row", "Verdict", "Row's corners"], body, [14, 16, 18, 36, 16]))
 
     with open(path, "w") as handle:
         handle.write("\n".join(text))
@@ -227,14 +266,26 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--doc-only", action="store_true", help=f"write {DOC} again from {RESULTS}")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= MAX_JOBS:
         sys.exit(f"crossings: --jobs must be 1 to {MAX_JOBS}")
 
     crossings = load(CROSSINGS)
     column = load(COLUMN)
-    write_rows_config(crossings, column)
     scope = row_scope(rows_of(COLUMN) + crossings.get("spec", []))
+
+    if arguments.doc_only:
+        with open(RESULTS) as handle:
+            saved = json.load(handle)
+        results = {tuple(key.split(" ")): tuple(value) for key, value in saved["results"].items()}
+        started = datetime.datetime.fromisoformat(saved["started"])
+        misses, failures = write_doc(DOC, crossings, results, scope, started,
+                                     saved["cpu"], saved["wall"], saved["design"])
+        print(f"crossings: {DOC} written again from {RESULTS}")
+        return 1 if failures else 0
+
+    write_rows_config(crossings, column)
 
     corner_names = [corner["name"] for corner in crossings["corner"]]
     bench_names = [bench for bench, _ in BENCHES]
@@ -248,6 +299,7 @@ def main():
              for corner in corner_names if not arguments.corner or corner in arguments.corner]
 
     os.makedirs(f"{WORK}/logs", exist_ok=True)
+    design = commit()
     started = datetime.datetime.now(datetime.timezone.utc)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -255,16 +307,22 @@ def main():
         for future in concurrent.futures.as_completed(futures):
             bench, corner = futures[future]
             output, cpu = future.result()
-            figures, verdicts = parse(output, bench, corner)
+            figures_read, verdicts = parse(output, bench, corner)
+            figures = printed_figures(bench, corner) if figures_read else None
             results[(bench, corner)] = (figures, verdicts, cpu)
-            state = "failed" if figures is None else "missed" if any(v[1] == "missed" for v in verdicts) else "held"
+            state = "failed" if figures is None else "held" if all(v[1] == "met" for v in verdicts) else "missed"
             print(f"{bench} {corner}: {state}, {cpu:.0f} s CPU", flush=True)
     wall = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
     cpu_total = sum(cpu for _, _, cpu in results.values())
 
     # a partial run leaves the committed table alone
     path = f"{WORK}/partial.rst" if arguments.bench or arguments.corner else DOC
-    misses, failures = write_doc(path, crossings, results, scope, started, cpu_total, wall)
+    if path == DOC:
+        with open(RESULTS, "w") as handle:
+            json.dump({"started": started.isoformat(), "cpu": cpu_total, "wall": wall, "design": design,
+                       "results": {f"{bench} {corner}": value for (bench, corner), value in results.items()}},
+                      handle)
+    misses, failures = write_doc(path, crossings, results, scope, started, cpu_total, wall, design)
     print(f"crossings: {len(results)} runs, {cpu_total:.0f} s CPU, {wall:.0f} s wall; "
           f"{len(misses)} rows missed, {len(failures)} runs failed; table in {path}")
     return 1 if failures else 0
