@@ -27,8 +27,8 @@ save v(xpix.pix) v(rst_in)
 tran 1n 12.7u 0 20n
 meas tran v_start find v(xpix.pix) at=0.2u
 meas tran v_end find v(xpix.pix) at=12.7u
-let droop = 1e3*(v_start - v_end)
-let leak = 1e9*0.5e-12*(v_start - v_end)/12.5e-6
+let droop = 1e3*abs(v_start - v_end)
+let leak = 1e9*0.5e-12*abs(v_start - v_end)/12.5e-6
 echo "dark_droop_mv = $&droop"
 echo "dark_leak_na = $&leak"
 .endc
