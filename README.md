@@ -11,18 +11,26 @@ readout with a reset pointer, and a production test mode measures the bus
 capacitance against Ca with no detector bonded, by stepping Vref in five
 points.
 
+The charge amplifier, Ca, its reset switch and the sample-and-hold are drawn
+as one cell, `wascol_core`, and every column bench runs on its extracted
+netlist. The pixel, bus, drivers, buffer and bias are still schematics with
+estimated wire loads.
+
 ```
- vtest  vdi      vr                                vref
-   |     |        |                                  |
- [Mtest]-det-[Minj]-pix-[Mrst]                       +|\           S&H           buffer
-              |     |                    vg ----------|  >-amp_out-[TG]-hold-[Miller]-- out
-            Cint   [Mselp]-mid-[Mselb]--+           -|/      |       Cs                 5 pF
-                         [Mclamp]       |---- Ca ------------|
-        (pixel, row 0)      |           |---- reset switch --|
-                           vref    bus: 127 unselected pixels, 8-section RC wire
+ vtest  vdi      vr       vr (held while unselected)          vref
+   |     |        |        |                                    |
+ [Mtest]-det-[Minj]-pix-[Mrst]  [Mhold]                        +|\          S&H (T-switch)     buffer
+              |     |           |                 vg ----------|  >-amp_out-[TG]-mid-[TG]-hold-[Miller]-- out
+            Cint   [Mselp]-hi-[Mselm]-mid-[Mselb]-+           -|/      |          |      Cs             5 pF
+                                       |          |---- Ca ------------|        vref
+        (pixel, row 0)            [Mclamp]-vref   |---- reset switch --|
+                                              bus: 127 unselected pixels, 8-section RC wire
+ wascol_core: amplifier, Ca, reset switch, S&H (drawn, layout/wascol_core.tcl)
  bias: MOS-only beta multiplier with start-up, feeds amplifier and buffer
  wascol_seq (Icarus in ngspice through d_cosim) -> drivers -> switch gates
 ```
+
+![wascol_core layout](doc/wascol_core.png)
 
 ## Results
 
@@ -56,17 +64,27 @@ which CI prints. The stretch rows give 114 ns of settling (150 ns asked) and
 
 ## Use
 
-Run the readout of a zero-current and a full-scale row at the typical corner:
+Build the core's layout (Magic, into `build/layout/`), then run the readout of
+a zero-current and a full-scale row at the typical corner on the extracted
+core:
 
+    make layout
     make readout
 
-Run the tests (the fitting code's unit tests, then `signoff run` on each
-configuration in `signoff/`):
+Run the tests (the measurement code's unit tests, then `signoff run` on each
+configuration in `signoff/`, which builds the layout first):
 
     make test
 
+Run each block's shortest bench at the crossings of the supply and
+temperature ranges, outside CI (about 10 minutes on two cores); the table goes
+to `doc/crossings.rst`:
+
+    make crossings
+
 `.ci/run` installs what the tests import, checks that the tools below are
-present, builds the sequencer from source and runs `make test`.
+present, builds the sequencer and the layout from source and runs
+`make test`.
 
 ## Tools
 
@@ -76,17 +94,20 @@ present, builds the sequencer from source and runs `make test`.
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench |
 | Icarus Verilog 13 | the sequencer in the benches and its testbench |
 | Yosys with read_slang | a synthesis check of the sequencer in `make` |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
-| Python 3 with pytest | the fitting code and its tests |
+| Magic 8.3 with the kit's device generators | the core's layout, from `layout/*.tcl` |
+| KLayout (Python module) | the layout picture in `doc/` (`make layout-png`) |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models, Magic and KLayout set-up |
+| Python 3 with pytest | the measurement code and its tests |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one subcircuit a block, and `wascol_column.spice` that connects them |
+| `circuit/` | one subcircuit a block, `wascol_core.spice` for the drawn core, and `wascol_column.spice` that connects them |
+| `layout/` | one Magic script a drawn cell; `wascol_core.tcl` places the other four |
 | `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` |
 | `rtl/`, `tb/` | the sequencer and its self-checking testbench |
-| `scripts/` | `fit.py` (Cbus/Ca fit, nonlinearity, noise estimate) and the logic bench |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | `fit.py` (Cbus/Ca fit, nonlinearity, noise estimate), `coupling.py` (capacitance between two nets of the extracted core), `crossings.py`, `layout_png.py` and the logic bench |
+| `signoff/` | the configurations (column, drawn core, crossings), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, the crossing table and the layout picture |
