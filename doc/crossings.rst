@@ -1,3 +1,5 @@
+.. Written by scripts/crossings.py (make crossings); change the script, not this file.
+
 Corner crossings
 ================
 
@@ -9,7 +11,8 @@ These runs are not part of CI. A case that fails here is either mended and kept
 as a row in ``signoff/wascol_crossings.toml``, which CI runs, or listed in
 ``signoff/pending``.
 
-The figures are from the schematic. Each run is ``signoff sim`` of one bench at
+The settle bench runs on the extracted core, as every column bench does, and
+the block benches on their block's schematic. Each run is ``signoff sim`` of one bench at
 one corner with no mismatch, on ``build/crossings/wascol_rows.toml``, which
 ``scripts/crossings.py`` writes from ``signoff/wascol.toml`` and the corners,
 benches and rows of ``signoff/wascol_crossings.toml``. The verdicts are
@@ -103,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-20 21:10 UTC on commit f7d6581, 110 runs, 16.0 min of CPU and 7.8 min of wall time with at most 2 runs at once.
+Started 2026-12-20 21:20 UTC on commit 9bc9de4, 110 runs, 17.9 min of CPU and 8.6 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -120,115 +123,115 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-528.52
-       settle_ns=91.49
-       pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0332
-     - settle met: 91.4895 ns (at most 250) (binds at every corner)
-       settle_fast met: 91.4895 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0332 mV/us (at most 0.3) (binds at every corner)
-     - 7
+     - step_mv=-523.59
+       settle_ns=96.001
+       pix_vg_err_mv=0.0017
+       slope_mv_per_us=0.1114
+     - settle met: 96.0008 ns (at most 250) (binds at every corner)
+       settle_fast met: 96.0008 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0017 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.1114 mV/us (at most 0.3) (binds at every corner)
+     - 14
    * - ss_1v62_hot
-     - step_mv=-507.55
-       settle_ns=114.39
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0255
-     - settle met: 114.393 ns (at most 250) (binds at every corner)
-       settle_fast met: 114.393 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0255 mV/us (at most 0.3) (binds at every corner)
-     - 7
+     - step_mv=-495.88
+       settle_ns=121.77
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.01
+     - settle met: 121.772 ns (at most 250) (binds at every corner)
+       settle_fast met: 121.772 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.01 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - ss_1v98_cold
-     - step_mv=-529.04
-       settle_ns=127.26
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0004
-     - settle met: 127.262 ns (at most 250) (binds at every corner)
-       settle_fast met: 127.262 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope not measured: slope_mv_per_us is 0.0004 against at most 0.3 mV/us, so it seems not to be printed in mV/us (binds at every corner)
-     - 7
-   * - ss_1v98_hot
-     - step_mv=-510.82
-       settle_ns=105.54
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0037
-     - settle met: 105.544 ns (at most 250) (binds at every corner)
-       settle_fast met: 105.544 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope not measured: slope_mv_per_us is 0.0037 against at most 0.3 mV/us, so it seems not to be printed in mV/us (binds at every corner)
-     - 7
-   * - ff_1v62_hot
-     - step_mv=-631.32
-       settle_ns=80.868
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0574
-     - settle met: 80.8682 ns (at most 250) (binds at every corner)
-       settle_fast met: 80.8682 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0574 mV/us (at most 0.3) (binds at every corner)
-     - 7
-   * - fs_1v62_cold
-     - step_mv=-576.36
-       settle_ns=113.95
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0178
-     - settle met: 113.949 ns (at most 250) (binds at every corner)
-       settle_fast met: 113.949 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0178 mV/us (at most 0.3) (binds at every corner)
-     - 7
-   * - fs_1v62_hot
-     - step_mv=-547.72
-       settle_ns=102.07
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0846
-     - settle met: 102.066 ns (at most 250) (binds at every corner)
-       settle_fast met: 102.066 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0846 mV/us (at most 0.3) (binds at every corner)
-     - 6
-   * - sf_1v62_cold
-     - step_mv=-599.67
-       settle_ns=111.57
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0274
-     - settle met: 111.573 ns (at most 250) (binds at every corner)
-       settle_fast met: 111.573 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0274 mV/us (at most 0.3) (binds at every corner)
-     - 7
-   * - sf_1v62_hot
-     - step_mv=-578.88
-       settle_ns=93.057
+     - step_mv=-524.62
+       settle_ns=104.77
        pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0501
-     - settle met: 93.0574 ns (at most 250) (binds at every corner)
-       settle_fast met: 93.0574 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0087
+     - settle met: 104.769 ns (at most 250) (binds at every corner)
+       settle_fast met: 104.769 ns (at most 150) (stretch)
        pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0501 mV/us (at most 0.3) (binds at every corner)
-     - 7
+       bus_leak_slope met: 0.0087 mV/us (at most 0.3) (binds at every corner)
+     - 13
+   * - ss_1v98_hot
+     - step_mv=-500.35
+       settle_ns=118.67
+       pix_vg_err_mv=0.0002
+       slope_mv_per_us=0.057
+     - settle met: 118.666 ns (at most 250) (binds at every corner)
+       settle_fast met: 118.666 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.057 mV/us (at most 0.3) (binds at every corner)
+     - 17
+   * - ff_1v62_hot
+     - step_mv=-597.89
+       settle_ns=90.546
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0653
+     - settle met: 90.5463 ns (at most 250) (binds at every corner)
+       settle_fast met: 90.5463 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0653 mV/us (at most 0.3) (binds at every corner)
+     - 15
+   * - fs_1v62_cold
+     - step_mv=-555.42
+       settle_ns=116.6
+       pix_vg_err_mv=0.0006
+       slope_mv_per_us=0.0602
+     - settle met: 116.604 ns (at most 250) (binds at every corner)
+       settle_fast met: 116.604 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0602 mV/us (at most 0.3) (binds at every corner)
+     - 15
+   * - fs_1v62_hot
+     - step_mv=-711.01
+       settle_ns=486.62
+       pix_vg_err_mv=1.461
+       slope_mv_per_us=0.16627
+     - settle missed: 486.62 ns (at most 250) (binds at every corner)
+       settle_fast missed: 486.62 ns (at most 150) (stretch)
+       pixel_transfer missed: 1.461 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.166267 mV/us (at most 0.3) (binds at every corner)
+     - 15
+   * - sf_1v62_cold
+     - step_mv=-592.06
+       settle_ns=508.24
+       pix_vg_err_mv=0.0003
+       slope_mv_per_us=0.3751
+     - settle missed: 508.238 ns (at most 250) (binds at every corner)
+       settle_fast missed: 508.238 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope missed: 0.3751 mV/us (at most 0.3) (binds at every corner)
+     - 11
+   * - sf_1v62_hot
+     - step_mv=-565.11
+       settle_ns=99.809
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.0184
+     - settle met: 99.8091 ns (at most 250) (binds at every corner)
+       settle_fast met: 99.8091 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0184 mV/us (at most 0.3) (binds at every corner)
+     - 15
    * - ss_passives_low
-     - step_mv=-651.05
-       settle_ns=90.297
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.066
-     - settle met: 90.2966 ns (at most 250) (binds at every corner)
-       settle_fast met: 90.2966 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.066 mV/us (at most 0.3) (binds at every corner)
-     - 9
+     - step_mv=-628.71
+       settle_ns=95.913
+       pix_vg_err_mv=0.0009
+       slope_mv_per_us=0.0293
+     - settle met: 95.9126 ns (at most 250) (binds at every corner)
+       settle_fast met: 95.9126 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0293 mV/us (at most 0.3) (binds at every corner)
+     - 16
    * - ff_passives_high
-     - step_mv=-492.19
-       settle_ns=99.438
+     - step_mv=-471.52
+       settle_ns=112.23
        pix_vg_err_mv=0
-       slope_mv_per_us=0.0456
-     - settle met: 99.4379 ns (at most 250) (binds at every corner)
-       settle_fast met: 99.4379 ns (at most 150) (stretch)
+       slope_mv_per_us=0.052
+     - settle met: 112.232 ns (at most 250) (binds at every corner)
+       settle_fast met: 112.232 ns (at most 150) (stretch)
        pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0456 mV/us (at most 0.3) (binds at every corner)
-     - 8
+       bus_leak_slope met: 0.052 mV/us (at most 0.3) (binds at every corner)
+     - 15
 
 pixel_dark (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -242,60 +245,60 @@ pixel_dark (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - dark_droop_mv=-0.002
-       dark_leak_na=-8e-05
-     - pixel_dark_droop met: -0.002 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.002
+       dark_leak_na=8e-05
+     - pixel_dark_droop met: 0.002 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ss_1v62_hot
-     - dark_droop_mv=0.706
-       dark_leak_na=0.02824
-     - pixel_dark_droop met: 0.706 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.109
+       dark_leak_na=0.00436
+     - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ss_1v98_cold
      - dark_droop_mv=0
        dark_leak_na=0
-     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
-     - 4
+     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
+     - 3
    * - ss_1v98_hot
-     - dark_droop_mv=0.096
-       dark_leak_na=0.00384
-     - pixel_dark_droop met: 0.096 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.098
+       dark_leak_na=0.00392
+     - pixel_dark_droop met: 0.098 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_1v62_hot
-     - dark_droop_mv=32.053
-       dark_leak_na=1.2821
-     - pixel_dark_droop missed: 32.053 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.815
+       dark_leak_na=0.0326
+     - pixel_dark_droop met: 0.815 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_cold
-     - dark_droop_mv=0.006
-       dark_leak_na=0.00024
-     - pixel_dark_droop met: 0.006 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0
+       dark_leak_na=0
+     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_hot
-     - dark_droop_mv=65.727
-       dark_leak_na=2.6291
-     - pixel_dark_droop missed: 65.727 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
-     - 3
+     - dark_droop_mv=1.534
+       dark_leak_na=0.06136
+     - pixel_dark_droop missed: 1.534 mV (at most 1) (binds at ff_1v62_hot)
+     - 2
    * - sf_1v62_cold
-     - dark_droop_mv=-0.001
-       dark_leak_na=-4e-05
-     - pixel_dark_droop met: -0.001 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - sf_1v62_hot
-     - dark_droop_mv=0.334
-       dark_leak_na=0.01336
-     - pixel_dark_droop met: 0.334 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.175
+       dark_leak_na=0.007
+     - pixel_dark_droop met: 0.175 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ss_passives_low
-     - dark_droop_mv=0.706
-       dark_leak_na=0.02824
-     - pixel_dark_droop met: 0.706 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
+     - dark_droop_mv=0.109
+       dark_leak_na=0.00436
+     - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_passives_high
-     - dark_droop_mv=32.053
-       dark_leak_na=1.2821
-     - pixel_dark_droop missed: 32.053 mV (at most 1) (binds at ff_1v62_hot, fs_1v62_hot)
-     - 3
+     - dark_droop_mv=0.815
+       dark_leak_na=0.0326
+     - pixel_dark_droop met: 0.815 mV (at most 1) (binds at ff_1v62_hot)
+     - 2
 
 drivers_edges (drivers)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -315,12 +318,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.5327
        amp_rst_skew_on_ns=0.07807
        amp_rst_skew_off_ns=0.093
-       sel_t_rise_ns=1.6098
-       sel_t_fall_ns=1.3917
-       sel_b_rise_ns=1.5951
-       sel_b_fall_ns=1.3884
-       sel_skew_on_ns=0.0727
-       sel_skew_off_ns=0.0493
+       sel_t_rise_ns=1.8064
+       sel_t_fall_ns=1.5669
+       sel_b_rise_ns=1.8588
+       sel_b_fall_ns=1.4732
+       sel_skew_on_ns=0.186
+       sel_skew_off_ns=0.1227
        rst_t_rise_ns=1.6098
        rst_t_fall_ns=1.3916
        rst_b_rise_ns=1.6745
@@ -333,10 +336,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.527
        sample_skew_on_ns=0.1165
        sample_skew_off_ns=0.1787
-       skew_ns=0.1787
-       drivers_supply_ua=0.9942
-     - driver_skew met: 0.1787 ns (at most 0.2) (binds at every corner)
-     - 31
+       skew_ns=0.186
+       drivers_supply_ua=1.008
+     - driver_skew met: 0.186 ns (at most 0.2) (binds at every corner)
+     - 25
    * - ss_1v62_hot
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -344,16 +347,16 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=1.8746
-       sel_t_fall_ns=2.3169
-       sel_b_rise_ns=1.925
-       sel_b_fall_ns=2.3901
-       sel_skew_on_ns=0.1893
-       sel_skew_off_ns=0.0769
+       sel_t_rise_ns=2.1251
+       sel_t_fall_ns=2.7146
+       sel_b_rise_ns=2.2916
+       sel_b_fall_ns=3.373
+       sel_skew_on_ns=0.1471
+       sel_skew_off_ns=0.0655
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
-       rst_b_fall_ns=2.139
+       rst_b_fall_ns=2.1391
        rst_skew_on_ns=0.0892
        rst_skew_off_ns=0.1191
        sample_t_rise_ns=2.2634
@@ -362,10 +365,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.1893
-       drivers_supply_ua=1.0294
-     - driver_skew met: 0.1893 ns (at most 0.2) (binds at every corner)
-     - 26
+       skew_ns=0.1713
+       drivers_supply_ua=1.0525
+     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
+     - 25
    * - ss_1v98_cold
      - amp_rst_t_rise_ns=1.6318
        amp_rst_t_fall_ns=1.1636
@@ -373,12 +376,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.1661
        amp_rst_skew_on_ns=0.1825
        amp_rst_skew_off_ns=0.1079
-       sel_t_rise_ns=1.2191
-       sel_t_fall_ns=1.0468
-       sel_b_rise_ns=1.216
-       sel_b_fall_ns=1.036
-       sel_skew_on_ns=0.1349
-       sel_skew_off_ns=0.0109
+       sel_t_rise_ns=1.3403
+       sel_t_fall_ns=1.1506
+       sel_b_rise_ns=1.4074
+       sel_b_fall_ns=1.1037
+       sel_skew_on_ns=0.1962
+       sel_skew_off_ns=0.0504
        rst_t_rise_ns=1.2191
        rst_t_fall_ns=1.0466
        rst_b_rise_ns=1.26
@@ -392,9 +395,9 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.1826
        sample_skew_off_ns=0.1232
        skew_ns=0.2075
-       drivers_supply_ua=1.2721
+       drivers_supply_ua=1.2872
      - driver_skew missed: 0.2075 ns (at most 0.2) (binds at every corner)
-     - 38
+     - 34
    * - ss_1v98_hot
      - amp_rst_t_rise_ns=1.8226
        amp_rst_t_fall_ns=1.7451
@@ -402,12 +405,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7469
        amp_rst_skew_on_ns=0.01538
        amp_rst_skew_off_ns=0.0063
-       sel_t_rise_ns=1.4771
-       sel_t_fall_ns=1.8146
-       sel_b_rise_ns=1.4678
-       sel_b_fall_ns=1.7875
-       sel_skew_on_ns=0.0857
-       sel_skew_off_ns=0.1139
+       sel_t_rise_ns=1.6394
+       sel_t_fall_ns=2.0728
+       sel_b_rise_ns=1.7247
+       sel_b_fall_ns=1.8682
+       sel_skew_on_ns=0.0056
+       sel_skew_off_ns=0.0341
        rst_t_rise_ns=1.4772
        rst_t_fall_ns=1.8144
        rst_b_rise_ns=1.532
@@ -420,10 +423,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9184
        sample_skew_on_ns=0.064
        sample_skew_off_ns=0.0569
-       skew_ns=0.1139
-       drivers_supply_ua=1.3357
-     - driver_skew met: 0.1139 ns (at most 0.2) (binds at every corner)
-     - 40
+       skew_ns=0.0827
+       drivers_supply_ua=1.3539
+     - driver_skew met: 0.0827 ns (at most 0.2) (binds at every corner)
+     - 27
    * - ff_1v62_hot
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -431,12 +434,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.314
-       sel_t_fall_ns=1.6458
-       sel_b_rise_ns=1.5412
-       sel_b_fall_ns=1.8799
-       sel_skew_on_ns=0.1978
-       sel_skew_off_ns=0.0463
+       sel_t_rise_ns=1.4912
+       sel_t_fall_ns=1.9445
+       sel_b_rise_ns=1.8826
+       sel_b_fall_ns=2.7278
+       sel_skew_on_ns=0.3475
+       sel_skew_off_ns=0.2125
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
@@ -449,10 +452,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.1978
-       drivers_supply_ua=1.2281
-     - driver_skew met: 0.1978 ns (at most 0.2) (binds at every corner)
-     - 23
+       skew_ns=0.3475
+       drivers_supply_ua=1.2545
+     - driver_skew missed: 0.3475 ns (at most 0.2) (binds at every corner)
+     - 25
    * - fs_1v62_cold
      - amp_rst_t_rise_ns=1.3601
        amp_rst_t_fall_ns=1.4417
@@ -460,12 +463,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.4439
        amp_rst_skew_on_ns=0.17746
        amp_rst_skew_off_ns=0.263
-       sel_t_rise_ns=1.0664
-       sel_t_fall_ns=1.2766
-       sel_b_rise_ns=1.1417
-       sel_b_fall_ns=1.3881
-       sel_skew_on_ns=0.1927
-       sel_skew_off_ns=0.1355
+       sel_t_rise_ns=1.2002
+       sel_t_fall_ns=1.4792
+       sel_b_rise_ns=1.3715
+       sel_b_fall_ns=1.523
+       sel_skew_on_ns=0.1376
+       sel_skew_off_ns=0.0334
        rst_t_rise_ns=1.0662
        rst_t_fall_ns=1.2766
        rst_b_rise_ns=1.1118
@@ -479,9 +482,9 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.1892
        sample_skew_off_ns=0.2455
        skew_ns=0.263
-       drivers_supply_ua=1.0093
+       drivers_supply_ua=1.0275
      - driver_skew missed: 0.263 ns (at most 0.2) (binds at every corner)
-     - 24
+     - 29
    * - fs_1v62_hot
      - amp_rst_t_rise_ns=1.7142
        amp_rst_t_fall_ns=2.1138
@@ -489,16 +492,16 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.1154
        amp_rst_skew_on_ns=0.32719
        amp_rst_skew_off_ns=0.3655
-       sel_t_rise_ns=1.3431
-       sel_t_fall_ns=2.0655
-       sel_b_rise_ns=1.5841
-       sel_b_fall_ns=2.4129
-       sel_skew_on_ns=0.4173
-       sel_skew_off_ns=0.1722
+       sel_t_rise_ns=1.5252
+       sel_t_fall_ns=2.4406
+       sel_b_rise_ns=1.9336
+       sel_b_fall_ns=3.4319
+       sel_skew_on_ns=0.7022
+       sel_skew_off_ns=0.0194
        rst_t_rise_ns=1.3428
        rst_t_fall_ns=2.0654
        rst_b_rise_ns=1.4075
-       rst_b_fall_ns=1.9143
+       rst_b_fall_ns=1.9144
        rst_skew_on_ns=0.3255
        rst_skew_off_ns=0.4269
        sample_t_rise_ns=1.6861
@@ -507,10 +510,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.2522
        sample_skew_on_ns=0.4337
        sample_skew_off_ns=0.4331
-       skew_ns=0.4337
-       drivers_supply_ua=1.2862
-     - driver_skew missed: 0.4337 ns (at most 0.2) (binds at every corner)
-     - 23
+       skew_ns=0.7022
+       drivers_supply_ua=1.314
+     - driver_skew missed: 0.7022 ns (at most 0.2) (binds at every corner)
+     - 28
    * - sf_1v62_cold
      - amp_rst_t_rise_ns=2.1015
        amp_rst_t_fall_ns=1.2247
@@ -518,12 +521,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.2271
        amp_rst_skew_on_ns=0.27834
        amp_rst_skew_off_ns=0.3249
-       sel_t_rise_ns=1.6748
-       sel_t_fall_ns=1.1013
-       sel_b_rise_ns=1.7
-       sel_b_fall_ns=1.112
-       sel_skew_on_ns=0.2579
-       sel_skew_off_ns=0.273
+       sel_t_rise_ns=1.8769
+       sel_t_fall_ns=1.2323
+       sel_b_rise_ns=1.9807
+       sel_b_fall_ns=1.1893
+       sel_skew_on_ns=0.3804
+       sel_skew_off_ns=0.3589
        rst_t_rise_ns=1.6747
        rst_t_fall_ns=1.1011
        rst_b_rise_ns=1.7397
@@ -537,9 +540,9 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.3338
        sample_skew_off_ns=0.4307
        skew_ns=0.4307
-       drivers_supply_ua=1.0086
+       drivers_supply_ua=1.0221
      - driver_skew missed: 0.4307 ns (at most 0.2) (binds at every corner)
-     - 23
+     - 26
    * - sf_1v62_hot
      - amp_rst_t_rise_ns=2.281
        amp_rst_t_fall_ns=1.816
@@ -547,12 +550,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.8171
        amp_rst_skew_on_ns=0.12032
        amp_rst_skew_off_ns=0.1686
-       sel_t_rise_ns=1.8824
-       sel_t_fall_ns=1.8064
-       sel_b_rise_ns=1.9448
-       sel_b_fall_ns=1.8437
-       sel_skew_on_ns=0.09
-       sel_skew_off_ns=0.2177
+       sel_t_rise_ns=2.1354
+       sel_t_fall_ns=2.1168
+       sel_b_rise_ns=2.3099
+       sel_b_fall_ns=1.9578
+       sel_skew_on_ns=0.2237
+       sel_skew_off_ns=0.3734
        rst_t_rise_ns=1.8823
        rst_t_fall_ns=1.8062
        rst_b_rise_ns=1.9651
@@ -565,10 +568,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9336
        sample_skew_on_ns=0.1227
        sample_skew_off_ns=0.2207
-       skew_ns=0.2207
-       drivers_supply_ua=1.0511
-     - driver_skew missed: 0.2207 ns (at most 0.2) (binds at every corner)
-     - 24
+       skew_ns=0.3734
+       drivers_supply_ua=1.0705
+     - driver_skew missed: 0.3734 ns (at most 0.2) (binds at every corner)
+     - 25
    * - ss_passives_low
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -576,16 +579,16 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=1.8746
-       sel_t_fall_ns=2.3169
-       sel_b_rise_ns=1.925
-       sel_b_fall_ns=2.3901
-       sel_skew_on_ns=0.1893
-       sel_skew_off_ns=0.0769
+       sel_t_rise_ns=2.1251
+       sel_t_fall_ns=2.7146
+       sel_b_rise_ns=2.2916
+       sel_b_fall_ns=3.373
+       sel_skew_on_ns=0.1471
+       sel_skew_off_ns=0.0655
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
-       rst_b_fall_ns=2.139
+       rst_b_fall_ns=2.1391
        rst_skew_on_ns=0.0892
        rst_skew_off_ns=0.1191
        sample_t_rise_ns=2.2634
@@ -594,10 +597,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.1893
-       drivers_supply_ua=1.0294
-     - driver_skew met: 0.1893 ns (at most 0.2) (binds at every corner)
-     - 27
+       skew_ns=0.1713
+       drivers_supply_ua=1.0525
+     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
+     - 26
    * - ff_passives_high
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -605,12 +608,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.314
-       sel_t_fall_ns=1.6458
-       sel_b_rise_ns=1.5412
-       sel_b_fall_ns=1.8799
-       sel_skew_on_ns=0.1978
-       sel_skew_off_ns=0.0463
+       sel_t_rise_ns=1.4912
+       sel_t_fall_ns=1.9445
+       sel_b_rise_ns=1.8826
+       sel_b_fall_ns=2.7278
+       sel_skew_on_ns=0.3475
+       sel_skew_off_ns=0.2125
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
@@ -623,9 +626,9 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.1978
-       drivers_supply_ua=1.2281
-     - driver_skew met: 0.1978 ns (at most 0.2) (binds at every corner)
+       skew_ns=0.3475
+       drivers_supply_ua=1.2545
+     - driver_skew missed: 0.3475 ns (at most 0.2) (binds at every corner)
      - 25
 
 pixel_transfer (pixel)
@@ -640,104 +643,103 @@ pixel_transfer (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - ron_kohm=14.473
-       pix_start_mv=1.006
-       tau_ns=6.3449
-       pix_settle_ns=40.546
-       pix_err_mv=4.7243e-05
-       charge_fc=298.54
-     - select_ron met: 14.4734 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=18.232
+       pix_start_mv=1.037
+       tau_ns=7.66
+       pix_settle_ns=48.878
+       pix_err_mv=-0.000309
+       charge_fc=294.54
+     - select_ron met: 18.2319 kOhm (at most 20) (binds at every corner)
      - 5
    * - ss_1v62_hot
-     - ron_kohm=7.2904
-       pix_start_mv=1.358
-       tau_ns=4.0507
-       pix_settle_ns=28.04
-       pix_err_mv=4.4865e-05
-       charge_fc=286.77
-     - select_ron met: 7.29036 kOhm (at most 20) (binds at every corner)
-     - 5
-   * - ss_1v98_cold
-     - ron_kohm=27.969
-       pix_start_mv=0.913
-       tau_ns=9.7401
-       pix_settle_ns=59.722
-       pix_err_mv=9.5162e-05
-       charge_fc=298.83
-     - select_ron missed: 27.9691 kOhm (at most 20) (binds at every corner)
-     - 6
-   * - ss_1v98_hot
-     - ron_kohm=8.5302
-       pix_start_mv=1.251
-       tau_ns=4.5229
-       pix_settle_ns=30.302
-       pix_err_mv=5.4734e-05
-       charge_fc=288.5
-     - select_ron met: 8.53018 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=9.4735
+       pix_start_mv=1.404
+       tau_ns=5.0595
+       pix_settle_ns=34.8
+       pix_err_mv=4.7968e-05
+       charge_fc=279
+     - select_ron met: 9.47346 kOhm (at most 20) (binds at every corner)
      - 7
+   * - ss_1v98_cold
+     - ron_kohm=35.028
+       pix_start_mv=0.941
+       tau_ns=11.383
+       pix_settle_ns=69.969
+       pix_err_mv=-8.984e-05
+       charge_fc=295.11
+     - select_ron missed: 35.0284 kOhm (at most 20) (binds at every corner)
+     - 5
+   * - ss_1v98_hot
+     - ron_kohm=11.016
+       pix_start_mv=1.29
+       tau_ns=5.6217
+       pix_settle_ns=37.552
+       pix_err_mv=0.0001047
+       charge_fc=281.32
+     - select_ron met: 11.016 kOhm (at most 20) (binds at every corner)
+     - 6
    * - ff_1v62_hot
-     - ron_kohm=4.6701
-       pix_start_mv=1.057
-       tau_ns=2.9642
-       pix_settle_ns=20.706
-       pix_err_mv=1.3291e-05
-       charge_fc=278.31
-     - select_ron met: 4.67014 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=6.0867
+       pix_start_mv=1.468
+       tau_ns=3.6446
+       pix_settle_ns=25.332
+       pix_err_mv=3.903e-05
+       charge_fc=265.58
+     - select_ron met: 6.08673 kOhm (at most 20) (binds at every corner)
      - 7
    * - fs_1v62_cold
-     - ron_kohm=4.3376
-       pix_start_mv=1.171
-       tau_ns=2.7942
-       pix_settle_ns=19.458
-       pix_err_mv=5.1656e-05
-       charge_fc=288.57
-     - select_ron met: 4.33764 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=5.6474
+       pix_start_mv=1.206
+       tau_ns=3.4057
+       pix_settle_ns=23.578
+       pix_err_mv=6.0746e-05
+       charge_fc=278.51
+     - select_ron met: 5.64744 kOhm (at most 20) (binds at every corner)
+     - 6
    * - fs_1v62_hot
-     - ron_kohm=4.496
-       pix_start_mv=0.289
-       tau_ns=2.8838
-       pix_settle_ns=20.729
-       pix_err_mv=-2.773e-05
-       charge_fc=274.96
-     - select_ron met: 4.49603 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.8829
+       pix_start_mv=1.548
+       tau_ns=3.8365
+       pix_err_mv=1.0698
+       charge_fc=746.69
+     - select_ron not measured: 1 of 1 runs gave no value: at fs_1v62_hot, the measure t3 found nothing, and other figures rest on it; see build/crossings/runs/pixel_transfer.fs_1v62_hot/spec/pixel_transfer/fs_1v62_hot/run.log (binds at every corner)
      - 7
    * - sf_1v62_cold
-     - ron_kohm=29.676
-       pix_start_mv=0.912
-       tau_ns=10.173
-       pix_settle_ns=62.467
-       pix_err_mv=3.8405e-05
-       charge_fc=300.2
-     - select_ron missed: 29.6763 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=37.256
+       pix_start_mv=0.94
+       tau_ns=11.872
+       pix_settle_ns=72.999
+       pix_err_mv=4.1575e-05
+       charge_fc=296.95
+     - select_ron missed: 37.2556 kOhm (at most 20) (binds at every corner)
+     - 5
    * - sf_1v62_hot
-     - ron_kohm=8.3103
-       pix_start_mv=1.262
-       tau_ns=4.4687
-       pix_settle_ns=29.969
-       pix_err_mv=-1.6961e-06
-       charge_fc=289.83
-     - select_ron met: 8.31027 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=10.723
+       pix_start_mv=1.303
+       tau_ns=5.5497
+       pix_settle_ns=37.12
+       pix_err_mv=-2.0768e-05
+       charge_fc=283.26
+     - select_ron met: 10.7231 kOhm (at most 20) (binds at every corner)
+     - 10
    * - ss_passives_low
-     - ron_kohm=7.2904
-       pix_start_mv=1.358
-       tau_ns=4.0507
-       pix_settle_ns=28.04
-       pix_err_mv=4.4865e-05
-       charge_fc=286.77
-     - select_ron met: 7.29036 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=9.4735
+       pix_start_mv=1.404
+       tau_ns=5.0595
+       pix_settle_ns=34.8
+       pix_err_mv=4.7968e-05
+       charge_fc=279
+     - select_ron met: 9.47346 kOhm (at most 20) (binds at every corner)
+     - 8
    * - ff_passives_high
-     - ron_kohm=4.6701
-       pix_start_mv=1.057
-       tau_ns=2.9642
-       pix_settle_ns=20.706
-       pix_err_mv=1.3291e-05
-       charge_fc=278.31
-     - select_ron met: 4.67014 kOhm (at most 20) (binds at every corner)
-     - 6
+     - ron_kohm=6.0867
+       pix_start_mv=1.468
+       tau_ns=3.6446
+       pix_settle_ns=25.332
+       pix_err_mv=3.903e-05
+       charge_fc=265.58
+     - select_ron met: 6.08673 kOhm (at most 20) (binds at every corner)
+     - 7
 
 bias_sweep (bias)
 ~~~~~~~~~~~~~~~~~
@@ -785,7 +787,7 @@ bias_sweep (bias)
        swept_from_ua=0.00010815
        swept_to_ua=91.137
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 3
+     - 4
    * - ff_1v62_hot
      - crossings=1
        ibias_ua=10.284
@@ -830,7 +832,7 @@ bias_sweep (bias)
        swept_from_ua=3.1269e-05
        swept_to_ua=81.286
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 3
+     - 4
    * - ss_passives_low
      - crossings=1
        ibias_ua=10.326
@@ -867,42 +869,42 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0046088
        ibuf_ua=201.83
      - buffer_follow met: 0.018988 mV (at most 0.3) (binds at every corner)
-     - 30
+     - 40
    * - ss_1v62_hot
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 26
+     - 21
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 39
+     - 40
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 39
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 33
+     - 35
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 31
+     - 33
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
@@ -916,28 +918,28 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0043291
        ibuf_ua=200.26
      - buffer_follow met: 0.052306 mV (at most 0.3) (binds at every corner)
-     - 29
+     - 31
    * - sf_1v62_hot
      - offset_mv=-0.15511
        follow_err_mv=0.023595
        follow_err_10u_mv=0.019567
        ibuf_ua=188.24
      - buffer_follow met: 0.0235955 mV (at most 0.3) (binds at every corner)
-     - 25
+     - 27
    * - ss_passives_low
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 26
+     - 30
    * - ff_passives_high
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 37
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -951,114 +953,114 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.48049
-       cint_1v5_pf=0.51148
-       cint_pf=0.50275
-       pix_leak_pa=2.315
-       itest_na=19.559
-       vtest_v=0.54878
-       det_v=0.3648
-     - cint met: 0.502747 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
-   * - ss_1v62_hot
-     - cint_0v9_pf=0.48088
-       cint_1v5_pf=0.50681
-       cint_pf=0.49711
-       pix_leak_pa=29.99
-       itest_na=20.08
-       vtest_v=0.43023
-       det_v=0.46328
-     - cint met: 0.497115 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
-   * - ss_1v98_cold
-     - cint_0v9_pf=0.4109
-       cint_1v5_pf=0.5107
-       cint_pf=0.49803
-       pix_leak_pa=1.235
+     - cint_0v9_pf=0.47683
+       cint_1v5_pf=0.51465
+       cint_pf=0.50274
+       pix_leak_pa=1.8357
        itest_na=19.558
        vtest_v=0.54878
        det_v=0.3648
-     - cint met: 0.498034 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
-   * - ss_1v98_hot
-     - cint_0v9_pf=0.48026
-       cint_1v5_pf=0.50591
-       cint_pf=0.4964
-       pix_leak_pa=5.0404
-       itest_na=20.055
+     - cint met: 0.502743 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
+   * - ss_1v62_hot
+     - cint_0v9_pf=0.47943
+       cint_1v5_pf=0.51101
+       cint_pf=0.49888
+       pix_leak_pa=270.72
+       itest_na=20.321
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.496404 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.498878 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
+   * - ss_1v98_cold
+     - cint_0v9_pf=0.41124
+       cint_1v5_pf=0.51213
+       cint_pf=0.49663
+       pix_leak_pa=-0.685
+       itest_na=19.556
+       vtest_v=0.54878
+       det_v=0.3648
+     - cint met: 0.496627 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
+   * - ss_1v98_hot
+     - cint_0v9_pf=0.4772
+       cint_1v5_pf=0.50804
+       cint_pf=0.49646
+       pix_leak_pa=0.86132
+       itest_na=20.051
+       vtest_v=0.43023
+       det_v=0.46328
+     - cint met: 0.496456 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.48335
-       cint_1v5_pf=0.50622
-       cint_pf=0.49794
-       pix_leak_pa=2097.7
-       itest_na=22.244
+     - cint_0v9_pf=0.48114
+       cint_1v5_pf=0.51026
+       cint_pf=0.49875
+       pix_leak_pa=36267
+       itest_na=56.431
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.497943 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
+     - cint met: 0.49875 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
    * - fs_1v62_cold
-     - cint_0v9_pf=0.48802
-       cint_1v5_pf=0.51073
-       cint_pf=0.50257
-       pix_leak_pa=2.5197
-       itest_na=19.5
+     - cint_0v9_pf=0.48298
+       cint_1v5_pf=0.51246
+       cint_pf=0.50172
+       pix_leak_pa=15.235
+       itest_na=19.512
        vtest_v=0.56059
        det_v=0.35317
-     - cint met: 0.502571 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.501717 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47959
-       cint_1v5_pf=0.51728
-       cint_pf=0.49682
-       pix_leak_pa=7012.6
-       itest_na=26.982
+     - cint_0v9_pf=0.47766
+       cint_1v5_pf=0.5136
+       cint_pf=0.49975
+       pix_leak_pa=29186
+       itest_na=49.197
        vtest_v=0.44177
        det_v=0.45141
-     - cint met: 0.496818 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.499752 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.41562
-       cint_1v5_pf=0.51231
-       cint_pf=0.50017
-       pix_leak_pa=2.41
+     - cint_0v9_pf=0.41708
+       cint_1v5_pf=0.51574
+       cint_pf=0.50036
+       pix_leak_pa=1.9301
        itest_na=19.778
        vtest_v=0.50527
        det_v=0.41347
-     - cint met: 0.500166 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.500356 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48446
-       cint_1v5_pf=0.50776
-       cint_pf=0.49879
-       pix_leak_pa=15.645
-       itest_na=20.217
+     - cint_0v9_pf=0.48273
+       cint_1v5_pf=0.51219
+       cint_pf=0.50058
+       pix_leak_pa=90.132
+       itest_na=20.292
        vtest_v=0.38663
        det_v=0.51174
-     - cint met: 0.498794 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.500584 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.48088
-       cint_1v5_pf=0.50681
-       cint_pf=0.49711
-       pix_leak_pa=29.99
-       itest_na=20.08
+     - cint_0v9_pf=0.47943
+       cint_1v5_pf=0.51101
+       cint_pf=0.49888
+       pix_leak_pa=270.72
+       itest_na=20.321
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.497115 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.498878 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.48335
-       cint_1v5_pf=0.50622
-       cint_pf=0.49794
-       pix_leak_pa=2097.7
-       itest_na=22.244
+     - cint_0v9_pf=0.48114
+       cint_1v5_pf=0.51026
+       cint_pf=0.49875
+       pix_leak_pa=36267
+       itest_na=56.431
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.497943 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.49875 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
 
 ota_op (charge amplifier)
@@ -1083,7 +1085,7 @@ ota_op (charge amplifier)
        dcgain_09_db=71.007
      - ota_gm met: 1068.84 uS (at least 750) (binds at tt, ss_hot)
        ota_cin missed: 40.5068 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ss_1v62_hot
      - gm_us=817.9
        gm_id=19.1
@@ -1095,7 +1097,7 @@ ota_op (charge amplifier)
        dcgain_09_db=60.053
      - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ss_1v98_cold
      - gm_us=1068.8
        gm_id=26.035
@@ -1107,7 +1109,7 @@ ota_op (charge amplifier)
        dcgain_09_db=72.129
      - ota_gm met: 1068.81 uS (at least 750) (binds at tt, ss_hot)
        ota_cin missed: 40.4232 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ss_1v98_hot
      - gm_us=817.73
        gm_id=19.092
@@ -1155,7 +1157,7 @@ ota_op (charge amplifier)
        dcgain_09_db=54.775
      - ota_gm met: 809.072 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.3896 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - sf_1v62_cold
      - gm_us=1091.3
        gm_id=26.088
@@ -1167,7 +1169,7 @@ ota_op (charge amplifier)
        dcgain_09_db=71.296
      - ota_gm met: 1091.35 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 39.6557 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - sf_1v62_hot
      - gm_us=828.83
        gm_id=19.11
@@ -1179,7 +1181,7 @@ ota_op (charge amplifier)
        dcgain_09_db=61.794
      - ota_gm met: 828.829 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.6012 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ss_passives_low
      - gm_us=817.9
        gm_id=19.1
@@ -1191,7 +1193,7 @@ ota_op (charge amplifier)
        dcgain_09_db=60.053
      - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - ff_passives_high
      - gm_us=818.68
        gm_id=18.958
@@ -1203,7 +1205,7 @@ ota_op (charge amplifier)
        dcgain_09_db=57.163
      - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
 
 rstsw_ron (reset switch)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1220,7 +1222,7 @@ rstsw_ron (reset switch)
      - ron_kohm=2.479
        qinj_fc=-1.5252
      - reset_switch_ron met: 2.47897 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - ss_1v62_hot
      - ron_kohm=1.5468
        qinj_fc=1.0224
@@ -1230,7 +1232,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.36446
        qinj_fc=-3.4174
      - reset_switch_ron met: 0.364463 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - ss_1v98_hot
      - ron_kohm=0.36237
        qinj_fc=-1.1644
@@ -1240,7 +1242,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - fs_1v62_cold
      - ron_kohm=1.0242
        qinj_fc=1.8708
@@ -1309,9 +1311,9 @@ bus_leak (bus)
      - 2
    * - ff_1v62_hot
      - bus_leak_na=0.12713
-       bus_leak_device_na=0.035783
+       bus_leak_device_na=0.035785
        bus_cap_pf=1.5005
-     - bus_leak met: 0.035783 nA (at most 0.15) (binds at every corner)
+     - bus_leak met: 0.0357853 nA (at most 0.15) (binds at every corner)
      - 2
    * - fs_1v62_cold
      - bus_leak_na=0.09144
@@ -1320,10 +1322,10 @@ bus_leak (bus)
      - bus_leak met: 9.14416e-05 nA (at most 0.15) (binds at every corner)
      - 2
    * - fs_1v62_hot
-     - bus_leak_na=0.14098
-       bus_leak_device_na=0.049629
-       bus_cap_pf=1.4922
-     - bus_leak met: 0.0496289 nA (at most 0.15) (binds at every corner)
+     - bus_leak_na=1896.9
+       bus_leak_device_na=1896.9
+       bus_cap_pf=1.5048
+     - bus_leak missed: 1896.9 nA (at most 0.15) (binds at every corner)
      - 2
    * - sf_1v62_cold
      - bus_leak_na=0.09144
@@ -1345,9 +1347,9 @@ bus_leak (bus)
      - 2
    * - ff_passives_high
      - bus_leak_na=0.12713
-       bus_leak_device_na=0.035783
+       bus_leak_device_na=0.035785
        bus_cap_pf=1.5005
-     - bus_leak met: 0.035783 nA (at most 0.15) (binds at every corner)
+     - bus_leak met: 0.0357853 nA (at most 0.15) (binds at every corner)
      - 2
 
 Misses
@@ -1366,34 +1368,39 @@ corners where the row binds in CI.
      - Verdict
      - Row's corners
    * - settle
-     - ss_1v98_cold
-     - bus_leak_slope
-     - not measured: slope_mv_per_us is 0.0004 against at most 0.3 mV/us, so it seems not to be printed in mV/us
+     - fs_1v62_hot
+     - settle
+     - missed: 486.62 ns (at most 250)
      - binds at every corner
    * - settle
-     - ss_1v98_hot
-     - bus_leak_slope
-     - not measured: slope_mv_per_us is 0.0037 against at most 0.3 mV/us, so it seems not to be printed in mV/us
+     - fs_1v62_hot
+     - pixel_transfer
+     - missed: 1.461 mV (at most 0.6)
      - binds at every corner
-   * - pixel_dark
-     - ff_1v62_hot
-     - pixel_dark_droop
-     - missed: 32.053 mV (at most 1)
-     - binds at ff_1v62_hot, fs_1v62_hot
+   * - settle
+     - sf_1v62_cold
+     - settle
+     - missed: 508.238 ns (at most 250)
+     - binds at every corner
+   * - settle
+     - sf_1v62_cold
+     - bus_leak_slope
+     - missed: 0.3751 mV/us (at most 0.3)
+     - binds at every corner
    * - pixel_dark
      - fs_1v62_hot
      - pixel_dark_droop
-     - missed: 65.727 mV (at most 1)
-     - binds at ff_1v62_hot, fs_1v62_hot
-   * - pixel_dark
-     - ff_passives_high
-     - pixel_dark_droop
-     - missed: 32.053 mV (at most 1)
-     - binds at ff_1v62_hot, fs_1v62_hot
+     - missed: 1.534 mV (at most 1)
+     - binds at ff_1v62_hot
    * - drivers_edges
      - ss_1v98_cold
      - driver_skew
      - missed: 0.2075 ns (at most 0.2)
+     - binds at every corner
+   * - drivers_edges
+     - ff_1v62_hot
+     - driver_skew
+     - missed: 0.3475 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_cold
@@ -1403,7 +1410,7 @@ corners where the row binds in CI.
    * - drivers_edges
      - fs_1v62_hot
      - driver_skew
-     - missed: 0.4337 ns (at most 0.2)
+     - missed: 0.7022 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - sf_1v62_cold
@@ -1413,17 +1420,27 @@ corners where the row binds in CI.
    * - drivers_edges
      - sf_1v62_hot
      - driver_skew
-     - missed: 0.2207 ns (at most 0.2)
+     - missed: 0.3734 ns (at most 0.2)
+     - binds at every corner
+   * - drivers_edges
+     - ff_passives_high
+     - driver_skew
+     - missed: 0.3475 ns (at most 0.2)
      - binds at every corner
    * - pixel_transfer
      - ss_1v98_cold
      - select_ron
-     - missed: 27.9691 kOhm (at most 20)
+     - missed: 35.0284 kOhm (at most 20)
+     - binds at every corner
+   * - pixel_transfer
+     - fs_1v62_hot
+     - select_ron
+     - not measured: 1 of 1 runs gave no value: at fs_1v62_hot, the measure t3 found nothing, and other figures rest on it; see build/crossings/runs/pixel_transfer.fs_1v62_hot/spec/pixel_transfer/fs_1v62_hot/run.log
      - binds at every corner
    * - pixel_transfer
      - sf_1v62_cold
      - select_ron
-     - missed: 29.6763 kOhm (at most 20)
+     - missed: 37.2556 kOhm (at most 20)
      - binds at every corner
    * - ota_op
      - ss_1v62_cold
@@ -1435,3 +1452,8 @@ corners where the row binds in CI.
      - ota_cin
      - missed: 40.4232 fF (at most 40)
      - binds at tt, ss_hot
+   * - bus_leak
+     - fs_1v62_hot
+     - bus_leak
+     - missed: 1896.9 nA (at most 0.15)
+     - binds at every corner

@@ -231,3 +231,19 @@ Test-mode reference with a drawn Ca
    off at tt. The reference now drives amp_out with its own sine and takes
    off the capacitance it measures between vg and amp_out (0.5006 pF at tt),
    which gives 1.58% (``testmode``, extracted core, tt).
+
+Row-select driver skew after the select change
+   The three-device select put more gate on sel_b, and the true and
+   complement select lines crossed 0.306 ns apart at ss_hot against the
+   0.2 ns row (``signoff run signoff/wascol.toml``, commit 0eefca2). The
+   sel_b pull-down was shortened from 1.2 to 1.1 um: 0.147 ns at ss_hot and
+   0.186 ns at ss_cold (``drivers_edges`` at each corner). The skew moves
+   the other way at ss_cold as the pull-down gets stronger (0.281 ns at
+   1.0 um), so there is little room left on this device.
+
+Supply-order figures
+   ``signoff sim signoff/wascol.toml supply_order`` at each corner: Vr
+   sources 12.2 mA at tt, 13.8 mA at ss_hot, 10.4 mA at ss_cold and 13.9 mA
+   at ff_hot before vdd is up. The first zero row after it reads within
+   0.25 mV of a column powered in order at tt, ss_hot and ff_hot, and 9.3 mV
+   low at ss_cold. The bench has no row, so CI does not run it.

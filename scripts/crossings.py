@@ -183,6 +183,7 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, d
     misses = []
     failures = []
     text = []
+    text.append(".. Written by scripts/crossings.py (make crossings); change the script, not this file.\n")
     text.append("Corner crossings\n================\n")
     text.append(
         "The column's corners (tt, ss_hot, ss_cold, ff_hot) pair each process with one\n"
@@ -193,7 +194,8 @@ def write_doc(path, crossings, results, scope, started, cpu_total, wall_total, d
         "as a row in ``signoff/wascol_crossings.toml``, which CI runs, or listed in\n"
         "``signoff/pending``.\n")
     text.append(
-        "The figures are from the schematic. Each run is ``signoff sim`` of one bench at\n"
+        "The settle bench runs on the extracted core, as every column bench does, and\n"
+        "the block benches on their block's schematic. Each run is ``signoff sim`` of one bench at\n"
         "one corner with no mismatch, on ``build/crossings/wascol_rows.toml``, which\n"
         "``scripts/crossings.py`` writes from ``signoff/wascol.toml`` and the corners,\n"
         "benches and rows of ``signoff/wascol_crossings.toml``. The verdicts are\n"
