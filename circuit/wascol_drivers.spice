@@ -54,8 +54,8 @@ XMsel_yn sel_a2 sel_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 XMsel_yp sel_a2 sel_c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak latch aligns the phases
 XMsel_tn sel_t sel_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
 XMsel_tp sel_t sel_c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.0 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
-XMsel_on sel_b sel_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
-XMsel_op sel_b sel_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1.0 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_on sel_b sel_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.2 ad=0.203 as=0.203 pd=2.0 ps=2.0 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
+XMsel_op sel_b sel_a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.0 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ long channel for 1 to 3 ns edges into the pixel select and 20 fF
 
 * pixel reset
 XMrst_an rst_a1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the bridge

@@ -106,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-20 21:20 UTC on commit 9bc9de4, 110 runs, 17.9 min of CPU and 8.6 min of wall time with at most 2 runs at once.
+Started 2026-12-20 21:41 UTC on commit d00a854, 110 runs, 16.9 min of CPU and 8.2 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -123,115 +123,115 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-523.59
-       settle_ns=96.001
-       pix_vg_err_mv=0.0017
-       slope_mv_per_us=0.1114
-     - settle met: 96.0008 ns (at most 250) (binds at every corner)
-       settle_fast met: 96.0008 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0017 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.1114 mV/us (at most 0.3) (binds at every corner)
-     - 14
+     - step_mv=-523.49
+       settle_ns=98.108
+       pix_vg_err_mv=0.001
+       slope_mv_per_us=0.1095
+     - settle met: 98.108 ns (at most 250) (binds at every corner)
+       settle_fast met: 98.108 ns (at most 150) (stretch)
+       pixel_transfer met: 0.001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.1095 mV/us (at most 0.3) (binds at every corner)
+     - 11
    * - ss_1v62_hot
-     - step_mv=-495.88
-       settle_ns=121.77
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.01
-     - settle met: 121.772 ns (at most 250) (binds at every corner)
-       settle_fast met: 121.772 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.01 mV/us (at most 0.3) (binds at every corner)
-     - 12
+     - step_mv=-485.2
+       settle_ns=125.05
+       pix_vg_err_mv=0.0004
+       slope_mv_per_us=0.0211
+     - settle met: 125.052 ns (at most 250) (binds at every corner)
+       settle_fast met: 125.052 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0211 mV/us (at most 0.3) (binds at every corner)
+     - 10
    * - ss_1v98_cold
-     - step_mv=-524.62
-       settle_ns=104.77
-       pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0087
-     - settle met: 104.769 ns (at most 250) (binds at every corner)
-       settle_fast met: 104.769 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0087 mV/us (at most 0.3) (binds at every corner)
-     - 13
+     - step_mv=-523.71
+       settle_ns=137.35
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.3541
+     - settle met: 137.351 ns (at most 250) (binds at every corner)
+       settle_fast met: 137.351 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope missed: 0.3541 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - ss_1v98_hot
-     - step_mv=-500.35
-       settle_ns=118.67
-       pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.057
-     - settle met: 118.666 ns (at most 250) (binds at every corner)
-       settle_fast met: 118.666 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.057 mV/us (at most 0.3) (binds at every corner)
-     - 17
+     - step_mv=-492.6
+       settle_ns=119.53
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0174
+     - settle met: 119.534 ns (at most 250) (binds at every corner)
+       settle_fast met: 119.534 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0174 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - ff_1v62_hot
-     - step_mv=-597.89
-       settle_ns=90.546
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0653
-     - settle met: 90.5463 ns (at most 250) (binds at every corner)
-       settle_fast met: 90.5463 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0653 mV/us (at most 0.3) (binds at every corner)
+     - step_mv=-568.74
+       settle_ns=91.856
+       pix_vg_err_mv=0.0003
+       slope_mv_per_us=0.0424
+     - settle met: 91.8555 ns (at most 250) (binds at every corner)
+       settle_fast met: 91.8555 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0424 mV/us (at most 0.3) (binds at every corner)
      - 15
    * - fs_1v62_cold
-     - step_mv=-555.42
-       settle_ns=116.6
-       pix_vg_err_mv=0.0006
-       slope_mv_per_us=0.0602
-     - settle met: 116.604 ns (at most 250) (binds at every corner)
-       settle_fast met: 116.604 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0602 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-541.27
+       settle_ns=253.56
+       pix_vg_err_mv=0.0016
+       slope_mv_per_us=0.2516
+     - settle missed: 253.556 ns (at most 250) (binds at every corner)
+       settle_fast missed: 253.556 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0016 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.2516 mV/us (at most 0.3) (binds at every corner)
+     - 14
    * - fs_1v62_hot
-     - step_mv=-711.01
-       settle_ns=486.62
-       pix_vg_err_mv=1.461
-       slope_mv_per_us=0.16627
-     - settle missed: 486.62 ns (at most 250) (binds at every corner)
-       settle_fast missed: 486.62 ns (at most 150) (stretch)
-       pixel_transfer missed: 1.461 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.166267 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-487.64
+       settle_ns=119.5
+       pix_vg_err_mv=0.0002
+       slope_mv_per_us=0.0488
+     - settle met: 119.504 ns (at most 250) (binds at every corner)
+       settle_fast met: 119.504 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0488 mV/us (at most 0.3) (binds at every corner)
+     - 13
    * - sf_1v62_cold
-     - step_mv=-592.06
-       settle_ns=508.24
-       pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.3751
-     - settle missed: 508.238 ns (at most 250) (binds at every corner)
-       settle_fast missed: 508.238 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope missed: 0.3751 mV/us (at most 0.3) (binds at every corner)
-     - 11
+     - step_mv=-593.01
+       settle_ns=123.49
+       pix_vg_err_mv=0.0032
+       slope_mv_per_us=0
+     - settle met: 123.494 ns (at most 250) (binds at every corner)
+       settle_fast met: 123.494 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0032 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0 mV/us (at most 0.3) (binds at every corner)
+     - 15
    * - sf_1v62_hot
-     - step_mv=-565.11
-       settle_ns=99.809
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.0184
-     - settle met: 99.8091 ns (at most 250) (binds at every corner)
-       settle_fast met: 99.8091 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0184 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-556.92
+       settle_ns=102.94
+       pix_vg_err_mv=0.0006
+       slope_mv_per_us=0.0037
+     - settle met: 102.937 ns (at most 250) (binds at every corner)
+       settle_fast met: 102.937 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0037 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - ss_passives_low
-     - step_mv=-628.71
-       settle_ns=95.913
-       pix_vg_err_mv=0.0009
-       slope_mv_per_us=0.0293
-     - settle met: 95.9126 ns (at most 250) (binds at every corner)
-       settle_fast met: 95.9126 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0293 mV/us (at most 0.3) (binds at every corner)
-     - 16
+     - step_mv=-615.27
+       settle_ns=100.14
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.0173
+     - settle met: 100.136 ns (at most 250) (binds at every corner)
+       settle_fast met: 100.136 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0173 mV/us (at most 0.3) (binds at every corner)
+     - 14
    * - ff_passives_high
-     - step_mv=-471.52
-       settle_ns=112.23
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.052
-     - settle met: 112.232 ns (at most 250) (binds at every corner)
-       settle_fast met: 112.232 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.052 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-448.51
+       settle_ns=115.16
+       pix_vg_err_mv=0.0003
+       slope_mv_per_us=0.0327
+     - settle met: 115.157 ns (at most 250) (binds at every corner)
+       settle_fast met: 115.157 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0327 mV/us (at most 0.3) (binds at every corner)
+     - 13
 
 pixel_dark (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -260,14 +260,14 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ss_1v98_hot
-     - dark_droop_mv=0.098
-       dark_leak_na=0.00392
-     - pixel_dark_droop met: 0.098 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.096
+       dark_leak_na=0.00384
+     - pixel_dark_droop met: 0.096 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_1v62_hot
-     - dark_droop_mv=0.815
-       dark_leak_na=0.0326
-     - pixel_dark_droop met: 0.815 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.855
+       dark_leak_na=0.0342
+     - pixel_dark_droop met: 0.855 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_cold
      - dark_droop_mv=0
@@ -275,19 +275,19 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_hot
-     - dark_droop_mv=1.534
-       dark_leak_na=0.06136
-     - pixel_dark_droop missed: 1.534 mV (at most 1) (binds at ff_1v62_hot)
-     - 2
+     - dark_droop_mv=1.541
+       dark_leak_na=0.06164
+     - pixel_dark_droop missed: 1.541 mV (at most 1) (binds at ff_1v62_hot)
+     - 3
    * - sf_1v62_cold
-     - dark_droop_mv=0.001
-       dark_leak_na=4e-05
-     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.002
+       dark_leak_na=8e-05
+     - pixel_dark_droop met: 0.002 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - sf_1v62_hot
-     - dark_droop_mv=0.175
-       dark_leak_na=0.007
-     - pixel_dark_droop met: 0.175 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.174
+       dark_leak_na=0.00696
+     - pixel_dark_droop met: 0.174 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ss_passives_low
      - dark_droop_mv=0.109
@@ -295,10 +295,10 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_passives_high
-     - dark_droop_mv=0.815
-       dark_leak_na=0.0326
-     - pixel_dark_droop met: 0.815 mV (at most 1) (binds at ff_1v62_hot)
-     - 2
+     - dark_droop_mv=0.855
+       dark_leak_na=0.0342
+     - pixel_dark_droop met: 0.855 mV (at most 1) (binds at ff_1v62_hot)
+     - 3
 
 drivers_edges (drivers)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -319,11 +319,11 @@ drivers_edges (drivers)
        amp_rst_skew_on_ns=0.07807
        amp_rst_skew_off_ns=0.093
        sel_t_rise_ns=1.8064
-       sel_t_fall_ns=1.5669
-       sel_b_rise_ns=1.8588
-       sel_b_fall_ns=1.4732
-       sel_skew_on_ns=0.186
-       sel_skew_off_ns=0.1227
+       sel_t_fall_ns=1.563
+       sel_b_rise_ns=2.3438
+       sel_b_fall_ns=1.8451
+       sel_skew_on_ns=0.0399
+       sel_skew_off_ns=0.3371
        rst_t_rise_ns=1.6098
        rst_t_fall_ns=1.3916
        rst_b_rise_ns=1.6745
@@ -336,10 +336,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.527
        sample_skew_on_ns=0.1165
        sample_skew_off_ns=0.1787
-       skew_ns=0.186
-       drivers_supply_ua=1.008
-     - driver_skew met: 0.186 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.3371
+       drivers_supply_ua=1.0244
+     - driver_skew missed: 0.3371 ns (at most 0.2) (binds at every corner)
+     - 35
    * - ss_1v62_hot
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -347,12 +347,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=2.1251
-       sel_t_fall_ns=2.7146
-       sel_b_rise_ns=2.2916
-       sel_b_fall_ns=3.373
-       sel_skew_on_ns=0.1471
-       sel_skew_off_ns=0.0655
+       sel_t_rise_ns=2.1248
+       sel_t_fall_ns=2.7192
+       sel_b_rise_ns=2.8972
+       sel_b_fall_ns=4.2871
+       sel_skew_on_ns=0.5072
+       sel_skew_off_ns=0.4268
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
@@ -365,10 +365,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.1713
-       drivers_supply_ua=1.0525
-     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.5072
+       drivers_supply_ua=1.0727
+     - driver_skew missed: 0.5072 ns (at most 0.2) (binds at every corner)
+     - 28
    * - ss_1v98_cold
      - amp_rst_t_rise_ns=1.6318
        amp_rst_t_fall_ns=1.1636
@@ -376,12 +376,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.1661
        amp_rst_skew_on_ns=0.1825
        amp_rst_skew_off_ns=0.1079
-       sel_t_rise_ns=1.3403
-       sel_t_fall_ns=1.1506
-       sel_b_rise_ns=1.4074
-       sel_b_fall_ns=1.1037
-       sel_skew_on_ns=0.1962
-       sel_skew_off_ns=0.0504
+       sel_t_rise_ns=1.3402
+       sel_t_fall_ns=1.1505
+       sel_b_rise_ns=1.7658
+       sel_b_fall_ns=1.3733
+       sel_skew_on_ns=0.0342
+       sel_skew_off_ns=0.1967
        rst_t_rise_ns=1.2191
        rst_t_fall_ns=1.0466
        rst_b_rise_ns=1.26
@@ -395,9 +395,9 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.1826
        sample_skew_off_ns=0.1232
        skew_ns=0.2075
-       drivers_supply_ua=1.2872
+       drivers_supply_ua=1.306
      - driver_skew missed: 0.2075 ns (at most 0.2) (binds at every corner)
-     - 34
+     - 24
    * - ss_1v98_hot
      - amp_rst_t_rise_ns=1.8226
        amp_rst_t_fall_ns=1.7451
@@ -405,12 +405,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7469
        amp_rst_skew_on_ns=0.01538
        amp_rst_skew_off_ns=0.0063
-       sel_t_rise_ns=1.6394
-       sel_t_fall_ns=2.0728
-       sel_b_rise_ns=1.7247
-       sel_b_fall_ns=1.8682
-       sel_skew_on_ns=0.0056
-       sel_skew_off_ns=0.0341
+       sel_t_rise_ns=1.639
+       sel_t_fall_ns=2.0676
+       sel_b_rise_ns=2.1542
+       sel_b_fall_ns=2.3007
+       sel_skew_on_ns=0.2554
+       sel_skew_off_ns=0.1854
        rst_t_rise_ns=1.4772
        rst_t_fall_ns=1.8144
        rst_b_rise_ns=1.532
@@ -423,10 +423,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9184
        sample_skew_on_ns=0.064
        sample_skew_off_ns=0.0569
-       skew_ns=0.0827
-       drivers_supply_ua=1.3539
-     - driver_skew met: 0.0827 ns (at most 0.2) (binds at every corner)
-     - 27
+       skew_ns=0.2554
+       drivers_supply_ua=1.3742
+     - driver_skew missed: 0.2554 ns (at most 0.2) (binds at every corner)
+     - 25
    * - ff_1v62_hot
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -434,16 +434,16 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.4912
-       sel_t_fall_ns=1.9445
-       sel_b_rise_ns=1.8826
-       sel_b_fall_ns=2.7278
-       sel_skew_on_ns=0.3475
-       sel_skew_off_ns=0.2125
+       sel_t_rise_ns=1.4915
+       sel_t_fall_ns=1.9495
+       sel_b_rise_ns=2.4259
+       sel_b_fall_ns=3.5029
+       sel_skew_on_ns=0.6452
+       sel_skew_off_ns=0.5578
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
-       rst_b_fall_ns=1.5238
+       rst_b_fall_ns=1.5239
        rst_skew_on_ns=0.1129
        rst_skew_off_ns=0.1763
        sample_t_rise_ns=1.6893
@@ -452,10 +452,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.3475
-       drivers_supply_ua=1.2545
-     - driver_skew missed: 0.3475 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.6452
+       drivers_supply_ua=1.2794
+     - driver_skew missed: 0.6452 ns (at most 0.2) (binds at every corner)
+     - 28
    * - fs_1v62_cold
      - amp_rst_t_rise_ns=1.3601
        amp_rst_t_fall_ns=1.4417
@@ -463,12 +463,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.4439
        amp_rst_skew_on_ns=0.17746
        amp_rst_skew_off_ns=0.263
-       sel_t_rise_ns=1.2002
-       sel_t_fall_ns=1.4792
-       sel_b_rise_ns=1.3715
-       sel_b_fall_ns=1.523
-       sel_skew_on_ns=0.1376
-       sel_skew_off_ns=0.0334
+       sel_t_rise_ns=1.1999
+       sel_t_fall_ns=1.4739
+       sel_b_rise_ns=1.7195
+       sel_b_fall_ns=1.8642
+       sel_skew_on_ns=0.3347
+       sel_skew_off_ns=0.1808
        rst_t_rise_ns=1.0662
        rst_t_fall_ns=1.2766
        rst_b_rise_ns=1.1118
@@ -481,9 +481,9 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.4487
        sample_skew_on_ns=0.1892
        sample_skew_off_ns=0.2455
-       skew_ns=0.263
-       drivers_supply_ua=1.0275
-     - driver_skew missed: 0.263 ns (at most 0.2) (binds at every corner)
+       skew_ns=0.3347
+       drivers_supply_ua=1.0478
+     - driver_skew missed: 0.3347 ns (at most 0.2) (binds at every corner)
      - 29
    * - fs_1v62_hot
      - amp_rst_t_rise_ns=1.7142
@@ -493,15 +493,15 @@ drivers_edges (drivers)
        amp_rst_skew_on_ns=0.32719
        amp_rst_skew_off_ns=0.3655
        sel_t_rise_ns=1.5252
-       sel_t_fall_ns=2.4406
-       sel_b_rise_ns=1.9336
-       sel_b_fall_ns=3.4319
-       sel_skew_on_ns=0.7022
-       sel_skew_off_ns=0.0194
+       sel_t_fall_ns=2.4478
+       sel_b_rise_ns=2.5097
+       sel_b_fall_ns=4.4274
+       sel_skew_on_ns=1.1108
+       sel_skew_off_ns=0.3701
        rst_t_rise_ns=1.3428
        rst_t_fall_ns=2.0654
        rst_b_rise_ns=1.4075
-       rst_b_fall_ns=1.9144
+       rst_b_fall_ns=1.9145
        rst_skew_on_ns=0.3255
        rst_skew_off_ns=0.4269
        sample_t_rise_ns=1.6861
@@ -510,9 +510,9 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.2522
        sample_skew_on_ns=0.4337
        sample_skew_off_ns=0.4331
-       skew_ns=0.7022
-       drivers_supply_ua=1.314
-     - driver_skew missed: 0.7022 ns (at most 0.2) (binds at every corner)
+       skew_ns=1.1108
+       drivers_supply_ua=1.341
+     - driver_skew missed: 1.1108 ns (at most 0.2) (binds at every corner)
      - 28
    * - sf_1v62_cold
      - amp_rst_t_rise_ns=2.1015
@@ -521,12 +521,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.2271
        amp_rst_skew_on_ns=0.27834
        amp_rst_skew_off_ns=0.3249
-       sel_t_rise_ns=1.8769
-       sel_t_fall_ns=1.2323
-       sel_b_rise_ns=1.9807
-       sel_b_fall_ns=1.1893
-       sel_skew_on_ns=0.3804
-       sel_skew_off_ns=0.3589
+       sel_t_rise_ns=1.8774
+       sel_t_fall_ns=1.2317
+       sel_b_rise_ns=2.511
+       sel_b_fall_ns=1.4907
+       sel_skew_on_ns=0.199
+       sel_skew_off_ns=0.5902
        rst_t_rise_ns=1.6747
        rst_t_fall_ns=1.1011
        rst_b_rise_ns=1.7397
@@ -539,10 +539,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.2267
        sample_skew_on_ns=0.3338
        sample_skew_off_ns=0.4307
-       skew_ns=0.4307
-       drivers_supply_ua=1.0221
-     - driver_skew missed: 0.4307 ns (at most 0.2) (binds at every corner)
-     - 26
+       skew_ns=0.5902
+       drivers_supply_ua=1.038
+     - driver_skew missed: 0.5902 ns (at most 0.2) (binds at every corner)
+     - 27
    * - sf_1v62_hot
      - amp_rst_t_rise_ns=2.281
        amp_rst_t_fall_ns=1.816
@@ -550,12 +550,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.8171
        amp_rst_skew_on_ns=0.12032
        amp_rst_skew_off_ns=0.1686
-       sel_t_rise_ns=2.1354
-       sel_t_fall_ns=2.1168
-       sel_b_rise_ns=2.3099
-       sel_b_fall_ns=1.9578
-       sel_skew_on_ns=0.2237
-       sel_skew_off_ns=0.3734
+       sel_t_rise_ns=2.1357
+       sel_t_fall_ns=2.1183
+       sel_b_rise_ns=2.912
+       sel_b_fall_ns=2.6325
+       sel_skew_on_ns=0.0381
+       sel_skew_off_ns=0.705
        rst_t_rise_ns=1.8823
        rst_t_fall_ns=1.8062
        rst_b_rise_ns=1.9651
@@ -568,10 +568,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9336
        sample_skew_on_ns=0.1227
        sample_skew_off_ns=0.2207
-       skew_ns=0.3734
-       drivers_supply_ua=1.0705
-     - driver_skew missed: 0.3734 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.705
+       drivers_supply_ua=1.0896
+     - driver_skew missed: 0.705 ns (at most 0.2) (binds at every corner)
+     - 29
    * - ss_passives_low
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -579,12 +579,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=2.1251
-       sel_t_fall_ns=2.7146
-       sel_b_rise_ns=2.2916
-       sel_b_fall_ns=3.373
-       sel_skew_on_ns=0.1471
-       sel_skew_off_ns=0.0655
+       sel_t_rise_ns=2.1248
+       sel_t_fall_ns=2.7192
+       sel_b_rise_ns=2.8972
+       sel_b_fall_ns=4.2871
+       sel_skew_on_ns=0.5072
+       sel_skew_off_ns=0.4268
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
@@ -597,10 +597,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.1713
-       drivers_supply_ua=1.0525
-     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
-     - 26
+       skew_ns=0.5072
+       drivers_supply_ua=1.0727
+     - driver_skew missed: 0.5072 ns (at most 0.2) (binds at every corner)
+     - 29
    * - ff_passives_high
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -608,16 +608,16 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.4912
-       sel_t_fall_ns=1.9445
-       sel_b_rise_ns=1.8826
-       sel_b_fall_ns=2.7278
-       sel_skew_on_ns=0.3475
-       sel_skew_off_ns=0.2125
+       sel_t_rise_ns=1.4915
+       sel_t_fall_ns=1.9495
+       sel_b_rise_ns=2.4259
+       sel_b_fall_ns=3.5029
+       sel_skew_on_ns=0.6452
+       sel_skew_off_ns=0.5578
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
-       rst_b_fall_ns=1.5238
+       rst_b_fall_ns=1.5239
        rst_skew_on_ns=0.1129
        rst_skew_off_ns=0.1763
        sample_t_rise_ns=1.6893
@@ -626,10 +626,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.3475
-       drivers_supply_ua=1.2545
-     - driver_skew missed: 0.3475 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.6452
+       drivers_supply_ua=1.2794
+     - driver_skew missed: 0.6452 ns (at most 0.2) (binds at every corner)
+     - 32
 
 pixel_transfer (pixel)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -643,102 +643,103 @@ pixel_transfer (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - ron_kohm=18.232
-       pix_start_mv=1.037
-       tau_ns=7.66
-       pix_settle_ns=48.878
-       pix_err_mv=-0.000309
-       charge_fc=294.54
-     - select_ron met: 18.2319 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=18.162
+       pix_start_mv=1.043
+       tau_ns=7.6055
+       pix_settle_ns=48.661
+       pix_err_mv=7.1175e-05
+       charge_fc=294.47
+     - select_ron met: 18.1617 kOhm (at most 20) (binds at every corner)
      - 5
    * - ss_1v62_hot
-     - ron_kohm=9.4735
-       pix_start_mv=1.404
-       tau_ns=5.0595
-       pix_settle_ns=34.8
-       pix_err_mv=4.7968e-05
-       charge_fc=279
-     - select_ron met: 9.47346 kOhm (at most 20) (binds at every corner)
-     - 7
-   * - ss_1v98_cold
-     - ron_kohm=35.028
-       pix_start_mv=0.941
-       tau_ns=11.383
-       pix_settle_ns=69.969
-       pix_err_mv=-8.984e-05
-       charge_fc=295.11
-     - select_ron missed: 35.0284 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=8.6896
+       pix_start_mv=1.412
+       tau_ns=4.9867
+       pix_settle_ns=34.647
+       pix_err_mv=2.6258e-05
+       charge_fc=273
+     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
      - 5
+   * - ss_1v98_cold
+     - ron_kohm=38.455
+       pix_start_mv=0.947
+       tau_ns=11.859
+       pix_settle_ns=72.557
+       pix_err_mv=0.00012888
+       charge_fc=294.79
+     - select_ron missed: 38.4545 kOhm (at most 20) (binds at every corner)
+     - 7
    * - ss_1v98_hot
-     - ron_kohm=11.016
-       pix_start_mv=1.29
-       tau_ns=5.6217
-       pix_settle_ns=37.552
-       pix_err_mv=0.0001047
-       charge_fc=281.32
-     - select_ron met: 11.016 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=10.231
+       pix_start_mv=1.297
+       tau_ns=5.4925
+       pix_settle_ns=36.937
+       pix_err_mv=8.3643e-05
+       charge_fc=277.02
+     - select_ron met: 10.2312 kOhm (at most 20) (binds at every corner)
      - 6
    * - ff_1v62_hot
-     - ron_kohm=6.0867
-       pix_start_mv=1.468
-       tau_ns=3.6446
-       pix_settle_ns=25.332
-       pix_err_mv=3.903e-05
-       charge_fc=265.58
-     - select_ron met: 6.08673 kOhm (at most 20) (binds at every corner)
-     - 7
-   * - fs_1v62_cold
-     - ron_kohm=5.6474
-       pix_start_mv=1.206
-       tau_ns=3.4057
-       pix_settle_ns=23.578
-       pix_err_mv=6.0746e-05
-       charge_fc=278.51
-     - select_ron met: 5.64744 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.5595
+       pix_start_mv=1.476
+       tau_ns=3.6513
+       pix_settle_ns=25.5
+       pix_err_mv=5.0673e-05
+       charge_fc=252.47
+     - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
      - 6
-   * - fs_1v62_hot
-     - ron_kohm=5.8829
-       pix_start_mv=1.548
-       tau_ns=3.8365
-       pix_err_mv=1.0698
-       charge_fc=746.69
-     - select_ron not measured: 1 of 1 runs gave no value: at fs_1v62_hot, the measure t3 found nothing, and other figures rest on it; see build/crossings/runs/pixel_transfer.fs_1v62_hot/spec/pixel_transfer/fs_1v62_hot/run.log (binds at every corner)
-     - 7
-   * - sf_1v62_cold
-     - ron_kohm=37.256
-       pix_start_mv=0.94
-       tau_ns=11.872
-       pix_settle_ns=72.999
-       pix_err_mv=4.1575e-05
-       charge_fc=296.95
-     - select_ron missed: 37.2556 kOhm (at most 20) (binds at every corner)
-     - 5
-   * - sf_1v62_hot
-     - ron_kohm=10.723
-       pix_start_mv=1.303
-       tau_ns=5.5497
-       pix_settle_ns=37.12
-       pix_err_mv=-2.0768e-05
-       charge_fc=283.26
-     - select_ron met: 10.7231 kOhm (at most 20) (binds at every corner)
-     - 10
-   * - ss_passives_low
-     - ron_kohm=9.4735
-       pix_start_mv=1.404
-       tau_ns=5.0595
-       pix_settle_ns=34.8
-       pix_err_mv=4.7968e-05
-       charge_fc=279
-     - select_ron met: 9.47346 kOhm (at most 20) (binds at every corner)
+   * - fs_1v62_cold
+     - ron_kohm=5.1673
+       pix_start_mv=1.214
+       tau_ns=3.3941
+       pix_settle_ns=23.591
+       pix_err_mv=1.9993e-05
+       charge_fc=271.67
+     - select_ron met: 5.16735 kOhm (at most 20) (binds at every corner)
      - 8
+   * - fs_1v62_hot
+     - ron_kohm=5.33
+       pix_start_mv=1.553
+       tau_ns=3.5487
+       pix_settle_ns=25.739
+       pix_err_mv=6.1292e-05
+       charge_fc=244.74
+     - select_ron met: 5.33003 kOhm (at most 20) (binds at every corner)
+     - 5
+   * - sf_1v62_cold
+     - ron_kohm=41.18
+       pix_start_mv=0.945
+       tau_ns=12.41
+       pix_settle_ns=75.949
+       pix_err_mv=8.2227e-05
+       charge_fc=297.17
+     - select_ron missed: 41.1798 kOhm (at most 20) (binds at every corner)
+     - 9
+   * - sf_1v62_hot
+     - ron_kohm=9.9777
+       pix_start_mv=1.31
+       tau_ns=5.4429
+       pix_settle_ns=36.642
+       pix_err_mv=1.8116e-05
+       charge_fc=279.11
+     - select_ron met: 9.97771 kOhm (at most 20) (binds at every corner)
+     - 6
+   * - ss_passives_low
+     - ron_kohm=8.6896
+       pix_start_mv=1.412
+       tau_ns=4.9867
+       pix_settle_ns=34.647
+       pix_err_mv=2.6258e-05
+       charge_fc=273
+     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
+     - 6
    * - ff_passives_high
-     - ron_kohm=6.0867
-       pix_start_mv=1.468
-       tau_ns=3.6446
-       pix_settle_ns=25.332
-       pix_err_mv=3.903e-05
-       charge_fc=265.58
-     - select_ron met: 6.08673 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.5595
+       pix_start_mv=1.476
+       tau_ns=3.6513
+       pix_settle_ns=25.5
+       pix_err_mv=5.0673e-05
+       charge_fc=252.47
+     - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
      - 7
 
 bias_sweep (bias)
@@ -787,7 +788,7 @@ bias_sweep (bias)
        swept_from_ua=0.00010815
        swept_to_ua=91.137
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 4
+     - 3
    * - ff_1v62_hot
      - crossings=1
        ibias_ua=10.284
@@ -796,7 +797,7 @@ bias_sweep (bias)
        swept_from_ua=0.0041882
        swept_to_ua=121
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 3
+     - 4
    * - fs_1v62_cold
      - crossings=1
        ibias_ua=11.685
@@ -832,7 +833,7 @@ bias_sweep (bias)
        swept_from_ua=3.1269e-05
        swept_to_ua=81.286
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 4
+     - 3
    * - ss_passives_low
      - crossings=1
        ibias_ua=10.326
@@ -869,77 +870,77 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0046088
        ibuf_ua=201.83
      - buffer_follow met: 0.018988 mV (at most 0.3) (binds at every corner)
-     - 40
+     - 29
    * - ss_1v62_hot
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 21
+     - 25
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 40
+     - 31
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 39
+     - 33
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 35
+     - 25
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 33
+     - 29
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
        follow_err_10u_mv=0.0267
        ibuf_ua=196.8
      - buffer_follow met: 0.028497 mV (at most 0.3) (binds at every corner)
-     - 39
+     - 32
    * - sf_1v62_cold
      - offset_mv=-0.018601
        follow_err_mv=0.052306
        follow_err_10u_mv=0.0043291
        ibuf_ua=200.26
      - buffer_follow met: 0.052306 mV (at most 0.3) (binds at every corner)
-     - 31
+     - 30
    * - sf_1v62_hot
      - offset_mv=-0.15511
        follow_err_mv=0.023595
        follow_err_10u_mv=0.019567
        ibuf_ua=188.24
      - buffer_follow met: 0.0235955 mV (at most 0.3) (binds at every corner)
-     - 27
+     - 26
    * - ss_passives_low
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 30
+     - 27
    * - ff_passives_high
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 37
+     - 34
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -953,114 +954,114 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.47683
-       cint_1v5_pf=0.51465
-       cint_pf=0.50274
-       pix_leak_pa=1.8357
+     - cint_0v9_pf=0.47769
+       cint_1v5_pf=0.51628
+       cint_pf=0.50386
+       pix_leak_pa=1.8351
        itest_na=19.558
        vtest_v=0.54878
        det_v=0.3648
-     - cint met: 0.502743 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.503856 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v62_hot
-     - cint_0v9_pf=0.47943
-       cint_1v5_pf=0.51101
-       cint_pf=0.49888
-       pix_leak_pa=270.72
-       itest_na=20.321
+     - cint_0v9_pf=0.48043
+       cint_1v5_pf=0.51309
+       cint_pf=0.5003
+       pix_leak_pa=45.691
+       itest_na=20.096
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.498878 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+     - cint met: 0.500303 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
    * - ss_1v98_cold
-     - cint_0v9_pf=0.41124
-       cint_1v5_pf=0.51213
-       cint_pf=0.49663
-       pix_leak_pa=-0.685
+     - cint_0v9_pf=0.41268
+       cint_1v5_pf=0.51306
+       cint_pf=0.49727
+       pix_leak_pa=-0.68503
        itest_na=19.556
        vtest_v=0.54878
        det_v=0.3648
-     - cint met: 0.496627 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.497266 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_hot
-     - cint_0v9_pf=0.4772
-       cint_1v5_pf=0.50804
-       cint_pf=0.49646
-       pix_leak_pa=0.86132
-       itest_na=20.051
+     - cint_0v9_pf=0.47777
+       cint_1v5_pf=0.50925
+       cint_pf=0.49728
+       pix_leak_pa=0.35084
+       itest_na=20.05
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.496456 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.49728 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.48114
-       cint_1v5_pf=0.51026
-       cint_pf=0.49875
-       pix_leak_pa=36267
-       itest_na=56.431
+     - cint_0v9_pf=0.48158
+       cint_1v5_pf=0.51187
+       cint_pf=0.49958
+       pix_leak_pa=3620.5
+       itest_na=23.785
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.49875 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+     - cint met: 0.499581 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
    * - fs_1v62_cold
-     - cint_0v9_pf=0.48298
-       cint_1v5_pf=0.51246
-       cint_pf=0.50172
-       pix_leak_pa=15.235
-       itest_na=19.512
+     - cint_0v9_pf=0.48307
+       cint_1v5_pf=0.51318
+       cint_pf=0.5021
+       pix_leak_pa=2.2014
+       itest_na=19.499
        vtest_v=0.56059
        det_v=0.35317
-     - cint met: 0.501717 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
+     - cint met: 0.502104 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47766
-       cint_1v5_pf=0.5136
-       cint_pf=0.49975
-       pix_leak_pa=29186
-       itest_na=49.197
+     - cint_0v9_pf=0.47799
+       cint_1v5_pf=0.51108
+       cint_pf=0.4977
+       pix_leak_pa=13898
+       itest_na=33.91
        vtest_v=0.44177
        det_v=0.45141
-     - cint met: 0.499752 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.4977 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.41708
-       cint_1v5_pf=0.51574
-       cint_pf=0.50036
-       pix_leak_pa=1.9301
+     - cint_0v9_pf=0.41902
+       cint_1v5_pf=0.51752
+       cint_pf=0.50165
+       pix_leak_pa=1.93
        itest_na=19.778
        vtest_v=0.50527
        det_v=0.41347
-     - cint met: 0.500356 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.50165 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48273
-       cint_1v5_pf=0.51219
-       cint_pf=0.50058
-       pix_leak_pa=90.132
-       itest_na=20.292
+     - cint_0v9_pf=0.48383
+       cint_1v5_pf=0.51439
+       cint_pf=0.50213
+       pix_leak_pa=17.75
+       itest_na=20.219
        vtest_v=0.38663
        det_v=0.51174
-     - cint met: 0.500584 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.502135 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.47943
-       cint_1v5_pf=0.51101
-       cint_pf=0.49888
-       pix_leak_pa=270.72
-       itest_na=20.321
+     - cint_0v9_pf=0.48043
+       cint_1v5_pf=0.51309
+       cint_pf=0.5003
+       pix_leak_pa=45.691
+       itest_na=20.096
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.498878 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.500303 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.48114
-       cint_1v5_pf=0.51026
-       cint_pf=0.49875
-       pix_leak_pa=36267
-       itest_na=56.431
+     - cint_0v9_pf=0.48158
+       cint_1v5_pf=0.51187
+       cint_pf=0.49958
+       pix_leak_pa=3620.5
+       itest_na=23.785
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.49875 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.499581 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
 
 ota_op (charge amplifier)
@@ -1109,7 +1110,7 @@ ota_op (charge amplifier)
        dcgain_09_db=72.129
      - ota_gm met: 1068.81 uS (at least 750) (binds at tt, ss_hot)
        ota_cin missed: 40.4232 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - ss_1v98_hot
      - gm_us=817.73
        gm_id=19.092
@@ -1145,7 +1146,7 @@ ota_op (charge amplifier)
        dcgain_09_db=68.512
      - ota_gm met: 1060.34 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 39.3793 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - fs_1v62_hot
      - gm_us=809.07
        gm_id=18.98
@@ -1157,7 +1158,7 @@ ota_op (charge amplifier)
        dcgain_09_db=54.775
      - ota_gm met: 809.072 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.3896 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - sf_1v62_cold
      - gm_us=1091.3
        gm_id=26.088
@@ -1169,7 +1170,7 @@ ota_op (charge amplifier)
        dcgain_09_db=71.296
      - ota_gm met: 1091.35 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 39.6557 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - sf_1v62_hot
      - gm_us=828.83
        gm_id=19.11
@@ -1181,7 +1182,7 @@ ota_op (charge amplifier)
        dcgain_09_db=61.794
      - ota_gm met: 828.829 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.6012 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - ss_passives_low
      - gm_us=817.9
        gm_id=19.1
@@ -1205,7 +1206,7 @@ ota_op (charge amplifier)
        dcgain_09_db=57.163
      - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
 
 rstsw_ron (reset switch)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1222,7 +1223,7 @@ rstsw_ron (reset switch)
      - ron_kohm=2.479
        qinj_fc=-1.5252
      - reset_switch_ron met: 2.47897 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - ss_1v62_hot
      - ron_kohm=1.5468
        qinj_fc=1.0224
@@ -1232,7 +1233,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.36446
        qinj_fc=-3.4174
      - reset_switch_ron met: 0.364463 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - ss_1v98_hot
      - ron_kohm=0.36237
        qinj_fc=-1.1644
@@ -1242,7 +1243,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - fs_1v62_cold
      - ron_kohm=1.0242
        qinj_fc=1.8708
@@ -1290,7 +1291,7 @@ bus_leak (bus)
        bus_leak_device_na=9.1442e-05
        bus_cap_pf=1.5229
      - bus_leak met: 9.14416e-05 nA (at most 0.15) (binds at every corner)
-     - 2
+     - 3
    * - ss_1v62_hot
      - bus_leak_na=0.12713
        bus_leak_device_na=0.035783
@@ -1311,9 +1312,9 @@ bus_leak (bus)
      - 2
    * - ff_1v62_hot
      - bus_leak_na=0.12713
-       bus_leak_device_na=0.035785
+       bus_leak_device_na=0.035783
        bus_cap_pf=1.5005
-     - bus_leak met: 0.0357853 nA (at most 0.15) (binds at every corner)
+     - bus_leak met: 0.0357832 nA (at most 0.15) (binds at every corner)
      - 2
    * - fs_1v62_cold
      - bus_leak_na=0.09144
@@ -1322,10 +1323,10 @@ bus_leak (bus)
      - bus_leak met: 9.14416e-05 nA (at most 0.15) (binds at every corner)
      - 2
    * - fs_1v62_hot
-     - bus_leak_na=1896.9
-       bus_leak_device_na=1896.9
-       bus_cap_pf=1.5048
-     - bus_leak missed: 1896.9 nA (at most 0.15) (binds at every corner)
+     - bus_leak_na=0.12715
+       bus_leak_device_na=0.035802
+       bus_cap_pf=1.4923
+     - bus_leak met: 0.0358017 nA (at most 0.15) (binds at every corner)
      - 2
    * - sf_1v62_cold
      - bus_leak_na=0.09144
@@ -1347,9 +1348,9 @@ bus_leak (bus)
      - 2
    * - ff_passives_high
      - bus_leak_na=0.12713
-       bus_leak_device_na=0.035785
+       bus_leak_device_na=0.035783
        bus_cap_pf=1.5005
-     - bus_leak met: 0.0357853 nA (at most 0.15) (binds at every corner)
+     - bus_leak met: 0.0357832 nA (at most 0.15) (binds at every corner)
      - 2
 
 Misses
@@ -1368,79 +1369,84 @@ corners where the row binds in CI.
      - Verdict
      - Row's corners
    * - settle
-     - fs_1v62_hot
-     - settle
-     - missed: 486.62 ns (at most 250)
-     - binds at every corner
-   * - settle
-     - fs_1v62_hot
-     - pixel_transfer
-     - missed: 1.461 mV (at most 0.6)
-     - binds at every corner
-   * - settle
-     - sf_1v62_cold
-     - settle
-     - missed: 508.238 ns (at most 250)
-     - binds at every corner
-   * - settle
-     - sf_1v62_cold
+     - ss_1v98_cold
      - bus_leak_slope
-     - missed: 0.3751 mV/us (at most 0.3)
+     - missed: 0.3541 mV/us (at most 0.3)
+     - binds at every corner
+   * - settle
+     - fs_1v62_cold
+     - settle
+     - missed: 253.556 ns (at most 250)
      - binds at every corner
    * - pixel_dark
      - fs_1v62_hot
      - pixel_dark_droop
-     - missed: 1.534 mV (at most 1)
+     - missed: 1.541 mV (at most 1)
      - binds at ff_1v62_hot
+   * - drivers_edges
+     - ss_1v62_cold
+     - driver_skew
+     - missed: 0.3371 ns (at most 0.2)
+     - binds at every corner
+   * - drivers_edges
+     - ss_1v62_hot
+     - driver_skew
+     - missed: 0.5072 ns (at most 0.2)
+     - binds at every corner
    * - drivers_edges
      - ss_1v98_cold
      - driver_skew
      - missed: 0.2075 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
+     - ss_1v98_hot
+     - driver_skew
+     - missed: 0.2554 ns (at most 0.2)
+     - binds at every corner
+   * - drivers_edges
      - ff_1v62_hot
      - driver_skew
-     - missed: 0.3475 ns (at most 0.2)
+     - missed: 0.6452 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_cold
      - driver_skew
-     - missed: 0.263 ns (at most 0.2)
+     - missed: 0.3347 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_hot
      - driver_skew
-     - missed: 0.7022 ns (at most 0.2)
+     - missed: 1.1108 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - sf_1v62_cold
      - driver_skew
-     - missed: 0.4307 ns (at most 0.2)
+     - missed: 0.5902 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - sf_1v62_hot
      - driver_skew
-     - missed: 0.3734 ns (at most 0.2)
+     - missed: 0.705 ns (at most 0.2)
+     - binds at every corner
+   * - drivers_edges
+     - ss_passives_low
+     - driver_skew
+     - missed: 0.5072 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - ff_passives_high
      - driver_skew
-     - missed: 0.3475 ns (at most 0.2)
+     - missed: 0.6452 ns (at most 0.2)
      - binds at every corner
    * - pixel_transfer
      - ss_1v98_cold
      - select_ron
-     - missed: 35.0284 kOhm (at most 20)
-     - binds at every corner
-   * - pixel_transfer
-     - fs_1v62_hot
-     - select_ron
-     - not measured: 1 of 1 runs gave no value: at fs_1v62_hot, the measure t3 found nothing, and other figures rest on it; see build/crossings/runs/pixel_transfer.fs_1v62_hot/spec/pixel_transfer/fs_1v62_hot/run.log
+     - missed: 38.4545 kOhm (at most 20)
      - binds at every corner
    * - pixel_transfer
      - sf_1v62_cold
      - select_ron
-     - missed: 37.2556 kOhm (at most 20)
+     - missed: 41.1798 kOhm (at most 20)
      - binds at every corner
    * - ota_op
      - ss_1v62_cold
@@ -1452,8 +1458,3 @@ corners where the row binds in CI.
      - ota_cin
      - missed: 40.4232 fF (at most 40)
      - binds at tt, ss_hot
-   * - bus_leak
-     - fs_1v62_hot
-     - bus_leak
-     - missed: 1896.9 nA (at most 0.15)
-     - binds at every corner

@@ -171,16 +171,27 @@ Dark leakage out of pix at ff, 85 C, 1.62 V
    The third was kept. Its first sizing put 40 um2 of select gate in the
    transfer path, whose channel charge lifted the zero level from 0.32 to
    0.385 V at tt and 0.416 V at ff_hot, with full scale at 0.997 V there
-   (``readout``, schematic). The pix-side device went back to 8/0.5 um, the
-   middle one is 8/0.35 um (its leakage only runs from vr into vref), and the
-   hi hold is 2/0.35 um so that the middle device's leakage moves hi by
-   under 0.2 mV. The droop is 0.815 mV at that corner
-   (``signoff run signoff/wascol_crossings.toml``), and the select's Ron at
-   ss_cold is 18.2 kOhm against 20. Cint was trimmed (l from 6.4 to 6.21 um)
-   for the changed parasitics. With signal at the same corner the pix-side
-   device now leaks into pix from hi: 20 nA over 12.5 us moved pix by
-   469 mV against 503 mV at 1.98 V (a hand-run ngspice deck on the pixel,
-   schematic), about 7% of the signal at that crossing only.
+   (``readout``, schematic). The pix-side device went back to a small gate
+   (10/0.5 um) and the hi hold is 2/0.35 um, so that the middle device's
+   leakage moves hi by under 0.2 mV. A short middle device (8/0.35 um) was
+   tried next for its low on-resistance, but at fs and 85 C its leakage from
+   vr overran the 0.42 um mid clamp, and the bus took 1.9 uA
+   (``make crossings``). The middle device is now 14/0.5 um and the mid clamp
+   1 um wide, which gives 0.036 nA into the bus there and 18.2 kOhm of
+   select resistance at ss_cold against 20 (hand-run ngspice decks on the
+   pixel and bus, schematic). Cint was trimmed (l from 6.4 to 6.16 um) for
+   the changed parasitics.
+
+   What remains of the droop is not leakage out of pix. The pixel reset's
+   turn-off leaves pix about 1.5 mV above vr at fs and 85 C, and that step
+   bleeds back to vr through the pix-side device over the integration
+   (pix at 1.5015, 1.5013, 1.5009, 1.5004 and 1.5000 V at 0.2, 1, 3, 6 and
+   12.7 us). The droop is 0.85 mV at ff, 85 C and 1.62 V, where the row
+   holds it to 1 mV, and 1.53 mV at fs, 85 C and 1.62 V, which is listed.
+   With signal at ff, 85 C and 1.62 V the pix-side device leaks into pix
+   from hi: 20 nA over 12.5 us moved pix by 477 mV against 522 mV at 1.98 V
+   (hand-run deck on the pixel, schematic), about 9% of the signal at that
+   crossing only.
 
 Supply order
    With Vr and Vref applied 1 us before vdd (``supply_order``), Vr sources
@@ -235,11 +246,14 @@ Test-mode reference with a drawn Ca
 Row-select driver skew after the select change
    The three-device select put more gate on sel_b, and the true and
    complement select lines crossed 0.306 ns apart at ss_hot against the
-   0.2 ns row (``signoff run signoff/wascol.toml``, commit 0eefca2). The
-   sel_b pull-down was shortened from 1.2 to 1.1 um: 0.147 ns at ss_hot and
-   0.186 ns at ss_cold (``drivers_edges`` at each corner). The skew moves
-   the other way at ss_cold as the pull-down gets stronger (0.281 ns at
-   1.0 um), so there is little room left on this device.
+   0.2 ns row (``signoff run signoff/wascol.toml``, commit 0eefca2). A
+   shorter sel_b pull-down alone moved the skew the other way at ss_cold
+   (0.281 ns at 1.0 um), and after the select's middle device grew to
+   14/0.5 um the crossing run read 0.507 ns at ss_hot. The sel_b output
+   stage is now a 0.7/1.2 um nfet and a 1.6/1.0 um lvt pfet, scaled for the
+   select's 13.75 um2 of gate: the worst skew of any driver is now 0.179 ns,
+   at ss_cold (``drivers_edges``
+   at each corner, eight sizings tried).
 
 Supply-order figures
    ``signoff sim signoff/wascol.toml supply_order`` at each corner: Vr
