@@ -17,6 +17,6 @@ XMrst pix rst_b vr vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd
 XMselp hi sel_b pix vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate area, its channel charge is an offset at out
 XMselm mid sel_b hi vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ L of 0.5, at 0.35 its leakage from vr overran the mid clamp at fs and 85 C
 XMselb bus sel_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 kOhm at ss_cold, its drain is one of 128 on the bus
-XMhold hi sel vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full-Vt, off while selected, holds hi within 0.2 mV of vr against XMselm
+XMhold hi sel vr vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ full-Vt, off while selected; a wider one leaked from vr into vg at fs and -40 C
 XMclamp mid sel_b vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds mid against the middle device's leakage at fs and 85 C
 .ends
