@@ -4,16 +4,7 @@ file delete -force wascol_ca.mag
 load wascol_ca -silent
 cellname delete (UNNAMED)
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
+source ../../layout/shapes.tcl
 
 # Magic puts about 0.09 fF/um2 between the plates on top of the device, so
 # the side is trimmed until device, plates and straps give 0.500 pF at tt.

@@ -4,16 +4,7 @@ file delete -force wascol_rstsw.mag
 load wascol_rstsw -silent
 cellname delete (UNNAMED)
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
+source ../../layout/shapes.tcl
 
 # generator cell with its centre at (x, y)
 proc device {generator name x y args} {

@@ -4,16 +4,7 @@ file delete -force wascol_sh.mag
 load wascol_sh -silent
 cellname delete (UNNAMED)
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
+source ../../layout/shapes.tcl
 
 # Generator cell centred on x, with its centre, top or bottom edge on y.
 # The generators draw the drain strip on the west and the source strip on
