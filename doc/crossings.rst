@@ -106,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-20 21:41 UTC on commit d00a854, 110 runs, 16.9 min of CPU and 8.2 min of wall time with at most 2 runs at once.
+Started 2026-12-20 22:17 UTC on commit df65b24, 110 runs, 19.3 min of CPU and 9.5 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -123,115 +123,115 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-523.49
-       settle_ns=98.108
-       pix_vg_err_mv=0.001
-       slope_mv_per_us=0.1095
-     - settle met: 98.108 ns (at most 250) (binds at every corner)
-       settle_fast met: 98.108 ns (at most 150) (stretch)
-       pixel_transfer met: 0.001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.1095 mV/us (at most 0.3) (binds at every corner)
-     - 11
+     - step_mv=-521.25
+       settle_ns=98.505
+       pix_vg_err_mv=0.0013
+       slope_mv_per_us=0.0263
+     - settle met: 98.505 ns (at most 250) (binds at every corner)
+       settle_fast met: 98.505 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0013 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0263 mV/us (at most 0.3) (binds at every corner)
+     - 16
    * - ss_1v62_hot
-     - step_mv=-485.2
-       settle_ns=125.05
-       pix_vg_err_mv=0.0004
-       slope_mv_per_us=0.0211
-     - settle met: 125.052 ns (at most 250) (binds at every corner)
-       settle_fast met: 125.052 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0211 mV/us (at most 0.3) (binds at every corner)
-     - 10
+     - step_mv=-482.72
+       settle_ns=128.65
+       pix_vg_err_mv=0.0003
+       slope_mv_per_us=0.0231
+     - settle met: 128.648 ns (at most 250) (binds at every corner)
+       settle_fast met: 128.648 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0231 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - ss_1v98_cold
-     - step_mv=-523.71
-       settle_ns=137.35
+     - step_mv=-521.31
+       settle_ns=104.62
        pix_vg_err_mv=0
-       slope_mv_per_us=0.3541
-     - settle met: 137.351 ns (at most 250) (binds at every corner)
-       settle_fast met: 137.351 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0612
+     - settle met: 104.621 ns (at most 250) (binds at every corner)
+       settle_fast met: 104.621 ns (at most 150) (stretch)
        pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope missed: 0.3541 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0612 mV/us (at most 0.3) (binds at every corner)
      - 12
    * - ss_1v98_hot
-     - step_mv=-492.6
-       settle_ns=119.53
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0174
-     - settle met: 119.534 ns (at most 250) (binds at every corner)
-       settle_fast met: 119.534 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0174 mV/us (at most 0.3) (binds at every corner)
+     - step_mv=-489.77
+       settle_ns=119.86
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0153
+     - settle met: 119.862 ns (at most 250) (binds at every corner)
+       settle_fast met: 119.862 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0153 mV/us (at most 0.3) (binds at every corner)
      - 12
    * - ff_1v62_hot
-     - step_mv=-568.74
-       settle_ns=91.856
-       pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.0424
-     - settle met: 91.8555 ns (at most 250) (binds at every corner)
-       settle_fast met: 91.8555 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0424 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-565.3
+       settle_ns=92.883
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0626
+     - settle met: 92.8828 ns (at most 250) (binds at every corner)
+       settle_fast met: 92.8828 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0626 mV/us (at most 0.3) (binds at every corner)
+     - 12
    * - fs_1v62_cold
-     - step_mv=-541.27
-       settle_ns=253.56
-       pix_vg_err_mv=0.0016
-       slope_mv_per_us=0.2516
-     - settle missed: 253.556 ns (at most 250) (binds at every corner)
-       settle_fast missed: 253.556 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0016 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.2516 mV/us (at most 0.3) (binds at every corner)
-     - 14
+     - step_mv=-539.03
+       settle_ns=116.83
+       pix_vg_err_mv=0.0006
+       slope_mv_per_us=0.093
+     - settle met: 116.832 ns (at most 250) (binds at every corner)
+       settle_fast met: 116.832 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.093 mV/us (at most 0.3) (binds at every corner)
+     - 15
    * - fs_1v62_hot
-     - step_mv=-487.64
-       settle_ns=119.5
-       pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0488
-     - settle met: 119.504 ns (at most 250) (binds at every corner)
-       settle_fast met: 119.504 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0488 mV/us (at most 0.3) (binds at every corner)
+     - step_mv=-484.39
+       settle_ns=118.13
+       pix_vg_err_mv=0.0004
+       slope_mv_per_us=0.0132
+     - settle met: 118.126 ns (at most 250) (binds at every corner)
+       settle_fast met: 118.126 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0132 mV/us (at most 0.3) (binds at every corner)
      - 13
    * - sf_1v62_cold
-     - step_mv=-593.01
-       settle_ns=123.49
-       pix_vg_err_mv=0.0032
-       slope_mv_per_us=0
-     - settle met: 123.494 ns (at most 250) (binds at every corner)
-       settle_fast met: 123.494 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0032 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0 mV/us (at most 0.3) (binds at every corner)
-     - 15
+     - step_mv=-590.44
+       settle_ns=125.4
+       pix_vg_err_mv=0.0009
+       slope_mv_per_us=0.0077
+     - settle met: 125.396 ns (at most 250) (binds at every corner)
+       settle_fast met: 125.396 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0077 mV/us (at most 0.3) (binds at every corner)
+     - 17
    * - sf_1v62_hot
-     - step_mv=-556.92
-       settle_ns=102.94
-       pix_vg_err_mv=0.0006
-       slope_mv_per_us=0.0037
-     - settle met: 102.937 ns (at most 250) (binds at every corner)
-       settle_fast met: 102.937 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0037 mV/us (at most 0.3) (binds at every corner)
-     - 12
+     - step_mv=-553.99
+       settle_ns=103.45
+       pix_vg_err_mv=0.0004
+       slope_mv_per_us=0.028
+     - settle met: 103.446 ns (at most 250) (binds at every corner)
+       settle_fast met: 103.446 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.028 mV/us (at most 0.3) (binds at every corner)
+     - 16
    * - ss_passives_low
-     - step_mv=-615.27
-       settle_ns=100.14
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.0173
-     - settle met: 100.136 ns (at most 250) (binds at every corner)
-       settle_fast met: 100.136 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0173 mV/us (at most 0.3) (binds at every corner)
-     - 14
-   * - ff_passives_high
-     - step_mv=-448.51
-       settle_ns=115.16
+     - step_mv=-612.1
+       settle_ns=101.23
        pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.0327
-     - settle met: 115.157 ns (at most 250) (binds at every corner)
-       settle_fast met: 115.157 ns (at most 150) (stretch)
+       slope_mv_per_us=0.03
+     - settle met: 101.234 ns (at most 250) (binds at every corner)
+       settle_fast met: 101.234 ns (at most 150) (stretch)
        pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0327 mV/us (at most 0.3) (binds at every corner)
-     - 13
+       bus_leak_slope met: 0.03 mV/us (at most 0.3) (binds at every corner)
+     - 16
+   * - ff_passives_high
+     - step_mv=-445.8
+       settle_ns=117.98
+       pix_vg_err_mv=0.0002
+       slope_mv_per_us=0.0492
+     - settle met: 117.981 ns (at most 250) (binds at every corner)
+       settle_fast met: 117.981 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0492 mV/us (at most 0.3) (binds at every corner)
+     - 20
 
 pixel_dark (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -265,9 +265,9 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0.096 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_1v62_hot
-     - dark_droop_mv=0.855
-       dark_leak_na=0.0342
-     - pixel_dark_droop met: 0.855 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.887
+       dark_leak_na=0.03548
+     - pixel_dark_droop met: 0.887 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_cold
      - dark_droop_mv=0
@@ -275,9 +275,9 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - fs_1v62_hot
-     - dark_droop_mv=1.541
-       dark_leak_na=0.06164
-     - pixel_dark_droop missed: 1.541 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=1.769
+       dark_leak_na=0.07076
+     - pixel_dark_droop missed: 1.769 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - sf_1v62_cold
      - dark_droop_mv=0.002
@@ -295,9 +295,9 @@ pixel_dark (pixel)
      - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
      - 3
    * - ff_passives_high
-     - dark_droop_mv=0.855
-       dark_leak_na=0.0342
-     - pixel_dark_droop met: 0.855 mV (at most 1) (binds at ff_1v62_hot)
+     - dark_droop_mv=0.887
+       dark_leak_na=0.03548
+     - pixel_dark_droop met: 0.887 mV (at most 1) (binds at ff_1v62_hot)
      - 3
 
 drivers_edges (drivers)
@@ -318,12 +318,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.5327
        amp_rst_skew_on_ns=0.07807
        amp_rst_skew_off_ns=0.093
-       sel_t_rise_ns=1.8064
-       sel_t_fall_ns=1.563
-       sel_b_rise_ns=2.3438
-       sel_b_fall_ns=1.8451
-       sel_skew_on_ns=0.0399
-       sel_skew_off_ns=0.3371
+       sel_t_rise_ns=1.6796
+       sel_t_fall_ns=1.4518
+       sel_b_rise_ns=1.4056
+       sel_b_fall_ns=1.2455
+       sel_skew_on_ns=0.0447
+       sel_skew_off_ns=0.026
        rst_t_rise_ns=1.6098
        rst_t_fall_ns=1.3916
        rst_b_rise_ns=1.6745
@@ -336,10 +336,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.527
        sample_skew_on_ns=0.1165
        sample_skew_off_ns=0.1787
-       skew_ns=0.3371
-       drivers_supply_ua=1.0244
-     - driver_skew missed: 0.3371 ns (at most 0.2) (binds at every corner)
-     - 35
+       skew_ns=0.1787
+       drivers_supply_ua=1.0344
+     - driver_skew met: 0.1787 ns (at most 0.2) (binds at every corner)
+     - 36
    * - ss_1v62_hot
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -347,12 +347,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=2.1248
-       sel_t_fall_ns=2.7192
-       sel_b_rise_ns=2.8972
-       sel_b_fall_ns=4.2871
-       sel_skew_on_ns=0.5072
-       sel_skew_off_ns=0.4268
+       sel_t_rise_ns=1.9629
+       sel_t_fall_ns=2.4487
+       sel_b_rise_ns=1.7471
+       sel_b_fall_ns=2.825
+       sel_skew_on_ns=0.1603
+       sel_skew_off_ns=0.0938
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
@@ -365,10 +365,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.5072
-       drivers_supply_ua=1.0727
-     - driver_skew missed: 0.5072 ns (at most 0.2) (binds at every corner)
-     - 28
+       skew_ns=0.1713
+       drivers_supply_ua=1.084
+     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
+     - 33
    * - ss_1v98_cold
      - amp_rst_t_rise_ns=1.6318
        amp_rst_t_fall_ns=1.1636
@@ -376,12 +376,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.1661
        amp_rst_skew_on_ns=0.1825
        amp_rst_skew_off_ns=0.1079
-       sel_t_rise_ns=1.3402
-       sel_t_fall_ns=1.1505
-       sel_b_rise_ns=1.7658
-       sel_b_fall_ns=1.3733
-       sel_skew_on_ns=0.0342
-       sel_skew_off_ns=0.1967
+       sel_t_rise_ns=1.2602
+       sel_t_fall_ns=1.084
+       sel_b_rise_ns=1.0639
+       sel_b_fall_ns=0.91018
+       sel_skew_on_ns=0.1421
+       sel_skew_off_ns=0.0511
        rst_t_rise_ns=1.2191
        rst_t_fall_ns=1.0466
        rst_b_rise_ns=1.26
@@ -395,9 +395,9 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.1826
        sample_skew_off_ns=0.1232
        skew_ns=0.2075
-       drivers_supply_ua=1.306
+       drivers_supply_ua=1.3204
      - driver_skew missed: 0.2075 ns (at most 0.2) (binds at every corner)
-     - 24
+     - 33
    * - ss_1v98_hot
      - amp_rst_t_rise_ns=1.8226
        amp_rst_t_fall_ns=1.7451
@@ -405,12 +405,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7469
        amp_rst_skew_on_ns=0.01538
        amp_rst_skew_off_ns=0.0063
-       sel_t_rise_ns=1.639
-       sel_t_fall_ns=2.0676
-       sel_b_rise_ns=2.1542
-       sel_b_fall_ns=2.3007
-       sel_skew_on_ns=0.2554
-       sel_skew_off_ns=0.1854
+       sel_t_rise_ns=1.5325
+       sel_t_fall_ns=1.8949
+       sel_b_rise_ns=1.3139
+       sel_b_fall_ns=1.4449
+       sel_skew_on_ns=0.0156
+       sel_skew_off_ns=0.1455
        rst_t_rise_ns=1.4772
        rst_t_fall_ns=1.8144
        rst_b_rise_ns=1.532
@@ -423,10 +423,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9184
        sample_skew_on_ns=0.064
        sample_skew_off_ns=0.0569
-       skew_ns=0.2554
-       drivers_supply_ua=1.3742
-     - driver_skew missed: 0.2554 ns (at most 0.2) (binds at every corner)
-     - 25
+       skew_ns=0.1455
+       drivers_supply_ua=1.39
+     - driver_skew met: 0.1455 ns (at most 0.2) (binds at every corner)
+     - 37
    * - ff_1v62_hot
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -434,12 +434,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.4915
-       sel_t_fall_ns=1.9495
-       sel_b_rise_ns=2.4259
-       sel_b_fall_ns=3.5029
-       sel_skew_on_ns=0.6452
-       sel_skew_off_ns=0.5578
+       sel_t_rise_ns=1.3771
+       sel_t_fall_ns=1.7484
+       sel_b_rise_ns=1.4839
+       sel_b_fall_ns=2.5322
+       sel_skew_on_ns=0.4278
+       sel_skew_off_ns=0.0923
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
@@ -452,10 +452,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.6452
-       drivers_supply_ua=1.2794
-     - driver_skew missed: 0.6452 ns (at most 0.2) (binds at every corner)
-     - 28
+       skew_ns=0.4278
+       drivers_supply_ua=1.2916
+     - driver_skew missed: 0.4278 ns (at most 0.2) (binds at every corner)
+     - 32
    * - fs_1v62_cold
      - amp_rst_t_rise_ns=1.3601
        amp_rst_t_fall_ns=1.4417
@@ -463,12 +463,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.4439
        amp_rst_skew_on_ns=0.17746
        amp_rst_skew_off_ns=0.263
-       sel_t_rise_ns=1.1999
-       sel_t_fall_ns=1.4739
-       sel_b_rise_ns=1.7195
-       sel_b_fall_ns=1.8642
-       sel_skew_on_ns=0.3347
-       sel_skew_off_ns=0.1808
+       sel_t_rise_ns=1.1147
+       sel_t_fall_ns=1.3388
+       sel_b_rise_ns=1.0419
+       sel_b_fall_ns=1.2498
+       sel_skew_on_ns=0.2168
+       sel_skew_off_ns=0.1296
        rst_t_rise_ns=1.0662
        rst_t_fall_ns=1.2766
        rst_b_rise_ns=1.1118
@@ -481,10 +481,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.4487
        sample_skew_on_ns=0.1892
        sample_skew_off_ns=0.2455
-       skew_ns=0.3347
-       drivers_supply_ua=1.0478
-     - driver_skew missed: 0.3347 ns (at most 0.2) (binds at every corner)
-     - 29
+       skew_ns=0.263
+       drivers_supply_ua=1.0585
+     - driver_skew missed: 0.263 ns (at most 0.2) (binds at every corner)
+     - 37
    * - fs_1v62_hot
      - amp_rst_t_rise_ns=1.7142
        amp_rst_t_fall_ns=2.1138
@@ -492,12 +492,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.1154
        amp_rst_skew_on_ns=0.32719
        amp_rst_skew_off_ns=0.3655
-       sel_t_rise_ns=1.5252
-       sel_t_fall_ns=2.4478
-       sel_b_rise_ns=2.5097
-       sel_b_fall_ns=4.4274
-       sel_skew_on_ns=1.1108
-       sel_skew_off_ns=0.3701
+       sel_t_rise_ns=1.4088
+       sel_t_fall_ns=2.2001
+       sel_b_rise_ns=1.5249
+       sel_b_fall_ns=3.0402
+       sel_skew_on_ns=0.688
+       sel_skew_off_ns=0.1224
        rst_t_rise_ns=1.3428
        rst_t_fall_ns=2.0654
        rst_b_rise_ns=1.4075
@@ -510,10 +510,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.2522
        sample_skew_on_ns=0.4337
        sample_skew_off_ns=0.4331
-       skew_ns=1.1108
-       drivers_supply_ua=1.341
-     - driver_skew missed: 1.1108 ns (at most 0.2) (binds at every corner)
-     - 28
+       skew_ns=0.688
+       drivers_supply_ua=1.3534
+     - driver_skew missed: 0.688 ns (at most 0.2) (binds at every corner)
+     - 39
    * - sf_1v62_cold
      - amp_rst_t_rise_ns=2.1015
        amp_rst_t_fall_ns=1.2247
@@ -521,12 +521,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.2271
        amp_rst_skew_on_ns=0.27834
        amp_rst_skew_off_ns=0.3249
-       sel_t_rise_ns=1.8774
-       sel_t_fall_ns=1.2317
-       sel_b_rise_ns=2.511
-       sel_b_fall_ns=1.4907
-       sel_skew_on_ns=0.199
-       sel_skew_off_ns=0.5902
+       sel_t_rise_ns=1.7456
+       sel_t_fall_ns=1.1473
+       sel_b_rise_ns=1.5236
+       sel_b_fall_ns=1.0538
+       sel_skew_on_ns=0.1886
+       sel_skew_off_ns=0.1913
        rst_t_rise_ns=1.6747
        rst_t_fall_ns=1.1011
        rst_b_rise_ns=1.7397
@@ -539,10 +539,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.2267
        sample_skew_on_ns=0.3338
        sample_skew_off_ns=0.4307
-       skew_ns=0.5902
-       drivers_supply_ua=1.038
-     - driver_skew missed: 0.5902 ns (at most 0.2) (binds at every corner)
-     - 27
+       skew_ns=0.4307
+       drivers_supply_ua=1.0479
+     - driver_skew missed: 0.4307 ns (at most 0.2) (binds at every corner)
+     - 38
    * - sf_1v62_hot
      - amp_rst_t_rise_ns=2.281
        amp_rst_t_fall_ns=1.816
@@ -550,12 +550,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.8171
        amp_rst_skew_on_ns=0.12032
        amp_rst_skew_off_ns=0.1686
-       sel_t_rise_ns=2.1357
-       sel_t_fall_ns=2.1183
-       sel_b_rise_ns=2.912
-       sel_b_fall_ns=2.6325
-       sel_skew_on_ns=0.0381
-       sel_skew_off_ns=0.705
+       sel_t_rise_ns=1.9698
+       sel_t_fall_ns=1.9007
+       sel_b_rise_ns=1.7737
+       sel_b_fall_ns=1.7708
+       sel_skew_on_ns=0.0694
+       sel_skew_off_ns=0.1859
        rst_t_rise_ns=1.8823
        rst_t_fall_ns=1.8062
        rst_b_rise_ns=1.9651
@@ -568,10 +568,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.9336
        sample_skew_on_ns=0.1227
        sample_skew_off_ns=0.2207
-       skew_ns=0.705
-       drivers_supply_ua=1.0896
-     - driver_skew missed: 0.705 ns (at most 0.2) (binds at every corner)
-     - 29
+       skew_ns=0.2207
+       drivers_supply_ua=1.1008
+     - driver_skew missed: 0.2207 ns (at most 0.2) (binds at every corner)
+     - 36
    * - ss_passives_low
      - amp_rst_t_rise_ns=2.2545
        amp_rst_t_fall_ns=2.2488
@@ -579,12 +579,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=2.2504
        amp_rst_skew_on_ns=0.1061
        amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=2.1248
-       sel_t_fall_ns=2.7192
-       sel_b_rise_ns=2.8972
-       sel_b_fall_ns=4.2871
-       sel_skew_on_ns=0.5072
-       sel_skew_off_ns=0.4268
+       sel_t_rise_ns=1.9629
+       sel_t_fall_ns=2.4487
+       sel_b_rise_ns=1.7471
+       sel_b_fall_ns=2.825
+       sel_skew_on_ns=0.1603
+       sel_skew_off_ns=0.0938
        rst_t_rise_ns=1.8745
        rst_t_fall_ns=2.3167
        rst_b_rise_ns=1.9601
@@ -597,10 +597,10 @@ drivers_edges (drivers)
        sample_b_fall_ns=2.4413
        sample_skew_on_ns=0.1713
        sample_skew_off_ns=0.0905
-       skew_ns=0.5072
-       drivers_supply_ua=1.0727
-     - driver_skew missed: 0.5072 ns (at most 0.2) (binds at every corner)
-     - 29
+       skew_ns=0.1713
+       drivers_supply_ua=1.084
+     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
+     - 31
    * - ff_passives_high
      - amp_rst_t_rise_ns=1.6905
        amp_rst_t_fall_ns=1.71
@@ -608,12 +608,12 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.7116
        amp_rst_skew_on_ns=0.12785
        amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.4915
-       sel_t_fall_ns=1.9495
-       sel_b_rise_ns=2.4259
-       sel_b_fall_ns=3.5029
-       sel_skew_on_ns=0.6452
-       sel_skew_off_ns=0.5578
+       sel_t_rise_ns=1.3771
+       sel_t_fall_ns=1.7484
+       sel_b_rise_ns=1.4839
+       sel_b_fall_ns=2.5322
+       sel_skew_on_ns=0.4278
+       sel_skew_off_ns=0.0923
        rst_t_rise_ns=1.3138
        rst_t_fall_ns=1.6456
        rst_b_rise_ns=1.3741
@@ -626,9 +626,9 @@ drivers_edges (drivers)
        sample_b_fall_ns=1.7961
        sample_skew_on_ns=0.1821
        sample_skew_off_ns=0.1714
-       skew_ns=0.6452
-       drivers_supply_ua=1.2794
-     - driver_skew missed: 0.6452 ns (at most 0.2) (binds at every corner)
+       skew_ns=0.4278
+       drivers_supply_ua=1.2916
+     - driver_skew missed: 0.4278 ns (at most 0.2) (binds at every corner)
      - 32
 
 pixel_transfer (pixel)
@@ -645,100 +645,100 @@ pixel_transfer (pixel)
    * - ss_1v62_cold
      - ron_kohm=18.162
        pix_start_mv=1.043
-       tau_ns=7.6055
-       pix_settle_ns=48.661
-       pix_err_mv=7.1175e-05
-       charge_fc=294.47
+       tau_ns=7.6124
+       pix_settle_ns=48.493
+       pix_err_mv=-0.00022172
+       charge_fc=293.19
      - select_ron met: 18.1617 kOhm (at most 20) (binds at every corner)
      - 5
    * - ss_1v62_hot
      - ron_kohm=8.6896
        pix_start_mv=1.412
-       tau_ns=4.9867
-       pix_settle_ns=34.647
-       pix_err_mv=2.6258e-05
-       charge_fc=273
+       tau_ns=4.9191
+       pix_settle_ns=33.649
+       pix_err_mv=3.966e-05
+       charge_fc=271.56
      - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
-     - 5
+     - 7
    * - ss_1v98_cold
      - ron_kohm=38.455
        pix_start_mv=0.947
-       tau_ns=11.859
-       pix_settle_ns=72.557
-       pix_err_mv=0.00012888
-       charge_fc=294.79
+       tau_ns=11.864
+       pix_settle_ns=72.449
+       pix_err_mv=-0.0013874
+       charge_fc=293.2
      - select_ron missed: 38.4545 kOhm (at most 20) (binds at every corner)
      - 7
    * - ss_1v98_hot
      - ron_kohm=10.231
        pix_start_mv=1.297
-       tau_ns=5.4925
-       pix_settle_ns=36.937
-       pix_err_mv=8.3643e-05
-       charge_fc=277.02
+       tau_ns=5.4517
+       pix_settle_ns=36.245
+       pix_err_mv=8.193e-05
+       charge_fc=275.4
      - select_ron met: 10.2312 kOhm (at most 20) (binds at every corner)
-     - 6
+     - 7
    * - ff_1v62_hot
      - ron_kohm=5.5595
-       pix_start_mv=1.476
-       tau_ns=3.6513
-       pix_settle_ns=25.5
-       pix_err_mv=5.0673e-05
-       charge_fc=252.47
+       pix_start_mv=1.475
+       tau_ns=3.6001
+       pix_settle_ns=24.824
+       pix_err_mv=4.6389e-05
+       charge_fc=250.93
      - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
-     - 6
+     - 7
    * - fs_1v62_cold
      - ron_kohm=5.1673
        pix_start_mv=1.214
-       tau_ns=3.3941
-       pix_settle_ns=23.591
-       pix_err_mv=1.9993e-05
-       charge_fc=271.67
+       tau_ns=3.3505
+       pix_settle_ns=23.084
+       pix_err_mv=-1.0158e-05
+       charge_fc=270.35
      - select_ron met: 5.16735 kOhm (at most 20) (binds at every corner)
-     - 8
+     - 7
    * - fs_1v62_hot
      - ron_kohm=5.33
-       pix_start_mv=1.553
-       tau_ns=3.5487
-       pix_settle_ns=25.739
-       pix_err_mv=6.1292e-05
-       charge_fc=244.74
-     - select_ron met: 5.33003 kOhm (at most 20) (binds at every corner)
-     - 5
+       pix_start_mv=1.548
+       tau_ns=3.5102
+       pix_settle_ns=24.726
+       pix_err_mv=6.4039e-05
+       charge_fc=243.21
+     - select_ron met: 5.33004 kOhm (at most 20) (binds at every corner)
+     - 7
    * - sf_1v62_cold
      - ron_kohm=41.18
        pix_start_mv=0.945
-       tau_ns=12.41
-       pix_settle_ns=75.949
-       pix_err_mv=8.2227e-05
-       charge_fc=297.17
+       tau_ns=12.414
+       pix_settle_ns=75.917
+       pix_err_mv=-0.00047397
+       charge_fc=295.83
      - select_ron missed: 41.1798 kOhm (at most 20) (binds at every corner)
-     - 9
+     - 7
    * - sf_1v62_hot
      - ron_kohm=9.9777
        pix_start_mv=1.31
-       tau_ns=5.4429
-       pix_settle_ns=36.642
-       pix_err_mv=1.8116e-05
-       charge_fc=279.11
+       tau_ns=5.4043
+       pix_settle_ns=36.092
+       pix_err_mv=3.1441e-05
+       charge_fc=277.63
      - select_ron met: 9.97771 kOhm (at most 20) (binds at every corner)
-     - 6
+     - 7
    * - ss_passives_low
      - ron_kohm=8.6896
        pix_start_mv=1.412
-       tau_ns=4.9867
-       pix_settle_ns=34.647
-       pix_err_mv=2.6258e-05
-       charge_fc=273
+       tau_ns=4.9191
+       pix_settle_ns=33.649
+       pix_err_mv=3.966e-05
+       charge_fc=271.56
      - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
-     - 6
+     - 7
    * - ff_passives_high
      - ron_kohm=5.5595
-       pix_start_mv=1.476
-       tau_ns=3.6513
-       pix_settle_ns=25.5
-       pix_err_mv=5.0673e-05
-       charge_fc=252.47
+       pix_start_mv=1.475
+       tau_ns=3.6001
+       pix_settle_ns=24.824
+       pix_err_mv=4.6389e-05
+       charge_fc=250.93
      - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
      - 7
 
@@ -797,7 +797,7 @@ bias_sweep (bias)
        swept_from_ua=0.0041882
        swept_to_ua=121
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 4
+     - 3
    * - fs_1v62_cold
      - crossings=1
        ibias_ua=11.685
@@ -870,49 +870,49 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0046088
        ibuf_ua=201.83
      - buffer_follow met: 0.018988 mV (at most 0.3) (binds at every corner)
-     - 29
+     - 30
    * - ss_1v62_hot
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 25
+     - 28
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 31
+     - 37
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 33
+     - 36
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 25
+     - 35
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 29
+     - 35
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
        follow_err_10u_mv=0.0267
        ibuf_ua=196.8
      - buffer_follow met: 0.028497 mV (at most 0.3) (binds at every corner)
-     - 32
+     - 36
    * - sf_1v62_cold
      - offset_mv=-0.018601
        follow_err_mv=0.052306
@@ -926,21 +926,21 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.019567
        ibuf_ua=188.24
      - buffer_follow met: 0.0235955 mV (at most 0.3) (binds at every corner)
-     - 26
+     - 25
    * - ss_passives_low
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 27
+     - 31
    * - ff_passives_high
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 34
+     - 35
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -954,114 +954,114 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.47769
-       cint_1v5_pf=0.51628
-       cint_pf=0.50386
+     - cint_0v9_pf=0.47599
+       cint_1v5_pf=0.51025
+       cint_pf=0.49959
        pix_leak_pa=1.8351
        itest_na=19.558
        vtest_v=0.54878
        det_v=0.3648
-     - cint met: 0.503856 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.499588 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v62_hot
-     - cint_0v9_pf=0.48043
-       cint_1v5_pf=0.51309
-       cint_pf=0.5003
-       pix_leak_pa=45.691
-       itest_na=20.096
+     - cint_0v9_pf=0.47724
+       cint_1v5_pf=0.50694
+       cint_pf=0.4952
+       pix_leak_pa=46.458
+       itest_na=20.097
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.500303 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
+     - cint met: 0.495202 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
    * - ss_1v98_cold
-     - cint_0v9_pf=0.41268
-       cint_1v5_pf=0.51306
-       cint_pf=0.49727
-       pix_leak_pa=-0.68503
+     - cint_0v9_pf=0.41128
+       cint_1v5_pf=0.50743
+       cint_pf=0.49358
+       pix_leak_pa=-0.68498
        itest_na=19.556
        vtest_v=0.54878
        det_v=0.3648
-     - cint met: 0.497266 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.493585 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_hot
-     - cint_0v9_pf=0.47777
-       cint_1v5_pf=0.50925
-       cint_pf=0.49728
-       pix_leak_pa=0.35084
-       itest_na=20.05
+     - cint_0v9_pf=0.47517
+       cint_1v5_pf=0.50353
+       cint_pf=0.49269
+       pix_leak_pa=1.1653
+       itest_na=20.051
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.49728 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.492688 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.48158
-       cint_1v5_pf=0.51187
-       cint_pf=0.49958
-       pix_leak_pa=3620.5
-       itest_na=23.785
+     - cint_0v9_pf=0.47826
+       cint_1v5_pf=0.50584
+       cint_pf=0.49452
+       pix_leak_pa=3614.3
+       itest_na=23.779
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.499581 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
+     - cint met: 0.494522 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
    * - fs_1v62_cold
-     - cint_0v9_pf=0.48307
-       cint_1v5_pf=0.51318
-       cint_pf=0.5021
+     - cint_0v9_pf=0.48132
+       cint_1v5_pf=0.50735
+       cint_pf=0.49765
        pix_leak_pa=2.2014
        itest_na=19.499
        vtest_v=0.56059
        det_v=0.35317
-     - cint met: 0.502104 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+     - cint met: 0.497654 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47799
-       cint_1v5_pf=0.51108
-       cint_pf=0.4977
-       pix_leak_pa=13898
-       itest_na=33.91
+     - cint_0v9_pf=0.47447
+       cint_1v5_pf=0.50492
+       cint_pf=0.49258
+       pix_leak_pa=13801
+       itest_na=33.812
        vtest_v=0.44177
        det_v=0.45141
-     - cint met: 0.4977 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.492576 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.41902
-       cint_1v5_pf=0.51752
-       cint_pf=0.50165
+     - cint_0v9_pf=0.41728
+       cint_1v5_pf=0.51147
+       cint_pf=0.49753
        pix_leak_pa=1.93
        itest_na=19.778
        vtest_v=0.50527
        det_v=0.41347
-     - cint met: 0.50165 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.497529 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48383
-       cint_1v5_pf=0.51439
-       cint_pf=0.50213
-       pix_leak_pa=17.75
-       itest_na=20.219
+     - cint_0v9_pf=0.48083
+       cint_1v5_pf=0.50821
+       cint_pf=0.49711
+       pix_leak_pa=18.518
+       itest_na=20.22
        vtest_v=0.38663
        det_v=0.51174
-     - cint met: 0.502135 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.497114 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.48043
-       cint_1v5_pf=0.51309
-       cint_pf=0.5003
-       pix_leak_pa=45.691
-       itest_na=20.096
+     - cint_0v9_pf=0.47724
+       cint_1v5_pf=0.50694
+       cint_pf=0.4952
+       pix_leak_pa=46.458
+       itest_na=20.097
        vtest_v=0.43023
        det_v=0.46328
-     - cint met: 0.500303 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.495202 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.48158
-       cint_1v5_pf=0.51187
-       cint_pf=0.49958
-       pix_leak_pa=3620.5
-       itest_na=23.785
+     - cint_0v9_pf=0.47826
+       cint_1v5_pf=0.50584
+       cint_pf=0.49452
+       pix_leak_pa=3614.3
+       itest_na=23.779
        vtest_v=0.39815
        det_v=0.49978
-     - cint met: 0.499581 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.494522 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
 
 ota_op (charge amplifier)
@@ -1098,7 +1098,7 @@ ota_op (charge amplifier)
        dcgain_09_db=60.053
      - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - ss_1v98_cold
      - gm_us=1068.8
        gm_id=26.035
@@ -1110,7 +1110,7 @@ ota_op (charge amplifier)
        dcgain_09_db=72.129
      - ota_gm met: 1068.81 uS (at least 750) (binds at tt, ss_hot)
        ota_cin missed: 40.4232 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ss_1v98_hot
      - gm_us=817.73
        gm_id=19.092
@@ -1122,7 +1122,7 @@ ota_op (charge amplifier)
        dcgain_09_db=72.573
      - ota_gm met: 817.728 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 37.2424 fF (at most 40) (binds at tt, ss_hot)
-     - 3
+     - 2
    * - ff_1v62_hot
      - gm_us=818.68
        gm_id=18.958
@@ -1134,7 +1134,7 @@ ota_op (charge amplifier)
        dcgain_09_db=57.163
      - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - fs_1v62_cold
      - gm_us=1060.3
        gm_id=26.021
@@ -1146,7 +1146,7 @@ ota_op (charge amplifier)
        dcgain_09_db=68.512
      - ota_gm met: 1060.34 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 39.3793 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - fs_1v62_hot
      - gm_us=809.07
        gm_id=18.98
@@ -1158,7 +1158,7 @@ ota_op (charge amplifier)
        dcgain_09_db=54.775
      - ota_gm met: 809.072 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.3896 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - sf_1v62_cold
      - gm_us=1091.3
        gm_id=26.088
@@ -1170,7 +1170,7 @@ ota_op (charge amplifier)
        dcgain_09_db=71.296
      - ota_gm met: 1091.35 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 39.6557 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - sf_1v62_hot
      - gm_us=828.83
        gm_id=19.11
@@ -1194,7 +1194,7 @@ ota_op (charge amplifier)
        dcgain_09_db=60.053
      - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
    * - ff_passives_high
      - gm_us=818.68
        gm_id=18.958
@@ -1206,7 +1206,7 @@ ota_op (charge amplifier)
        dcgain_09_db=57.163
      - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - 3
 
 rstsw_ron (reset switch)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1291,7 +1291,7 @@ bus_leak (bus)
        bus_leak_device_na=9.1442e-05
        bus_cap_pf=1.5229
      - bus_leak met: 9.14416e-05 nA (at most 0.15) (binds at every corner)
-     - 3
+     - 2
    * - ss_1v62_hot
      - bus_leak_na=0.12713
        bus_leak_device_na=0.035783
@@ -1368,75 +1368,45 @@ corners where the row binds in CI.
      - Row
      - Verdict
      - Row's corners
-   * - settle
-     - ss_1v98_cold
-     - bus_leak_slope
-     - missed: 0.3541 mV/us (at most 0.3)
-     - binds at every corner
-   * - settle
-     - fs_1v62_cold
-     - settle
-     - missed: 253.556 ns (at most 250)
-     - binds at every corner
    * - pixel_dark
      - fs_1v62_hot
      - pixel_dark_droop
-     - missed: 1.541 mV (at most 1)
+     - missed: 1.769 mV (at most 1)
      - binds at ff_1v62_hot
-   * - drivers_edges
-     - ss_1v62_cold
-     - driver_skew
-     - missed: 0.3371 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
-     - ss_1v62_hot
-     - driver_skew
-     - missed: 0.5072 ns (at most 0.2)
-     - binds at every corner
    * - drivers_edges
      - ss_1v98_cold
      - driver_skew
      - missed: 0.2075 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
-     - ss_1v98_hot
-     - driver_skew
-     - missed: 0.2554 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
      - ff_1v62_hot
      - driver_skew
-     - missed: 0.6452 ns (at most 0.2)
+     - missed: 0.4278 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_cold
      - driver_skew
-     - missed: 0.3347 ns (at most 0.2)
+     - missed: 0.263 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_hot
      - driver_skew
-     - missed: 1.1108 ns (at most 0.2)
+     - missed: 0.688 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - sf_1v62_cold
      - driver_skew
-     - missed: 0.5902 ns (at most 0.2)
+     - missed: 0.4307 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - sf_1v62_hot
      - driver_skew
-     - missed: 0.705 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
-     - ss_passives_low
-     - driver_skew
-     - missed: 0.5072 ns (at most 0.2)
+     - missed: 0.2207 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
      - ff_passives_high
      - driver_skew
-     - missed: 0.6452 ns (at most 0.2)
+     - missed: 0.4278 ns (at most 0.2)
      - binds at every corner
    * - pixel_transfer
      - ss_1v98_cold

@@ -195,12 +195,14 @@ Dark leakage out of pix at ff, 85 C, 1.62 V
 
 Supply order
    With Vr and Vref applied 1 us before vdd (``supply_order``), Vr sources
-   10.6 mA at ss_cold through the pixel and bus pfet junctions into their
-   unpowered wells. The first zero row read after vdd is up is 13.2 mV low
-   there, because the pixel's mid node is left at 1.71 V and its clamp
-   (an nfet with 0.72 V of gate drive to vref at ss_cold) cannot pull it back
-   in 2 us. The operating conditions state the order instead: vdd first, or
-   Vr and Vref at most vdd + 0.3 V.
+   10 to 14 mA through the pixel and bus pfet junctions into their
+   unpowered wells. With the first select sizing, the first zero row read
+   after vdd came up was 13.2 mV low at ss_cold, because the pixel's mid node
+   was left at 1.71 V and its 0.42 um clamp, with 0.72 V of gate drive to
+   vref there, could not pull it back in 2 us. The 1 um clamp that the bus
+   leakage at fs needed (below) also mends this. The operating conditions
+   state the order all the same: vdd first, or Vr and Vref at most
+   vdd + 0.3 V.
 
 Noise below 10 kHz
    The noise estimate started at 10 kHz on the grounds that the row reset
@@ -252,12 +254,36 @@ Row-select driver skew after the select change
    14/0.5 um the crossing run read 0.507 ns at ss_hot. The sel_b output
    stage is now a 0.7/1.2 um nfet and a 1.6/1.0 um lvt pfet, scaled for the
    select's 13.75 um2 of gate: the worst skew of any driver is now 0.179 ns,
-   at ss_cold (``drivers_edges``
-   at each corner, eight sizings tried).
+   at ss_cold (``drivers_edges`` at each corner, eight sizings tried).
 
 Supply-order figures
-   ``signoff sim signoff/wascol.toml supply_order`` at each corner: Vr
-   sources 12.2 mA at tt, 13.8 mA at ss_hot, 10.4 mA at ss_cold and 13.9 mA
-   at ff_hot before vdd is up. The first zero row after it reads within
-   0.25 mV of a column powered in order at tt, ss_hot and ff_hot, and 9.3 mV
-   low at ss_cold. The bench has no row, so CI does not run it.
+   ``signoff sim signoff/wascol.toml supply_order`` at each corner on the
+   final select sizing (schematic pixel, extracted core): Vr sources 12.6 mA
+   at tt, 14.2 mA at ss_hot, 10.7 mA at ss_cold and 14.3 mA at ff_hot before
+   vdd is up, and the first zero row after it reads within 0.2 mV of a
+   column powered in order at every corner (0.0005 mV at ss_cold). The bench
+   has no row, so CI does not run it.
+
+Crossings of the supply and temperature ranges
+   ``make crossings`` ran each block's shortest bench at eleven crossings
+   (``doc/crossings.rst`` keeps the table, commit and date). Three runs of it
+   found failures in what was then the design, and each was mended:
+
+   - At fs, 85 C and 1.62 V the bus took 1.9 uA from the short middle select
+     device (see above); the middle device went to L = 0.5 um and the mid
+     clamp to 1 um.
+   - At fs, -40 C and 1.62 V the output drifted by 0.40 mV/us with the select
+     held, and settling read 696 ns against 250. A 2/0.35 um full-Vt hi hold
+     leaked from vr into hi and through the closed select into vg. At
+     0.5/0.5 um it reads 118 ns and 0.09 mV/us; 1/1 and 2/1 um still failed.
+   - The sel_b driver (see above).
+
+   What the last run still misses is listed in ``signoff/pending``: the
+   driver skew at seven crossings (up to 0.69 ns at fs, 85 C), the select's
+   on-resistance at ss with 1.98 V and -40 C (38.5 kOhm) and at sf, -40 C
+   (41.2 kOhm), where the kit moves the lvt pfet's threshold by 149 mV and
+   the pixel still settles in the transfer (settle 104.6 and 125.4 ns
+   there), the dark droop at fs, 85 C (1.77 mV, the reset step bleeding
+   back), and the amplifier's gate capacitance at ss, -40 C (40.5 fF, a row
+   held at tt and ss_hot). Settling on the extracted core held at every
+   crossing, 92.9 to 128.7 ns.

@@ -34,33 +34,59 @@ estimated wire loads.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), as printed by
-`signoff run signoff/wascol.toml` in `.ci/run` on a clean clone on
-2026-12-20; each value is the worst over the corners listed. The corners are tt
-(1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot
-(1.98 V, 85 C).
+Two runs are quoted. The extracted column is `signoff run
+signoff/wascol.toml` at commit df65b24, with the drawn core extracted
+(capacitance only) and the pixel, bus, drivers, buffer and bias as
+schematics. The schematic column is `signoff sim signoff/wascol.toml readout
+settle linearity zero noise testmode loop startup --schematic` at commit
+3e3b5fb, on the same blocks except for the pixel's select sizes, Cint's
+length and the sel_b driver, which changed after it. Each value is the worst over the corners
+tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot
+(1.98 V, 85 C), unless a corner is named.
 
-| Figure | Limit | Value | Where | Bench |
+| Figure | Limit | Extracted core | Schematic | Bench |
 |---|---|---|---|---|
-| Conversion gain, typical | 1.92 to 2.08 mV/fC | 1.994 mV/fC | tt | readout |
-| Conversion gain, every corner | 1.60 to 2.40 mV/fC | 1.761 to 2.267 mV/fC | ss_hot, ff_hot | readout |
-| Settling to 0.6 mV of the 0.6 V step | at most 250 ns | 114 ns | ss_hot | settle |
-| Nonlinearity over the Tint sweep | at most 3 mV | 0.58 mV | ss_cold | linearity |
-| Output sigma at zero current | at most 12 mV | 4.12 mV | tt, 30 samples | zero |
-| Read noise at zero current (estimate from .noise) | at most 0.8 mV | 0.508 mV | tt | noise |
-| Cbus/Ca fit against the AC reference | at most 5% | 1.82% | tt | testmode |
-| Phase margin, amplifier in reset | at least 60 deg | 65.0 deg | ss_hot | loop |
-| Phase margin, amplifier in transfer | at least 60 deg | 86.4 deg | tt | loop |
-| Phase margin, buffer with 5 pF | at least 50 deg | 63.8 deg | ff_hot | loop |
-| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 0.60 us | ss_hot | startup |
-| Power of column and buffer | at most 2.5 mW | 0.723 mW | tt | readout |
-| Sequencer testbench, failed checks | 0 | 0 | Icarus | logic |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | logic |
+| Conversion gain, typical | 1.92 to 2.08 mV/fC | 1.999 mV/fC | 2.105 mV/fC (missed) | readout |
+| Conversion gain, every corner | 1.60 to 2.40 mV/fC | 1.773 to 2.274 mV/fC | 1.837 to 2.409 mV/fC (missed) | readout |
+| Settling to 0.6 mV of the 0.6 V step | at most 250 ns | 128.7 ns, ss_hot | 112.3 ns, ss_hot | settle |
+| Nonlinearity over the Tint sweep | at most 3 mV | 1.08 mV, ff_hot | 1.17 mV, ff_hot | linearity |
+| Output sigma at zero current | at most 12 mV | 4.53 mV, tt, 30 samples | 3.36 mV | zero |
+| Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.543 mV, tt | 0.545 mV, tt | noise |
+| Cbus/Ca fit against the AC reference | at most 5% | 1.58%, tt | 1.15%, tt | testmode |
+| Phase margin, amplifier in reset | at least 60 deg | 60.5 deg, ss_hot | 65.0 deg, ss_hot | loop |
+| Phase margin, amplifier in transfer | at least 60 deg | 86.8 deg, ff_hot | 87.5 deg, ff_hot | loop |
+| Phase margin, buffer with 5 pF | at least 50 deg | 63.8 deg, ff_hot | 63.8 deg, ff_hot | loop |
+| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 0.60 us, ss_hot | 0.60 us, ss_hot | startup |
+| Power of column and buffer | at most 2.5 mW | 0.723 mW, tt | 0.723 mW, tt | readout |
+| Settling, 30 mismatch samples | at most 250 ns | 90.4 ns, tt | 88.7 ns, tt | settle |
+| Cbus/Ca error, 30 mismatch samples | at most 5% | 1.96%, tt | 1.43%, tt | testmode |
+| Nonlinearity, 30 mismatch samples | at most 3 mV | 0.56 mV, tt | 0.64 mV, tt | linearity |
+| Sequencer testbench, failed checks | 0 | 0 (Icarus) | | logic |
+| Sequencer outputs unknown after reset | 0 | 0 (Icarus) | | logic |
+
+The schematic misses the conversion gain on purpose. Magic puts about
+0.09 fF/um2 between a MIM's plates on top of the device, so Ca's MIM is drawn
+4.5% small and comes to 0.500 pF only with its extracted plate and strap
+capacitance; the schematic sees the bare MIM. The sign-off figures are the
+extracted ones.
+
+With the reset loop's bias cell, bus and pixel in place of the locked
+figure's current source and lumped bus, the loop bench prints 74.1 deg in
+reset at ss_hot and at least 94.4 deg in transfer (extracted core, same run).
+The amplifier's input offset sigma is 2.008 mV against the plan's 2 mV and
+the buffer's 1.863 mV (tt, 30 samples, extracted core).
+
+The drawn core (`signoff run signoff/wascol_core.toml`, commit df65b24) has
+no DRC error in KLayout or Magic, matches its schematic in LVS, and settles in
+128.7 ns at ss_hot. It covers 5207 um2 with 493.9 fF of extracted wiring
+capacitance, and its open S&H couples 0.0032 fF from amp_out to hold against
+the 0.3 fF budget.
 
 The model's agreement and the sequencer's place-and-route rows are not
-measured yet; they and every other open item are listed in `signoff/pending`,
-which CI prints. The stretch rows give 114 ns of settling (150 ns asked) and
-0.508 mV of noise at tt (0.5 mV asked).
+measured yet. They, the crossing cases that are not mended and every other
+open item are listed in `signoff/pending`, which CI prints. The stretch rows
+give 128.7 ns of settling (150 ns asked) and 0.543 mV of noise at tt (0.5 mV
+asked).
 
 ## Use
 
