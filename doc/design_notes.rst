@@ -186,8 +186,9 @@ Dark leakage out of pix at ff, 85 C, 1.62 V
    turn-off leaves pix about 1.5 mV above vr at fs and 85 C, and that step
    bleeds back to vr through the pix-side device over the integration
    (pix at 1.5015, 1.5013, 1.5009, 1.5004 and 1.5000 V at 0.2, 1, 3, 6 and
-   12.7 us). The droop is 0.85 mV at ff, 85 C and 1.62 V, where the row
-   holds it to 1 mV, and 1.53 mV at fs, 85 C and 1.62 V, which is listed.
+   12.7 us, an earlier sizing). The droop is 0.887 mV at ff, 85 C and
+   1.62 V, where the row holds it to 1 mV, and 1.77 mV at fs, 85 C and
+   1.62 V, which is listed (``make crossings`` at commit df65b24).
    With signal at ff, 85 C and 1.62 V the pix-side device leaks into pix
    from hi: 20 nA over 12.5 us moved pix by 477 mV against 522 mV at 1.98 V
    (hand-run deck on the pixel, schematic), about 9% of the signal at that
