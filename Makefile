@@ -12,11 +12,13 @@ all: rtl
 
 rtl: build/rtl/wascol_seq.vvp
 
-# Icarus image of the sequencer that the benches run through d_cosim
+# Icarus image of the sequencer that the benches run through d_cosim, and a
+# synthesis that fails if any output is not driven straight from a flip-flop
 build/rtl/wascol_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
-	yosys -q -p "read_slang $(RTL); synth -top wascol_seq; check -assert"
+	yosys -q -p "read_slang $(RTL); synth -top wascol_seq; check -assert; opt_clean; \
+	  select -assert-none o:* %ci1 c:* %i t:\$$_DFF_* %d"
 
 logic:
 	sh scripts/logic_bench.sh

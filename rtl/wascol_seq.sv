@@ -179,23 +179,51 @@ module wascol_seq (
     end
   end
 
-  // Outputs, decoded from the registered pointers
-  logic reading, releasing;
-  assign reading   = (state == RUN);
-  assign releasing = (state == PREAMBLE || state == RUN) && !test;
+  // Outputs, each straight from a flip-flop: the slot decode acts on the next
+  // state, so that a decode glitch never reaches a switch or the tester.
+  logic       reading_next, releasing_next;
+  logic       amp_rst_next, sample_next, sel_next, valid_next, rst_release_next;
+  logic [6:0] row_next, rst_row_next;
+  logic [2:0] vref_step_next;
 
   always_comb begin
-    amp_rst     = !reading || (pos < 5'd4);
-    sample      = reading && (pos >= 5'd5) && (pos <= 5'd10);
-    sel         = reading && !test && (read_row == 7'd0) && (pos >= 5'd5) && (pos <= 5'd11);
-    rst         = pixel_reset;
-    row         = reading ? read_row : 7'd0;
-    rst_row     = releasing ? release_row : 7'd0;
-    rst_release = releasing && (release_pos == 5'(SAMPLE_EDGE));
-    vref_step   = (reading && test && pos >= 5'd5) ? point : 3'd0;
+    reading_next     = (state_next == RUN);
+    releasing_next   = (state_next == PREAMBLE || state_next == RUN) && !test_next;
+    amp_rst_next     = !reading_next || (pos_next < 5'd4);
+    sample_next      = reading_next && (pos_next >= 5'd5) && (pos_next <= 5'd10);
+    sel_next         = reading_next && !test_next && (read_row_next == 7'd0) &&
+                       (pos_next >= 5'd5) && (pos_next <= 5'd11);
+    row_next         = reading_next ? read_row_next : 7'd0;
+    rst_row_next     = releasing_next ? release_row_next : 7'd0;
+    rst_release_next = releasing_next && (release_pos_next == 5'(SAMPLE_EDGE));
+    vref_step_next   = (reading_next && test_next && pos_next >= 5'd5) ? point_next : 3'd0;
     // Out is valid on the held sample from clock 15 to clock 4 of the next slot.
-    valid       = (reading && pos >= 5'd15) ||
-                  ((reading || state == TAIL) && read_done && pos < 5'd4);
+    valid_next       = (reading_next && pos_next >= 5'd15) ||
+                       ((reading_next || state_next == TAIL) && read_done_next && pos_next < 5'd4);
   end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      amp_rst     <= 1'b1;
+      sample      <= 1'b0;
+      sel         <= 1'b0;
+      row         <= 7'd0;
+      rst_row     <= 7'd0;
+      rst_release <= 1'b0;
+      vref_step   <= 3'd0;
+      valid       <= 1'b0;
+    end else begin
+      amp_rst     <= amp_rst_next;
+      sample      <= sample_next;
+      sel         <= sel_next;
+      row         <= row_next;
+      rst_row     <= rst_row_next;
+      rst_release <= rst_release_next;
+      vref_step   <= vref_step_next;
+      valid       <= valid_next;
+    end
+  end
+
+  assign rst = pixel_reset;
 
 endmodule

@@ -1,8 +1,21 @@
 `timescale 1ns/1ps
-// Self-checking bench of the row sequencer; prints each failed check.
+// Self-checking bench of the row sequencer with the column's model behind it;
+// prints each failed check.
 module wascol_seq_tb;
 
   localparam int MAX_CYCLES = 8000;
+
+  // Column levels and the model's parameters
+  localparam real VR = 1.5;
+  localparam real VREF = 0.9;
+  localparam real I_PIX = 20e-9;
+  localparam real CINT = 510e-15;
+  localparam real CA = 500e-15;
+  localparam real CX = 1.75e-12;
+  localparam real OFFSET = 4e-3;
+  localparam real TAU = 20e-9;
+  localparam real CLOCK = 50e-9;
+  localparam real TOLERANCE = 1e-6;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -16,6 +29,16 @@ module wascol_seq_tb;
   logic [6:0] row, rst_row;
 
   wascol_seq dut (.*);
+
+  // The tester steps Vref down by 25 + 31.25 (n - 1) mV for point n.
+  real vref;
+  real out, amp_out;
+  assign vref = (vref_step == 3'd0) ? VREF : VREF - 0.025 - 0.03125 * (vref_step - 1);
+
+  wascol_model #(.CINT(CINT), .CA(CA), .CX(CX), .OFFSET(OFFSET), .TAU(TAU)) model (
+    .vr(VR), .vref(vref), .i_pix(I_PIX), .amp_rst(amp_rst), .sel(sel), .rst(rst),
+    .sample(sample), .amp_out(amp_out), .out(out)
+  );
 
   always #25 clk = ~clk;
 
@@ -33,6 +56,7 @@ module wascol_seq_tb;
   logic [6:0] r_row     [MAX_CYCLES];
   logic [6:0] r_rst_row [MAX_CYCLES];
   logic [2:0] r_step    [MAX_CYCLES];
+  real        r_out     [MAX_CYCLES];
   int         cycles;
   bit         recording = 0;
 
@@ -47,6 +71,7 @@ module wascol_seq_tb;
       r_row[cycles]     = row;
       r_rst_row[cycles] = rst_row;
       r_step[cycles]    = vref_step;
+      r_out[cycles]     = out;
       cycles++;
     end
   end
@@ -59,6 +84,27 @@ module wascol_seq_tb;
   function automatic void expect_true(bit condition, string what);
     checks++;
     if (!condition) fail(what);
+  endfunction
+
+  // Held output after a transfer of sample_clocks from a reset level
+  function automatic real held_level(input real v0, input int sample_clocks);
+    return v0 + (VREF + OFFSET - v0) * $exp(-sample_clocks * CLOCK / TAU);
+  endfunction
+
+  // Charge conservation with the row's integration time
+  function automatic real row_level(input int tint_clocks);
+    return (1.0 + CINT / CA) * VREF - (CINT / CA) * VR + I_PIX * tint_clocks * CLOCK / CA + OFFSET;
+  endfunction
+
+  // Test mode: the bus charge moved by the step from the reset level
+  function automatic real test_level(input real vref_point);
+    return vref_point - (CX / CA) * (VREF - vref_point) + OFFSET;
+  endfunction
+
+  function automatic void expect_level(real value, real expected, string what);
+    checks++;
+    if (!(value >= expected - TOLERANCE && value <= expected + TOLERANCE))
+      fail($sformatf("%s: out %.6f V, expected %.6f V", what, value, expected));
   endfunction
 
   function automatic int count_unknown();
@@ -139,6 +185,10 @@ module wascol_seq_tb;
                               tag, r, edge_c - last_release[r], tint_eff));
         for (int k = c + 10; k < c + 15; k++)
           expect_true(r_valid[k], $sformatf("%s valid low at clock %0d of row %0d", tag, k - c + 5, r));
+        for (int k = c + 10; k < c + 15; k++)
+          expect_level(r_out[k],
+                       (r == 0) ? held_level(row_level(tint_eff), 6) : VREF + OFFSET,
+                       $sformatf("%s model output of row %0d at clock %0d", tag, r, k - c + 5));
         for (int k = c - 5; k < c + 10; k++)
           expect_true(!r_valid[k] || k < c - 1, $sformatf("%s valid high at clock %0d of row %0d", tag, k - c + 5, r));
         if (r == 0) begin
@@ -177,15 +227,22 @@ module wascol_seq_tb;
   endtask
 
   // Test mode: no select, pixel in reset, five Vref steps in order
-  task automatic check_testmode();
+  task automatic check_testmode(input string points_file);
     int points = 0;
     int expected = 1;
+    int fd;
     string tag = "test mode:";
     mode = 1'b1;
     tint = 8'd250;
     rows = 7'd12;
     reset_dut();
     start_and_record(240);
+    fd = $fopen(points_file, "w");
+    if (fd == 0) begin
+      fail($sformatf("%s cannot write %s", tag, points_file));
+      return;
+    end
+    $fdisplay(fd, "step vref_v vout_v vg_v");
     for (int c = 0; c < cycles; c++) begin
       expect_true(!r_sel[c], $sformatf("%s sel high at cycle %0d", tag, c));
       expect_true(r_rst[c], $sformatf("%s pixel reset released at cycle %0d", tag, c));
@@ -199,11 +256,19 @@ module wascol_seq_tb;
         for (int k = c + 10; k < c + 15; k++)
           expect_true(r_valid[k], $sformatf("%s valid low in the window of point %0d", tag, expected));
         expect_true(!r_amp_rst[c-1], $sformatf("%s amp_rst still high before point %0d", tag, expected));
+        begin
+          real vref_point = VREF - 0.025 - 0.03125 * (expected - 1);
+          expect_level(r_out[c+10], held_level(test_level(vref_point), 6),
+                       $sformatf("%s model output of point %0d", tag, expected));
+          if (points < 5)
+            $fdisplay(fd, "%0d %.9f %.9f %.9f", expected, vref_point, r_out[c+10], vref_point);
+        end
         points++;
         expected = (expected == 5) ? 1 : expected + 1;
       end
     end
     expect_true(points >= 10, $sformatf("%s only %0d points", tag, points));
+    $fclose(fd);
     start = 1'b0;
     mode = 1'b0;
   endtask
@@ -264,7 +329,23 @@ module wascol_seq_tb;
 
   int tint_cases [7] = '{0, 1, 7, 11, 12, 100, 250};
 
+  string folder;
+  int ac_file;
+
   initial begin
+    if (!$value$plusargs("folder=%s", folder))
+      folder = ".";
+
+    // The model's own Cx and Ca, against which the test-mode fit is judged
+    ac_file = $fopen({folder, "/testmode_ac.txt"}, "w");
+    if (ac_file == 0)
+      fail({"cannot write ", folder, "/testmode_ac.txt"});
+    else begin
+      $fdisplay(ac_file, "cx_pf ca_pf");
+      $fdisplay(ac_file, "%.6f %.6f", 1e12 * CX, 1e12 * CA);
+      $fclose(ac_file);
+    end
+
     check_reset();
 
     foreach (tint_cases[i])
@@ -276,7 +357,7 @@ module wascol_seq_tb;
     check_readout(250, 127, 5400);
     check_refused(250, 11);
     check_refused(14, 0);
-    check_testmode();
+    check_testmode({folder, "/testmode_points.txt"});
     check_restart();
 
     $display("checks = %0d", checks);
