@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout crossings clean
+.PHONY: all rtl logic pytest signoff test readout crossings model-records clean
 
 all: rtl
 
@@ -63,6 +63,12 @@ layout-png: layout
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# The model's long records at the four corners, outside CI; writes doc/model_records.rst
+model-records: rtl layout
+	rm -rf build/records
+	signoff sim signoff/wascol.toml model --samples 0 --out build/records
+	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst
 
 clean:
 	rm -rf build

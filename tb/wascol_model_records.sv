@@ -1,0 +1,108 @@
+`timescale 1ns/1ps
+// Long records of the column model behind the sequencer, for scripts/model_records.py.
+module wascol_model_records #(
+  parameter real CINT   = 510e-15,
+  parameter real CA     = 500e-15,
+  parameter real CX     = 1.75e-12,
+  parameter real OFFSET = 0.0,
+  parameter real TAU    = 20e-9,
+  parameter real I_PIX  = 20e-9
+);
+
+  localparam real VREF = 0.9;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic       mode = 1'b0;
+  logic [7:0] tint = 8'd7;
+  logic [6:0] rows = 7'd12;
+
+  logic       amp_rst, sample, valid, sel, rst, rst_release;
+  logic [2:0] vref_step;
+  logic [6:0] row, rst_row;
+
+  real vr = 1.5;
+  real vref;
+  real out, amp_out;
+
+  wascol_seq sequencer (.*);
+
+  assign vref = (vref_step == 3'd0) ? VREF : VREF - 0.025 - 0.03125 * (vref_step - 1);
+
+  wascol_model #(.CINT(CINT), .CA(CA), .CX(CX), .OFFSET(OFFSET), .TAU(TAU)) model (
+    .vr(vr), .vref(vref), .i_pix(I_PIX), .amp_rst(amp_rst), .sel(sel), .rst(rst),
+    .sample(sample), .amp_out(amp_out), .out(out)
+  );
+
+  always #25 clk = ~clk;
+
+  task automatic restart();
+    start = 1'b0;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b1;
+    @(negedge clk) start = 1'b1;
+  endtask
+
+  // First read of row 0 after start, taken in its valid window
+  task automatic read_row0(input int code);
+    tint = code[7:0];
+    restart();
+    @(negedge sel);
+    repeat (4) @(posedge clk);
+    #1 $display("row %0d %.9e %.9f %.9f", code, code * 50e-9, vr, out);
+  endtask
+
+  // Five test-mode points from one start
+  task automatic read_test();
+    mode = 1'b1;
+    restart();
+    for (int point = 1; point <= 5; point++) begin
+      @(negedge sample);
+      repeat (5) @(posedge clk);
+      #1 $display("point %0d %.9f %.9f", point, VREF - 0.025 - 0.03125 * (point - 1), out);
+    end
+    mode = 1'b0;
+  endtask
+
+  string record;
+  string codes;
+  real vr_arg;
+  int value;
+
+  initial begin
+    if (!$value$plusargs("record=%s", record)) begin
+      $display("error: no +record= given");
+      $finish;
+    end
+    if ($value$plusargs("vr=%f", vr_arg))
+      vr = vr_arg;
+    $display("params %.6e %.6e %.6e %.6e %.6e %.6e", CINT, CA, CX, OFFSET, TAU, I_PIX);
+
+    // +record=tint, with +vr=V and +codes=A,B,C where a sweep takes fewer codes
+    if (record == "tint") begin
+      if ($value$plusargs("codes=%s", codes)) begin
+        value = 0;
+        for (int i = 0; i <= codes.len(); i++) begin
+          if (i == codes.len() || codes[i] == ",") begin
+            read_row0(value);
+            value = 0;
+          end else begin
+            value = 10 * value + (codes[i] - "0");
+          end
+        end
+      end else begin
+        for (int code = 7; code <= 250; code++)
+          read_row0(code);
+      end
+    end else if (record == "test") begin
+      read_test();
+    end else begin
+      $display("error: unknown record '%s'", record);
+    end
+    $display("done");
+    $finish;
+  end
+
+endmodule
