@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout crossings model-records clean
+.PHONY: all rtl logic pytest signoff test readout crossings model-records flow flow-sim clean
 
 all: rtl
 
@@ -69,6 +69,32 @@ model-records: rtl layout
 	rm -rf build/records
 	signoff sim signoff/wascol.toml model --samples 0 --out build/records
 	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst
+
+# Stock OpenROAD flow on sky130hd with the slow and fast Liberty corners
+FLOW_RESULTS := build/flow/results/sky130hd/wascol_seq/base
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+flow:
+	sh scripts/flow.sh
+
+$(FLOW_RESULTS)/6_final.v: $(RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl
+	sh scripts/flow.sh
+
+# The routed netlist under the sequencer's testbench with the kit's cell models, outside CI
+flow-sim: $(FLOW_RESULTS)/6_final.v
+	rm -rf build/flow-sim
+	mkdir -p build/flow-sim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/flow-sim/wascol_seq_tb.vvp \
+	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v \
+	  model/wascol_model.sv tb/wascol_seq_tb.sv
+	vvp -n build/flow-sim/wascol_seq_tb.vvp +folder=build/flow-sim > build/flow-sim/wascol_seq_tb.log
+	@grep '^FAIL ' build/flow-sim/wascol_seq_tb.log || true
+	@for figure in checks failures unknown_outputs; do \
+	  grep -E "^$$figure = [0-9]+$$" build/flow-sim/wascol_seq_tb.log || \
+	    { echo "flow-sim: no '$$figure' line in the testbench log"; exit 1; }; \
+	done
+	@grep -Eq '^failures = 0$$' build/flow-sim/wascol_seq_tb.log && \
+	  grep -Eq '^unknown_outputs = 0$$' build/flow-sim/wascol_seq_tb.log
 
 clean:
 	rm -rf build
