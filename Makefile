@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout crossings clean
+.PHONY: all rtl logic pytest signoff test readout crossings plots clean
 
 all: rtl
 
@@ -61,6 +61,14 @@ layout-png: layout
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# Datasheet plots in doc/, from one run of each bench at the corner its plot shows
+plots: rtl layout
+	signoff sim signoff/wascol.toml model --corner tt --samples 0 --out build/plots/model
+	signoff sim signoff/wascol.toml settle --corner ss_hot --samples 0 --out build/plots/settle
+	signoff sim signoff/wascol.toml testmode --corner tt --samples 0 --out build/plots/testmode
+	signoff sim signoff/wascol.toml noise --corner tt --samples 0 --out build/plots/noise
+	$(PYTHON) scripts/plots.py --build build/plots --out doc
 
 clean:
 	rm -rf build

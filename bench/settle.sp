@@ -25,7 +25,7 @@ cload out 0 5p
 * error alone gave 0.8 mV/us at ss_hot.
 .option gmin=1e-15 reltol=1e-5
 .control
-save v(sel) v(amp_out) v(xcol.hold) v(vg) v(xcol.xpix.pix)
+save v(sel) v(amp_out) v(xcol.hold) v(out) v(vg) v(xcol.xpix.pix)
 tran 0.2n 2.8u 0 1n
 meas tran t_sel when v(sel)=0.5 rise=1
 let t_final = t_sel + 2u
@@ -49,5 +49,12 @@ echo "step_mv = $&step"
 echo "settle_ns = $&settle"
 echo "pix_vg_err_mv = $&pix_err"
 echo "slope_mv_per_us = $&slope"
+
+* trace and marks for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt v(sel) v(amp_out) v(xcol.hold) v(out)
+echo "t_sel_s v_final_v t_last_s" > settle_marks.txt
+echo "$&t_sel $&v_final $&t_last" >> settle_marks.txt
 .endc
 .end
