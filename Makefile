@@ -6,17 +6,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout crossings plots clean
+.PHONY: all rtl logic pytest signoff test readout crossings model-records plots clean
 
 all: rtl
 
 rtl: build/rtl/wascol_seq.vvp
 
-# Icarus image of the sequencer that the benches run through d_cosim
+# Icarus image of the sequencer that the benches run through d_cosim, and a
+# synthesis that fails if any output is not driven straight from a flip-flop
 build/rtl/wascol_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
-	yosys -q -p "read_slang $(RTL); synth -top wascol_seq; check -assert"
+	yosys -q -p "read_slang $(RTL); synth -top wascol_seq; check -assert; opt_clean; \
+	  select -assert-none o:* %ci1 c:* %i t:\$$_DFF_* %d"
 
 logic:
 	sh scripts/logic_bench.sh
@@ -61,6 +63,12 @@ layout-png: layout
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# The model's long records at the four corners, outside CI; writes doc/model_records.rst
+model-records: rtl layout
+	rm -rf build/records
+	signoff sim signoff/wascol.toml model --samples 0 --out build/records
+	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst
 
 # Datasheet plots in doc/, from one run of each bench at the corner its plot shows
 plots: rtl layout
