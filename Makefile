@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic pytest signoff test readout crossings model-records plots clean
+.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records plots clean
 
 all: rtl
 
@@ -23,11 +23,15 @@ build/rtl/wascol_seq.vvp: $(RTL)
 logic:
 	sh scripts/logic_bench.sh
 
+# Python packages that the tests and the plots import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Readout of a zero-current and a full-scale row at the typical corner
-readout: rtl
+readout: rtl layout
 	signoff sim signoff/wascol.toml readout --corner tt
 
 signoff: rtl layout
@@ -37,6 +41,9 @@ signoff: rtl layout
 	done
 
 test: pytest signoff
+
+check: setup
+	$(MAKE) test
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := wascol_ota wascol_ca wascol_rstsw wascol_sh wascol_core
