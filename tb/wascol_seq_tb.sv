@@ -357,6 +357,15 @@ module wascol_seq_tb;
     check_readout(250, 127, 5400);
     check_refused(250, 11);
     check_refused(14, 0);
+
+    // The longest accepted tint and one clock more, at several frame lengths
+    check_readout(233, 11, 1200);
+    check_refused(234, 11);
+    check_readout(253, 12, 1300);
+    check_refused(254, 12);
+    check_readout(113, 5, 800);
+    check_refused(114, 5);
+    check_refused(255, 12);
     check_testmode({folder, "/testmode_points.txt"});
     check_restart();
 
