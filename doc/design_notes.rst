@@ -288,3 +288,53 @@ Crossings of the supply and temperature ranges
    back), and the amplifier's gate capacitance at ss, -40 C (40.5 fF, a row
    held at tt and ss_hot). Settling on the extracted core held at every
    crossing, 92.9 to 128.7 ns.
+
+Sequencer, flow and model
+-------------------------
+
+These entries were met while registering the sequencer's outputs, taking it
+through the stock OpenROAD flow and building the model.
+
+Switch controls decoded from the slot counter
+   amp_rst, sample, sel, vref_step and valid were decoded from the slot
+   counter after its flip-flops, so a synthesised decode could glitch when
+   several counter bits change at once (7 to 8 flips four), and a glitch on
+   amp_rst during a transfer would empty Ca. Each output is now the
+   flip-flop of the same decode applied to the next state, so the timing
+   is unchanged: the testbench passes with the same checks, and the readout
+   at tt reads the same figures as before (gain 1.99913 mV/fC, zero level
+   349.05 mV, power 0.72302 mW, ``signoff sim signoff/wascol.toml readout
+   --corner tt``, extracted core, commit bdc35d5). ``make`` now fails if
+   synthesis finds an output that does not come straight from a flip-flop.
+
+Port buffers from delay cells
+   The flow's port buffering picked the delay cell clkdlybuf4s15_1 for all
+   41 port buffers. The flow now names buf_2 for them.
+
+Slow Liberty corner
+   At 1.60 V the kit's standard cells are slower cold than hot (median 6%
+   more delay over 428 cells, 25% for the inverter), so the slow corner is
+   ss_n40C_1v60 and not the hot file. At 1.95 V cold is the faster, so the
+   fast corner is ff_n40C_1v95, 30 mV short of the column's 1.98 V.
+
+Zero-violation reports are empty
+   With no violation the router's DRC report and its antenna report are
+   empty files, and the counts appear only in the routing log. The flow
+   script needs both files and takes the count from the log, and fails if
+   the DRC report and the log disagree.
+
+A testbench gap at the longest tint
+   Six single gate swaps in the routed netlist were run under the
+   testbench. Five were caught; one in the compare that refuses a tint longer
+   than the frame less seven clocks was not, because no case sat at that
+   limit. The testbench now runs the longest accepted tint and one clock
+   more at three frame lengths, and a swap of that compare in the RTL
+   (``<=`` to ``<``) gives 8 failures.
+
+Settling read at hold
+   The settle bench measures at hold, the S&H output that follows amp_out
+   until the sample edge 300 ns after select. The buffered out reaches the
+   same 0.6 mV band of its own final value 168.6 ns after select at ss_hot
+   (read from the waveform that ``signoff sim signoff/wascol.toml settle
+   --corner ss_hot`` wrote at commit d462f72, extracted core), well before
+   the valid window opens at 500 ns.
