@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Column model against the transistors, with its parameters from block runs at the same corner."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TINT_MATCH_S = 1e-9
+CLOCK_S = 50e-9
+
+# Tint codes of the step points, across the transistor sweep's 7 to 250
+STEP_CODES = [7, 68, 128, 189, 250]
+
+# Window of the settling fit, as error from the final value
+SETTLE_HIGH_V = 0.05
+SETTLE_LOW_V = 0.002
+SETTLE_SPAN_S = 290e-9
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
+NGSPICE_ERROR = re.compile(r"^(Error|ERROR|Fatal|fatal)\b|could not find|no such vector|"
+                           r"[Tt]imestep too small|singular matrix|simulation\(s\) aborted")
+
+
+class BenchError(Exception):
+    pass
+
+
+# Measurements
+
+def read_values(text):
+    """The last value of each 'name = number' line; a garbled number reads as nan, which need() refuses."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            found[match[1].lower()] = math.nan
+    return found
+
+
+def need(values, names, source):
+    """The named values in order; a missing or non-finite one fails."""
+    result = []
+    for name in names:
+        if name not in values:
+            raise BenchError(f"{source} printed no {name}")
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{source} printed {name} = {values[name]}")
+        result.append(values[name])
+    return result
+
+
+def charge_gain(charges, outputs):
+    """Effective Ca and the output at zero charge, from out = a - Q/Ca over the steps."""
+    if len(charges) != len(outputs) or len(charges) < 2:
+        raise BenchError(f"need two or more charge steps, got {len(charges)} and {len(outputs)}")
+    intercept, slope = fit.line_fit(charges, outputs)
+    if slope >= 0:
+        raise BenchError(f"the output does not fall as charge enters vg (slope {slope:.4g} V/C)")
+    return -1.0 / slope, intercept
+
+
+def pixel_line(short, long):
+    """Charge at zero integration time and the net discharge current, from two (Tint, charge) rows.
+
+    The charge that reaches vg falls as Q0 - I Tint, whatever the MOS
+    capacitor's curve, because the current takes charge off the pixel both
+    before and after the select.
+    """
+    (t_short, q_short), (t_long, q_long) = short, long
+    if not t_long > t_short > 0:
+        raise BenchError(f"integration times {t_short:.4g} s and {t_long:.4g} s are not rising")
+    current = (q_short - q_long) / (t_long - t_short)
+    if current <= 0:
+        raise BenchError(f"the pixel's charge does not fall with Tint ({q_short:.4g} C, {q_long:.4g} C)")
+    return q_short + current * t_short, current
+
+
+def sweep_charges(q_zero, current, codes, clock=CLOCK_S):
+    """Charge into vg at each Tint code, as the pixel line gives it."""
+    return [q_zero - current * code * clock for code in codes]
+
+
+def settling_tau(times, volts, start, span=SETTLE_SPAN_S, high=SETTLE_HIGH_V, low=SETTLE_LOW_V):
+    """Time constant of the tail of a step response, by a line through log|v - final|.
+
+    The final value is the last sample within the span. The tail runs from the
+    last time the error exceeds high to the first time after that it falls
+    under low, so slewing and the last millivolts of noise stay out of the fit.
+    """
+    if len(times) != len(volts):
+        raise BenchError("settling samples differ in length")
+    window = [(t, v) for t, v in zip(times, volts) if start <= t <= start + span]
+    if len(window) < 10:
+        raise BenchError(f"only {len(window)} settling samples after {start:.4g} s")
+    final = window[-1][1]
+    errors = [(t, v - final) for t, v in window]
+    first = max((i for i, (_, e) in enumerate(errors) if abs(e) > high), default=None)
+    if first is None:
+        raise BenchError(f"the step never exceeds {high} V from its final value")
+    tail = []
+    for t, e in errors[first + 1:]:
+        if abs(e) < low:
+            break
+        tail.append((t, e))
+    if len(tail) < 3 or any(e * tail[0][1] <= 0 for _, e in tail):
+        raise BenchError("no monotonic tail between the fit limits")
+    offset, slope = fit.line_fit([t for t, _ in tail], [math.log(abs(e)) for _, e in tail])
+    if slope >= 0:
+        raise BenchError("the error grows after the step")
+    return -1.0 / slope
+
+
+def read_sweep(text, source):
+    """(tint, vout) pairs, one line a code, from the model testbench."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"{source}: '{line.strip()}' is not 'tint vout'")
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise BenchError(f"{source}: '{line.strip()}' is not 'tint vout'") from error
+    if not rows:
+        raise BenchError(f"{source}: no sweep points")
+    return rows
+
+
+def sweep_difference(transistors, model):
+    """Largest |transistors - model| over codes that must match one to one; returns (error, index)."""
+    if len(transistors) != len(model):
+        raise BenchError(f"{len(transistors)} transistor points against {len(model)} model points")
+    worst, index = -1.0, -1
+    for k, ((tint_t, v_t), (tint_m, v_m)) in enumerate(zip(transistors, model)):
+        if abs(tint_t - tint_m) > TINT_MATCH_S:
+            raise BenchError(f"point {k}: Tint {tint_t:.4g} s against {tint_m:.4g} s")
+        if not (math.isfinite(v_t) and math.isfinite(v_m)):
+            raise BenchError(f"point {k}: output not finite")
+        if abs(v_t - v_m) > worst:
+            worst, index = abs(v_t - v_m), k
+    return worst, index
+
+
+def read_columns(path, columns):
+    """A table of numbers under one header line, as fit.read_table, with its error as ours."""
+    try:
+        return fit.read_table(str(path), columns)
+    except fit.FitError as error:
+        raise BenchError(str(error)) from error
+
+
+# Decks
+
+def netlist_cells(path):
+    return {name.lower() for name in SUBCKT.findall(Path(path).read_text())}
+
+
+def inline(path, cells, deck=True):
+    """A deck's text with its includes read in, less its title and .end.
+
+    A file whose subcircuits the netlist already has is left out, so the
+    netlist's cells (the extracted core among them) are the ones simulated.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if deck:
+        lines = lines[1:]
+    kept = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            target = (path.parent / match[1]).resolve()
+            if not target.is_file():
+                raise BenchError(f"{path}: no file {match[1]}")
+            defined = {name.lower() for name in SUBCKT.findall(target.read_text())}
+            if defined and defined <= cells:
+                continue
+            kept.append(inline(target, cells, deck=target.suffix == ".sp"))
+        elif line.strip().lower() != ".end":
+            kept.append(line)
+    return "\n".join(kept)
+
+
+def compose(path, header, netlist, folder, parameters=None):
+    cells = netlist_cells(netlist)
+    body = inline(path, cells)
+
+    def local_image(match):
+        name = Path(match[2]).name
+        if not (folder / name).is_file():
+            raise BenchError(f"{path}: no {name} built in {folder}")
+        return f"{match[1]}./{name}{match[3]}"
+
+    body = SIM_ARGS.sub(local_image, body)
+    lines = [f"* {path.name} at {os.environ.get('SIGNOFF_CORNER', '')}",
+             f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f".param {name}={value!r}" for name, value in (parameters or {}).items()]
+    return "\n".join(lines + [body, ".end"]) + "\n"
+
+
+def ngspice(deck_path, header, netlist, folder, parameters=None):
+    name = Path(deck_path).stem
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(compose(Path(deck_path), header, netlist, folder, parameters))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit {done.returncode}"
+        raise BenchError(f"ngspice {deck.name}: {reason}; see {log}")
+    return text
+
+
+def icarus(folder, *arguments):
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", *arguments], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog: {(done.stderr or done.stdout).strip()}")
+
+
+# Bench
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def run():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    vr = float(environment("SIGNOFF_VR"))
+    vref = float(environment("SIGNOFF_VREF"))
+    bench = ROOT / "bench"
+
+    icarus(folder, "-o", "wascol_seq.vvp", str(ROOT / "rtl/wascol_seq.sv"))
+
+    # Lone MIMs
+    text = ngspice(bench / "model_mim.sp", header, netlist, folder)
+    ca_mim, c_step = need(read_values(text), ["ca_mim_f", "c_step_f"], "model_mim")
+
+    # Pixel: charge at select after the shortest and the longest integration
+    text = ngspice(bench / "model_pixel.sp", header, netlist, folder)
+    t_short, q_short, t_long, q_long, i_test = need(
+        read_values(text),
+        ["short_tint_s", "short_charge_c", "long_tint_s", "long_charge_c", "test_current_a"],
+        "model_pixel")
+    q_zero, i_model = pixel_line((t_short, q_short), (t_long, q_long))
+    cint = q_zero / (vr - vref)
+
+    # Core in the column: charge gain and offset over the sweep's charges,
+    # settling and test mode
+    charges = sweep_charges(q_zero, i_model, STEP_CODES)
+    steps = {f"step{k + 1}": charge / c_step for k, charge in enumerate(charges)}
+    text = ngspice(bench / "model_core.sp", header, netlist, folder, steps)
+    vg_offset, t_select = need(read_values(text), ["vg_offset_v", "select_time_s"], "model_core")
+    points = read_columns(folder / "model_core_points.txt", ["slot", "step_v", "vref_v", "vout_v"])
+    if [int(p["slot"]) for p in points] != list(range(11)):
+        raise BenchError("model_core_points.txt is not slots 0 to 10")
+    ca_eff, out_zero = charge_gain([c_step * p["step_v"] for p in points[0:5]],
+                                   [p["vout_v"] for p in points[0:5]])
+    offset = out_zero - vref
+    test = fit.cbus_ratio([p["vref_v"] for p in points[6:11]], [p["vout_v"] for p in points[6:11]])
+    # The step MIM hangs on vg through the test points, so it is taken off.
+    cx = test["ratio"] * ca_eff - c_step
+    settle = read_settle(folder / "model_core_settle.txt")
+    tau = settling_tau([t for t, _ in settle], [v for _, v in settle], t_select)
+
+    # Transistor sweep, the linearity bench with the test current probed
+    text = ngspice(bench / "model_sweep.sp", header, netlist, folder)
+    (i_transistor, tint_last) = need(read_values(text), ["sweep_current_a", "sweep_tint_s"], "model_sweep")
+    transistors = [(p["tint_s"], p["vout_v"])
+                   for p in read_columns(folder / "linearity_points.txt", ["tint_s", "vout_v"])]
+
+    # Model sweep in Icarus
+    parameters = {"CINT": cint, "CA": ca_eff, "CX": cx, "OFFSET": offset, "TAU": tau,
+                  "I_PIX": i_model, "VR": vr, "VREF": vref}
+    icarus(folder, "-s", "wascol_model_sweep", "-o", "model_sweep.vvp",
+           *[f"-Pwascol_model_sweep.{name}={value!r}" for name, value in parameters.items()],
+           str(ROOT / "rtl/wascol_seq.sv"), str(ROOT / "model/wascol_model.sv"),
+           str(ROOT / "tb/wascol_model_sweep.sv"))
+    done = subprocess.run(["vvp", "-n", "model_sweep.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "model_sweep.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "timeout" in done.stdout:
+        raise BenchError(f"model sweep failed; see {folder / 'model_sweep.log'}")
+    model = read_sweep("\n".join(line for line in done.stdout.splitlines()
+                                 if "$finish" not in line), "model sweep")
+    err, worst = sweep_difference(transistors, model)
+
+    with open(folder / "model_sweep.txt", "w") as handle:
+        handle.write("tint_s v_transistors_v v_model_v\n")
+        for (tint, v_t), (_, v_m) in zip(transistors, model):
+            handle.write(f"{tint:.6e} {v_t:.6f} {v_m:.6f}\n")
+    with open(folder / "model_params.txt", "w") as handle:
+        for name in ["CINT", "CA", "CX", "OFFSET", "TAU", "I_PIX"]:
+            handle.write(f"{name} {parameters[name]:.6e}\n")
+
+    figures = [
+        ("cint_ff", 1e15 * cint),
+        ("ca_eff_ff", 1e15 * ca_eff),
+        ("ca_mim_ff", 1e15 * ca_mim),
+        ("ca_eff_over_mim_pct", 100 * (ca_eff / ca_mim - 1)),
+        ("c_step_ff", 1e15 * c_step),
+        ("offset_mv", 1e3 * offset),
+        ("vg_offset_mv", 1e3 * vg_offset),
+        ("tau_ns", 1e9 * tau),
+        ("cx_ff", 1e15 * cx),
+        ("i_model_na", 1e9 * i_model),
+        ("i_test_na", 1e9 * i_test),
+        ("i_transistor_na", 1e9 * i_transistor),
+        ("i_diff_pct", 100 * (i_model / i_transistor - 1)),
+        ("tint_last_us", 1e6 * tint_last),
+        ("worst_tint_us", 1e6 * transistors[worst][0]),
+        ("err_mv", 1e3 * err),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
+def read_settle(path):
+    """wrdata's two columns, time and value."""
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError(f"{len(fields)} fields")
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {error}") from error
+    return rows
+
+
+def main():
+    try:
+        run()
+    except (BenchError, fit.FitError, OSError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

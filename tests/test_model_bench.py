@@ -1,0 +1,211 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import model_bench  # noqa: E402
+
+DECK = HERE / "cases" / "model_deck"
+
+
+# Printed values
+
+def test_values_known_answer():
+    text = "pixel_charge_c = 2.75607e-13\nnoise\nca_mim_f = 4.7617e-13\nCA_MIM_F = 4.9e-13\n"
+    values = model_bench.read_values(text)
+    assert values["pixel_charge_c"] == pytest.approx(2.75607e-13)
+    # the last value of a name wins
+    assert values["ca_mim_f"] == pytest.approx(4.9e-13)
+
+
+def test_values_garbled_fails():
+    values = model_bench.read_values("vout = 0.3x1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.need(values, ["vout"], "deck")
+
+
+def test_missing_or_nan_value_fails():
+    values = model_bench.read_values("a = 1\nb = nan\n")
+    assert model_bench.need(values, ["a"], "deck") == [1.0]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.need(values, ["a", "c"], "deck")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.need(values, ["b"], "deck")
+
+
+# Charge gain
+
+def steps(ca, intercept=0.9):
+    charges = [45e-15, 160e-15, 275e-15]
+    return charges, [intercept - q / ca for q in charges]
+
+
+def test_charge_gain_known_answer():
+    ca, zero = model_bench.charge_gain(*steps(500e-15, 0.9004))
+    assert ca == pytest.approx(500e-15, rel=1e-9)
+    assert zero == pytest.approx(0.9004, abs=1e-9)
+
+
+def test_charge_gain_catches_factor_two():
+    ca, _ = model_bench.charge_gain(*steps(1000e-15))
+    assert ca == pytest.approx(1000e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_gain_either_order(order):
+    charges, outputs = steps(515e-15)
+    ca, _ = model_bench.charge_gain(charges[::order], outputs[::order])
+    assert ca == pytest.approx(515e-15, rel=1e-9)
+
+
+def test_charge_gain_wrong_sign_fails():
+    charges, outputs = steps(500e-15)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_gain(charges, outputs[::-1])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_gain(charges[:1], outputs[:1])
+
+
+# Settling
+
+def step_response(tau, start=3.75e-6, begin=0.9, final=0.35, step=0.5e-9):
+    times = [start - 10e-9 + k * step for k in range(int(320e-9 / step))]
+    volts = [begin if t < start else final + (begin - final) * math.exp(-(t - start) / tau)
+             for t in times]
+    return times, volts, start
+
+
+@pytest.mark.parametrize("tau", [13e-9, 26e-9])
+def test_settling_known_answer(tau):
+    assert model_bench.settling_tau(*step_response(tau)) == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_rising_step():
+    times, volts, start = step_response(20e-9, begin=0.3, final=0.8)
+    assert model_bench.settling_tau(times, volts, start) == pytest.approx(20e-9, rel=0.01)
+
+
+def test_settling_without_a_step_fails():
+    times, volts, start = step_response(20e-9, begin=0.35, final=0.35)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settling_tau(times, volts, start)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settling_tau(times[:5], volts[:5], start)
+
+
+# Model against transistors
+
+def test_sweep_difference_known_answer():
+    transistors = [(1e-6, 0.300), (2e-6, 0.400), (3e-6, 0.500)]
+    model = [(1e-6, 0.301), (2e-6, 0.403), (3e-6, 0.498)]
+    error, index = model_bench.sweep_difference(transistors, model)
+    assert error == pytest.approx(0.003, abs=1e-12)
+    assert index == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_difference_either_order(order):
+    transistors = [(1e-6, 0.300), (2e-6, 0.400), (3e-6, 0.500), (4e-6, 0.600)]
+    model = [(1e-6, 0.302), (2e-6, 0.400), (3e-6, 0.500), (4e-6, 0.5975)]
+    error, index = model_bench.sweep_difference(transistors[::order], model[::order])
+    assert error == pytest.approx(0.0025, abs=1e-12)
+    assert transistors[::order][index][0] == 4e-6
+
+
+def test_sweep_difference_refuses_unmatched_points():
+    transistors = [(1e-6, 0.3), (2e-6, 0.4)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sweep_difference(transistors, [(1e-6, 0.3)])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sweep_difference(transistors, [(1e-6, 0.3), (2.1e-6, 0.4)])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sweep_difference(transistors, [(1e-6, 0.3), (2e-6, math.nan)])
+
+
+def test_model_output_parsing():
+    rows = model_bench.read_sweep("3.500000e-07 0.289796105\n1.250000e-05 0.785714321\n", "tb")
+    assert rows == [(3.5e-07, 0.289796105), (1.25e-05, 0.785714321)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_sweep("timeout\n", "tb")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_sweep("", "tb")
+
+
+def test_settle_file_garbled_fails(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text(" 0.0 0.9\n 1e-9 0.8 0.1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_settle(path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_settle(tmp_path / "absent.txt")
+
+
+# Decks
+
+def test_inline_takes_the_netlist_cells(tmp_path):
+    cells = model_bench.netlist_cells(DECK / "netlist.spice")
+    assert cells == {"cell"}
+    text = model_bench.inline(DECK / "deck.sp", cells)
+    assert "test deck" not in text
+    assert ".subckt level a b" in text
+    assert "rschematic" not in text
+    assert "v1 a 0 1" in text
+    assert str(model_bench.ROOT / "build/rtl/image.vvp") in text
+    assert ".end\n" not in text + "\n"
+
+
+def test_compose_needs_the_built_image(tmp_path):
+    netlist = DECK / "netlist.spice"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compose(DECK / "deck.sp", tmp_path / "header.spice", netlist, tmp_path)
+    (tmp_path / "image.vvp").write_text("")
+    text = model_bench.compose(DECK / "deck.sp", tmp_path / "header.spice", netlist, tmp_path)
+    assert 'sim_args=["./image.vvp"]' in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include absent.spice\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.inline(deck, set())
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(HERE.parent / "scripts" / "model_bench.py")],
+                          env=environment, capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+    assert " = " not in done.stdout
+
+
+# Pixel line
+
+@pytest.mark.parametrize("current", [20e-9, 40e-9])
+def test_pixel_line_known_answer(current):
+    q_zero = 300e-15
+    short = (0.35e-6, q_zero - current * 0.35e-6)
+    long = (12.5e-6, q_zero - current * 12.5e-6)
+    found_zero, found_current = model_bench.pixel_line(short, long)
+    assert found_zero == pytest.approx(q_zero, rel=1e-9)
+    assert found_current == pytest.approx(current, rel=1e-9)
+
+
+def test_pixel_line_refuses_swapped_rows_and_rising_charge():
+    short = (0.35e-6, 293e-15)
+    long = (12.5e-6, 50e-15)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pixel_line(long, short)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pixel_line((0.35e-6, 50e-15), (12.5e-6, 293e-15))
+
+
+def test_sweep_charges_known_answer():
+    charges = model_bench.sweep_charges(300e-15, 20e-9, [7, 250])
+    assert charges == pytest.approx([293e-15, 50e-15], rel=1e-12)
