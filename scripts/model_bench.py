@@ -118,8 +118,8 @@ def settling_tau(times, volts, start, span=SETTLE_SPAN_S, high=SETTLE_HIGH_V, lo
             break
         tail.append((t, e))
     if len(tail) < 3 or any(e * tail[0][1] <= 0 for _, e in tail):
-        raise BenchError("no monotonic tail between the fit limits")
-    offset, slope = fit.line_fit([t for t, _ in tail], [math.log(abs(e)) for _, e in tail])
+        raise BenchError("no tail of one sign between the fit limits")
+    _, slope = fit.line_fit([t for t, _ in tail], [math.log(abs(e)) for _, e in tail])
     if slope >= 0:
         raise BenchError("the error grows after the step")
     return -1.0 / slope
