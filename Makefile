@@ -34,11 +34,20 @@ pytest:
 readout: rtl layout
 	signoff sim signoff/wascol.toml readout --corner tt
 
+# The column's configuration runs in the foreground; the drawn core's and the
+# crossings' run beside it on the cores that it leaves idle.
+COLUMN := signoff/wascol.toml
 signoff: rtl layout
-	@set -e; for config in $(RUNS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@pids=""; for config in $(filter-out $(COLUMN),$(RUNS)); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(COLUMN) 2>&1 | tee build/$$(basename $(COLUMN) .toml).signoff.log; \
+	for pid in $$pids; do wait $$pid; done; \
+	status=0; for config in $(RUNS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  [ $$config = $(COLUMN) ] || cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 

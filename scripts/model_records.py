@@ -146,15 +146,17 @@ def corner_section(corner, parameters, work):
               f"   * - {1e15 * parameters['CINT']:.2f}", f"     - {1e15 * parameters['CA']:.2f}",
               f"     - {1e15 * parameters['CX']:.1f}", f"     - {1e3 * parameters['OFFSET']:.3f}",
               f"     - {1e9 * parameters['TAU']:.2f}", f"     - {1e9 * parameters['I_PIX']:.3f}", ""]
-    if tint["outside"]:
-        span = f"codes {tint['outside'][0]} to {tint['outside'][-1]}" if len(tint["outside"]) > 1 \
-            else f"code {tint['outside'][0]}"
-        outside = (f"FAIL: {len(tint['outside'])} codes read outside the 0.3 to 0.8 V signal span "
-                   f"({span}; listed in full: {', '.join(str(c) for c in tint['outside'])}).")
+    codes = tint["outside"]
+    if codes and codes == list(range(codes[0], codes[-1] + 1)):
+        outside = (f"FAIL: {len(codes)} codes read outside the 0.3 to 0.8 V signal span "
+                   f"(codes {codes[0]} to {codes[-1]}).")
+    elif codes:
+        outside = (f"FAIL: {len(codes)} codes read outside the 0.3 to 0.8 V signal span "
+                   f"(codes {', '.join(str(c) for c in codes)}).")
     else:
         outside = "Every code reads inside the 0.3 to 0.8 V signal span."
-    lines += [f"Every Tint code from 7 to 250 at Vr 1.5 V: zero level {1e3 * tint['zero']:.2f} mV, "
-              f"full scale {1e3 * tint['full']:.2f} mV, slope {1e-3 * tint['slope']:.3f} mV/us, "
+    lines += [f"Every Tint code from 7 to 250 at Vr 1.5 V: output {1e3 * tint['zero']:.2f} mV at code 7, "
+              f"{1e3 * tint['full']:.2f} mV at code 250, slope {1e-3 * tint['slope']:.3f} mV/us, "
               f"nonlinearity {1e3 * tint['inl']:.4f} mV, largest difference from the equation "
               f"{1e3 * tint['equation_error']:.4f} mV. {outside}", ""]
     lines += [f"Vr sweep (output in mV at Tint codes {', '.join(str(c) for c in VR_CODES)}): "
