@@ -84,7 +84,8 @@ crossings: rtl layout
 model-records: rtl layout
 	rm -rf build/records
 	signoff sim signoff/wascol.toml model --samples 0 --out build/records
-	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst
+	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst \
+	  "signoff sim signoff/wascol.toml model at commit $$(git describe --always --dirty)"
 
 # Datasheet plots in doc/, from one run of each bench at the corner its plot shows
 plots: rtl layout
