@@ -97,7 +97,9 @@ the cover. The figures themselves are in the README's table of results and in
      - The model took no test current, and 0.2 mV on vtest moves it 0.6%.
      - medium
      - The model takes the pixel's mean test current from a block run.
-     - pending: comes with the model.
+     - ``model`` bench: the model's current (net discharge of Cint from two
+       pixel reads) beside Mtest's drain current in the column sweep, within
+       0.1% at every corner, and err_mv at every corner.
    * - 12
      - Driving Vref with vg in the AC reference leaves the input device's
        gate-source capacitance out of it.
@@ -213,8 +215,12 @@ reading it.
      - A model whose Ca is the lone kit MIM misses 3 mV at full scale.
      - high
      - The model takes its effective Ca and offset from a closed-loop run of
-       the extracted core.
-     - pending: comes with the model.
+       the extracted core: five steps of a known MIM into vg with the reset
+       open, fitted over the sweep's own output range. On the drawn core the
+       effective Ca is 4.1 to 4.9% above the lone MIM, not below it, because
+       Ca was drawn small for its extracted plate and strap capacitance.
+     - ``model`` bench: the effective and the lone MIM's Ca side by side, and
+       err_mv (row ``model``) at every corner.
    * - 20
      - With the reset switch inside the drawn core, the noise bench's copy
        of the column with a sense source could not be built.
@@ -228,4 +234,6 @@ reading it.
        synthesis.
      - medium
      - Every switch and tester output straight from a flip-flop.
-     - pending: comes with the sequencer's flow.
+     - Sequencer testbench unchanged in timing; ``make`` fails if synthesis
+       finds an output that is not a flip-flop's; ``make flow-sim`` runs the
+       routed netlist under the same testbench.
