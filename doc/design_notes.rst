@@ -338,3 +338,26 @@ Settling read at hold
    (read from the waveform that ``signoff sim signoff/wascol.toml settle
    --corner ss_hot`` wrote at commit d462f72, extracted core), well before
    the valid window opens at 500 ns.
+
+Lone MIMs read 3% high from a transient
+   The model bench first read the lone feedback MIM and the known step MIM
+   from the current of a source stepping them directly, and both came out
+   3% high (490.9 fF against 476.2 fF from the kit), still 0.25% high with
+   1 kOhm in series, from trapezoidal ringing. They are now read by a 1 MHz
+   ``.ac``.
+
+Model 2.97 mV off at ss_hot
+   The first model bench took the test transistor's drain current as the
+   pixel's current, a dark pixel's charge for the offset, and three fixed
+   steps of the known MIM (0.1, 0.35 and 0.6 V) for Ca. err_mv was 0.99 mV
+   at tt, 2.97 mV at ss_hot and 1.56 mV at ss_cold. At ss_hot about 19 pA
+   leaks into the pixel, so the drain current was not the net discharge
+   current and the model's slope was 0.15% steep, and the steps reached
+   down to 0.34 V where the column's charge gain is 0.38% off its value
+   over the sweep's range. The bench now takes the current from the charge
+   difference of two pixel reads (7 and 250 clocks) and places five steps
+   whose charges match codes 7 to 250, so Ca and the offset are fitted over
+   the sweep's own output range. err_mv is now 1.05 to 1.15 mV at the four
+   corners (``signoff sim signoff/wascol.toml model``, commit 481f906,
+   extracted core). The column's outputs move by up to 0.3 mV between
+   reltol 1e-3 and 1e-4, which is the floor of this comparison.
