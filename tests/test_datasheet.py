@@ -1,0 +1,55 @@
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run_folder(tmp_path, case):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    shutil.copy(os.path.join(CASES, case), spec / "values.csv")
+    return str(tmp_path)
+
+
+def test_spread_over_corners_in_both_orders():
+    values = {"tt": 90.0, "ss_hot": 128.0, "ss_cold": 100.0, "ff_hot": 80.0}
+    assert datasheet.spread(values) == (80.0, 90.0, 128.0)
+    reversed_values = {"tt": 90.0, "ss_hot": 80.0, "ss_cold": 100.0, "ff_hot": 128.0}
+    assert datasheet.spread(reversed_values) == (80.0, 90.0, 128.0)
+
+
+def test_spread_of_one_corner_is_its_typical():
+    assert datasheet.spread({"ff_hot": 1.19}) == (None, 1.19, None)
+    assert datasheet.spread({}) == (None, None, None)
+
+
+def test_sample_sigma_known_answer():
+    measured = [("tt", 90.0), ("tt sample 1", 88.0), ("tt sample 2", 92.0)]
+    assert datasheet.sample_sigma(measured) == pytest.approx(2.8284271, rel=1e-6)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sample_sigma([("tt", 90.0), ("tt sample 1", 88.0)])
+
+
+def test_values_table_read(tmp_path):
+    table = datasheet.read_values(run_folder(tmp_path, "datasheet_values.csv"))
+    assert dict(table["settle"])["ss_hot"] == 128.0
+    assert table["zero_sigma"] == [("tt, sigma of 30 samples", 4.5)]
+
+
+def test_garbled_and_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(run_folder(tmp_path, "datasheet_values_garbled.csv"))
+    with pytest.raises(OSError):
+        datasheet.read_values(str(tmp_path / "absent"))
+
+
+def test_generator_fails_without_runs(tmp_path):
+    output = tmp_path / "characteristics.rst"
+    assert datasheet.main(["datasheet.py", str(output), "empty", str(tmp_path)]) == 1
+    assert not output.exists()
