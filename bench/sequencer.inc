@@ -2,7 +2,10 @@
 * The including deck drives rst_n, start and mode as logic levels, and tint_code
 * and rows_code as voltages equal to the integer codes.
 
-vclk clk 0 pulse(0 {vdd} 25n 2n 2n 23n 50n)
+* The clock reaches only the bridge into the sequencer. Its 5 ns ramps cross
+* mid-supply at 26 and 51 ns, where 2 ns ramps from 25 ns did, and let ngspice
+* take longer steps after each corner: a quarter off the sweep benches' time.
+vclk clk 0 pulse(0 {vdd} 23.5n 5n 5n 20n 50n)
 
 * code bits
 bt7 tint7 0 v = {vdd}*(floor(v(tint_code)/128+1e-3) - 2*floor(v(tint_code)/256+1e-3))

@@ -361,3 +361,43 @@ Model 2.97 mV off at ss_hot
    corners (``signoff sim signoff/wascol.toml model``, commit 481f906,
    extracted core). The column's outputs move by up to 0.3 mV between
    reltol 1e-3 and 1e-4, which is the floor of this comparison.
+
+Amplifier offset sigma at the plan's 2 mV
+   The amplifier's input offset sigma reads 2.008 mV on the extracted core
+   (30 samples at tt) against the plan's 2 mV budget, and 2.456 mV on the
+   schematic amplifier, whose devices draw other mismatch samples; with 30
+   samples a sigma is only known to about 13%. These runs were made on the
+   schematic amplifier (``signoff sim signoff/wascol.toml offset`` and
+   ``ota_op --schematic`` at tt, in a copy of commit d531402):
+
+   - Each group of devices drawn four times larger in W and L in turn: the
+     input pair alone takes the sigma to 0.795 mV, the others leave it at
+     2.45 mV, so the pair sets it.
+   - Pair 80/0.2 um: 2.152 mV, but 48.2 fF on inn against the 40 fF row.
+   - Pair 60/0.25 um: 2.089 mV, 51.1 fF.
+   - Pair 100/0.15 um: 2.366 mV, 31.0 fF.
+   - Pair 120/0.15 um: 2.177 mV, 35.8 fF, gm 954 uS.
+
+   The last meets the capacitance row with a lower sigma, but it needs the
+   pair redrawn with fingers twice as wide, which moves the whole core's
+   layout. It is the mend for the core's next revision; until then the row
+   stays open.
+
+CI past 30 minutes with the model and the flow
+   With the model bench (about 290 s of CPU at each corner, most of it the
+   transistor sweep) and the flow (about 480 s on one core), the column's
+   sign-off took 1862 s of its own (``signoff run signoff/wascol.toml`` at
+   commit d531402, 14360 s of simulation on 8 cores), so CI would have run
+   past its 30 minutes. The sweep benches spent most of their steps
+   restarting after the corners of the 2 ns clock ramps, which reach only
+   the bridge into the sequencer. With 5 ns ramps that cross mid-supply at
+   the same instants, the linearity bench at tt takes 185 s against 246 s,
+   and its figures move by 0.04 mV at most (inl 0.4473 against 0.4563 mV,
+   full scale 847.44 against 847.40 mV). At tt the readout's gain reads
+   1.99945 against 1.99913 mV/fC and the test-mode ratio error 1.634
+   against 1.580%. The crossing, the order of the edges and the 2 ns
+   driver edges are unchanged. Two other ways were tried and dropped: a
+   digital clock (from d_osc, or inside Icarus) ran the sweep in 55 s but
+   stopped with d_cosim's "time reversal" error when ngspice rejected a step
+   after the sequencer had moved on, and 10 ns ramps jittered the edges by
+   nanoseconds.
