@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records plots flow flow-sim clean
+.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records plots datasheet flow flow-sim clean
 
 all: rtl
 
@@ -120,6 +120,16 @@ flow-sim: $(FLOW_RESULTS)/6_final.v
 	done
 	@grep -Eq '^failures = 0$$' build/flow-sim/wascol_seq_tb.log && \
 	  grep -Eq '^unknown_outputs = 0$$' build/flow-sim/wascol_seq_tb.log
+
+# The datasheet's tables, plots and the model's records from one finished run of
+# the column's configuration: make datasheet RUN=folder LABEL="what made it"
+RUN ?= build/signoff/wascol
+datasheet:
+	@test -n "$(LABEL)" || { echo "datasheet: name the run in LABEL"; exit 1; }
+	$(PYTHON) scripts/datasheet.py doc/characteristics.rst "$(LABEL)" $(RUN)
+	$(PYTHON) scripts/plots.py --model $(RUN)/spec/model/tt --settle $(RUN)/spec/settle/ss_hot \
+	  --testmode $(RUN)/spec/testmode/tt --noise $(RUN)/spec/noise/tt --out doc
+	$(PYTHON) scripts/model_records.py $(RUN) doc/model_records.rst "$(LABEL)"
 
 clean:
 	rm -rf build

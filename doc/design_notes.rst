@@ -391,11 +391,12 @@ CI past 30 minutes with the model and the flow
    past its 30 minutes. The sweep benches spent most of their steps
    restarting after the corners of the 2 ns clock ramps, which reach only
    the bridge into the sequencer. With 5 ns ramps that cross mid-supply at
-   the same instants, the linearity bench at tt takes 185 s against 246 s,
-   and its figures move by 0.04 mV at most (inl 0.4473 against 0.4563 mV,
-   full scale 847.44 against 847.40 mV). At tt the readout's gain reads
-   1.99945 against 1.99913 mV/fC and the test-mode ratio error 1.634
-   against 1.580%. The crossing, the order of the edges and the 2 ns
+   the same instants, ``signoff sim signoff/wascol.toml linearity --corner
+   tt`` took 185 s against 246 s, and its figures moved by 0.04 mV at most
+   (inl 0.4473 against 0.4563 mV, full scale 847.44 against 847.40 mV). At
+   tt the readout's gain reads 1.99945 against 1.99913 mV/fC and the
+   test-mode ratio error 1.634 against 1.580% (``signoff sim`` of each at
+   tt, commit 86057ab against a72bd26). The crossing, the order of the edges and the 2 ns
    driver edges are unchanged. Two other ways were tried and dropped: a
    digital clock (from d_osc, or inside Icarus) ran the sweep in 55 s but
    stopped with d_cosim's "time reversal" error when ngspice rejected a step

@@ -1,0 +1,339 @@
+wascol column readout
+=====================
+
+wascol is one column of the readout of a thermal-imaging array on SKY130. A
+direct-injection pixel integrates the detector current on a 0.5 pF MOS
+capacitor Cint that starts from Vr. At the row's select the pixel is put on
+the column bus, whose virtual ground a folded-cascode charge amplifier holds
+at Vref, so Cint's charge moves onto the 0.5 pF MIM feedback capacitor Ca. A
+sample-and-hold keeps the row's result while the next row is read, and a
+two-stage Miller buffer drives it into 5 pF. A sequencer in SystemVerilog
+runs the rows with a reset pointer, so every row integrates for exactly the
+programmed number of clocks, and a production test mode measures the bus
+capacitance against Ca with no detector bonded.
+
+The settled output of a row is
+
+    V0 = (1 + Cint/Ca) Vref - (Cint/Ca) Vr + I Tint / Ca
+
+where I is the current that discharges Cint over the integration time Tint.
+With Vr = 1.5 V, Vref = 0.9 V and Cint equal to Ca, a dark pixel reads near
+0.3 V and the output rises by 2 mV for each fC of integrated charge.
+
+Block diagram
+-------------
+
+::
+
+   vtest  vdi      vr                                          vref
+     |     |        |                                            |
+   [Mtest]-det-[Minj]-pix-[Mrst]                                +|\          S&H             buffer
+                |     |                          vg ------------|  >-amp_out-[T-switch]-hold-[Miller]-- out
+              Cint  [select T-switch]------------+             -|/     |                      5 pF
+                                                 |---- Ca -------------|
+          pixel (row 0)                          |---- reset switch ---|
+                                 bus: 127 unselected pixels and the column wire, 1.5 pF
+
+   wascol_seq --> drivers --> amp_rst, sel, rst, sample
+   bias: MOS-only beta multiplier with start-up, feeds the amplifier and the buffer
+
+The charge amplifier, Ca, its reset switch and the sample-and-hold form one
+drawn cell, ``wascol_core``. The pixel, bus, drivers, buffer and bias are
+netlists on the kit's devices.
+
+Pins
+----
+
+Column (``wascol_column``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - out
+     - output
+     - Buffered held output, valid from clock 15 of a row to clock 4 of the next
+   * - amp_rst, sel, rst, sample
+     - input
+     - Logic levels from the sequencer (amplifier reset, row 0 select, row 0
+       pixel reset, sample)
+   * - vr
+     - supply input
+     - Pixel reset level
+   * - vref
+     - supply input
+     - Virtual-ground level of the charge amplifier, stepped by the tester
+       in the test mode
+   * - vdi
+     - bias input
+     - Gate of the direct-injection device
+   * - vtest
+     - bias input
+     - Gate of the pixel's test transistor (off at 0 V)
+   * - vg, amp_out
+     - analog
+     - Virtual ground and amplifier output, for probing only
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+
+Sequencer (``wascol_seq``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 20 MHz clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - start
+     - input
+     - Run while high; the frame in progress ends when it falls
+   * - mode
+     - input
+     - 0 for row readout, 1 for the test mode
+   * - tint[7:0]
+     - input
+     - Integration time in clocks, 7 to 250 and at most the frame less 7
+   * - rows[6:0]
+     - input
+     - Rows in a frame less one
+   * - amp_rst, sample, sel, rst
+     - output
+     - Switch controls of the column, each from a flip-flop
+   * - vref_step[2:0]
+     - output
+     - Test point that the tester must set on Vref (0 for none)
+   * - valid
+     - output
+     - The held output may be read
+   * - row[6:0], rst_row[6:0], rst_release
+     - output
+     - Row under read, and the row whose reset the pointer releases, for an
+       array's row decoder
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Vr
+     -
+     - 1.5
+     -
+     - V
+   * - Vref (reset level)
+     -
+     - 0.9
+     -
+     - V
+   * - vdi
+     -
+     - 1.0
+     -
+     - V
+   * - Clock
+     -
+     - 20
+     -
+     - MHz
+   * - Output load
+     -
+     - 5
+     -
+     - pF
+
+Vr, Vref and vdi are driven through 50 Ohm in every bench. vdd must come up
+first, or Vr and Vref must stay below vdd + 0.3 V while it ramps. With Vr and
+Vref applied 1 us before vdd, Vr sources about 10 mA through the pixel and bus
+pfet junctions into their unpowered wells (supply-order bench, design notes).
+The rows read correctly once vdd is up, but the current is outside any
+rating.
+
+Row timing
+----------
+
+A row takes 20 clocks (1 us). Clock n begins at the n-th rising edge of the
+row's slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Event
+   * - 0 to 3
+     - amp_rst high: the amplifier output is reset to Vref
+   * - 5
+     - sample rises, and sel rises for row 0: transfer starts
+   * - 11
+     - sample falls: the output is held. The row has integrated for exactly
+       tint clocks
+   * - 12
+     - sel falls
+   * - 13
+     - rst rises: the row's pixel is reset to Vr
+   * - 15 to 4 of the next row
+     - valid high: out may be read
+
+Each row's reset is released exactly tint clocks before its sample edge by a
+pointer that runs ahead of the read pointer, and rst and sel of a row are
+never high in the same or adjacent clocks. Every row is held in reset from
+rst_n, so the first row after start has a whole integration too. A tint
+below 7 runs at 7 clocks, and a tint above the frame less 7 clocks is
+refused (nothing starts).
+
+Test mode
+---------
+
+The test mode measures Cbus/Ca, the ratio of all capacitance at the virtual
+ground except Ca to Ca, with no detector bonded:
+
+#. Set mode to 1 and start. The pixel stays in reset and no row is selected.
+#. In each slot the amplifier is reset at Vref = 0.9 V. From clock 5 the
+   sequencer asks for point n on vref_step, and the tester sets
+   Vref' = 0.9 V - (25 + 31.25 (n - 1)) mV, so the points step down by
+   25 to 150 mV.
+#. Read out in the valid window of each of the five points.
+#. Fit a line to out against Vref'. After the reset, the bus charge moved
+   by the step gives out = Vref' - (Cx/Ca)(Vref0 - Vref') plus the offset, so
+   Cx/Ca is the slope less one. Points read below 0.2 V are left out of the
+   fit, which needs three points at least.
+#. With mode at 0 and the test transistor biased for its current, sweep tint
+   up to 250 clocks (12.5 us) to check the conversion gain and linearity.
+
+The fit is ``scripts/fit.py``. On the extracted core at tt it lands within
+the figure of the characteristics table (row "Cbus/Ca from the five-point
+fit") of an AC measurement of the same capacitance.
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the four corners tt (1.80 V, 27 C), ss_hot (1.62 V,
+85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the parameter
+names fewer, typ is tt, and sigma is over 30 fixed-seed mismatch samples at
+tt. "Extracted core" means that the drawn core is simulated from its
+extracted netlist with the other blocks as netlists. Each line names the run
+that made it.
+
+.. include:: characteristics.rst
+   :end-before: .. _levels:
+
+Output levels at each corner:
+
+.. include:: characteristics.rst
+   :start-after: .. _levels:
+   :end-before: .. _model-parameters:
+
+The zero level sits above the 0.3 V aim at every corner, because the
+select's channel charge and its hi node lift it, and full scale passes
+0.8 V. The span from zero to full scale is 0.43 to 0.57 V over the corners,
+so the integrator can trim the zero level or shorten tint. The output range
+is listed as open in the project.
+
+Model
+-----
+
+``model/wascol_model.sv`` is a real-number model of the column for the
+integrator's simulations. It uses the row equation above with effective
+values of Cint and Ca and an offset, and approaches the settled level as
+V0 + (Vstart - V0) exp(-t/tau) from the sample edge. In the test mode it
+gives V0 = Vref' - (Cx/Ca)(Vref0 - Vref'). Its ports follow the column's, with
+real voltages for vr, vref and out and the pixel's current as a real input.
+
+The model bench takes each parameter from block runs at the same corner:
+Cint and the pixel's current from two reads of one lit pixel, the effective
+Ca and the offset from five steps of a known MIM into vg of the extracted
+core with its reset open, tau from a fit of the settling, and Cx from the
+test mode. It then runs the sequencer and the model in Icarus over the same
+Tint sweep as the transistors and prints the largest difference of settled
+output (the model row of the characteristics table).
+
+.. include:: characteristics.rst
+   :start-after: .. _model-parameters:
+
+The effective Ca is 4 to 5% above the lone MIM, because Ca is drawn small so
+that its extracted plate and strap capacitance bring it to 0.5 pF. A model
+built on the lone MIM would put about 5% too much gain on the signal, some
+24 mV at full scale (estimate from the two values at tt).
+
+Long records on the model (every tint code, a Vr sweep and the test mode over
+the bus capacitance) are kept in the model records, made by ``make
+model-records`` outside CI. They show, for example, that codes from 227 up
+read above 0.8 V at tt.
+
+Sequencer implementation
+------------------------
+
+``rtl/wascol_seq.sv`` is synthesisable SystemVerilog, and every output comes
+straight from a flip-flop so that no decode glitch reaches a switch. The
+stock OpenROAD flow places and routes it on the sky130hd library at 20 MHz,
+with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
+corners and a 5% derate: 520 cells and 129 tap cells on a 107 um square die,
+with the violations and slack given in the characteristics table. The routed
+netlist passes the sequencer's testbench with the model, 97065 checks with
+no failure and no unknown output (``make flow-sim`` at commit 7e6104b).
+
+Plots
+-----
+
+.. figure:: model_sweep.png
+   :width: 480
+
+   Output against integration time at tt for the transistors (extracted
+   core) and the model, with their difference.
+
+.. figure:: settle.png
+   :width: 480
+
+   Settling after select at ss_hot, the slowest corner, on the extracted
+   core. The hold node enters the 0.6 mV band at the settle row's time, and
+   the buffered out follows it well before the valid window.
+
+.. figure:: testmode.png
+   :width: 480
+
+   The five test-mode points at tt with their fit line and residuals.
+
+.. figure:: noise.png
+   :width: 480
+
+   Read-noise terms at tt (estimate from ``.noise``), integrated from 10 Hz
+   and from 10 kHz.
+
+The plots, the tables above and the model records come from the run folders
+of ``signoff run signoff/wascol.toml`` at commit 86057ab, by ``make
+datasheet``. ``make plots`` draws the same plots from separate runs of the
+four benches.
+
+Layout
+------
+
+.. image:: wascol_core.png
+   :width: 480
+
+The core covers 5207 um2, with 493.9 fF of extracted wiring capacitance and
+0.0032 fF from amp_out to hold (sign-off of the drawn core at commit df65b24).
+It has no DRC error in KLayout or Magic and matches its netlist in LVS.
