@@ -25,14 +25,16 @@ Block diagram
 
 ::
 
-   vtest  vdi      vr                                          vref
-     |     |        |                                            |
-   [Mtest]-det-[Minj]-pix-[Mrst]                                +|\          S&H             buffer
-                |     |                          vg ------------|  >-amp_out-[T-switch]-hold-[Miller]-- out
-              Cint  [select T-switch]------------+             -|/     |                      5 pF
-                                                 |---- Ca -------------|
-          pixel (row 0)                          |---- reset switch ---|
-                                 bus: 127 unselected pixels and the column wire, 1.5 pF
+   vtest  vdi      vr
+     |     |        |
+   [Mtest]-det-[Minj]-pix-[Mrst]               vref ------+|\
+                |     |                                    |  >--+-- amp_out --[T-switch]-- hold --[Miller]-- out
+              Cint  [select T-switch]-- vg --+------------ -|/   |                S&H                buffer   5 pF
+                                             |                   |
+          pixel (row 0)                      +------- Ca --------+
+                                             +--- reset switch --+
+                                             |
+                                bus: 127 unselected pixels and the column wire, 1.5 pF
 
    wascol_seq --> drivers --> amp_rst, sel, rst, sample
    bias: MOS-only beta multiplier with start-up, feeds the amplifier and the buffer
