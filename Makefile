@@ -51,8 +51,9 @@ signoff: rtl layout
 
 test: pytest signoff
 
+# The unit tests run beside the sign-off, on a core that it leaves idle
 check: setup
-	$(MAKE) test
+	$(MAKE) -j2 test
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := wascol_ota wascol_ca wascol_rstsw wascol_sh wascol_core

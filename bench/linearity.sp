@@ -9,21 +9,21 @@ rvref vref_src vref 50
 rvtest vtest_bias vtest 1k
 
 * Tint codes 7 to 250 clocks in ten equal steps. Each point starts the
-* sequencer for one row and stops it; the next start waits max(tint, 11) + 30
+* sequencer for one row and stops it; the next start waits max(tint, 11) + 18
 * clocks, and the code changes 200 ns before it while the sequencer is idle.
 vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
 vstart start 0 pwl(
-+ 0 0 1.5u 0 1.502u {vdd} 1.8u {vdd} 1.802u 0 3.55u 0 3.552u {vdd} 3.85u {vdd} 3.852u 0
-+ 6.6u 0 6.602u {vdd} 6.9u {vdd} 6.902u 0 10.9u 0 10.902u {vdd} 11.2u {vdd} 11.202u 0
-+ 16.4u 0 16.402u {vdd} 16.7u {vdd} 16.702u 0 23.1u 0 23.102u {vdd} 23.4u {vdd} 23.402u 0
-+ 31u 0 31.002u {vdd} 31.3u {vdd} 31.302u 0 40.15u 0 40.152u {vdd} 40.45u {vdd} 40.452u 0
-+ 50.5u 0 50.502u {vdd} 50.8u {vdd} 50.802u 0
-+ 62.05u 0 62.052u {vdd} 62.35u {vdd} 62.352u 0
-+ 74.85u 0 74.852u {vdd} 75.15u {vdd} 75.152u 0 )
++ 0 0 1.5u 0 1.502u {vdd} 1.8u {vdd} 1.802u 0
++ 2.95u 0 2.952u {vdd} 3.25u {vdd} 3.252u 0 5.4u 0 5.402u {vdd} 5.7u {vdd} 5.702u 0
++ 9.1u 0 9.102u {vdd} 9.4u {vdd} 9.402u 0 14u 0 14.002u {vdd} 14.3u {vdd} 14.302u 0
++ 20.1u 0 20.102u {vdd} 20.4u {vdd} 20.402u 0 27.4u 0 27.402u {vdd} 27.7u {vdd} 27.702u 0
++ 35.95u 0 35.952u {vdd} 36.25u {vdd} 36.252u 0 45.7u 0 45.702u {vdd} 46u {vdd} 46.002u 0
++ 56.65u 0 56.652u {vdd} 56.95u {vdd} 56.952u 0 68.85u 0 68.852u {vdd} 69.15u {vdd} 69.152u 0 )
 vtint tint_code 0 pwl(
-+ 0 7 3.35u 7 3.351u 31 6.4u 31 6.401u 56 10.7u 56 10.701u 80 16.2u 80 16.201u 104
-+ 22.9u 104 22.901u 128 30.8u 128 30.801u 153 39.95u 153 39.951u 177
-+ 50.3u 177 50.301u 201 61.85u 201 61.851u 226 74.65u 226 74.651u 250 )
++ 0 7 2.75u 7 2.751u 31 5.2u 31 5.201u 56
++ 8.9u 56 8.901u 80 13.8u 80 13.801u 104 19.9u 104 19.901u 128
++ 27.2u 128 27.201u 153 35.75u 153 35.751u 177 45.5u 177 45.501u 201
++ 56.45u 201 56.451u 226 68.65u 226 68.651u 250 )
 vmode mode 0 0
 vrows rows_code 0 12
 
@@ -32,7 +32,7 @@ cload out 0 5p
 
 .control
 save v(out) v(sel) v(vr) v(xcol.xpix.pix)
-tran 1n 88.85u 0 10n
+tran 1n 82.25u 0 10n
 compose codes values 7 31 56 80 104 128 153 177 201 226 250
 echo "tint_s vout_v" > linearity_points.txt
 let k = 0

@@ -3,7 +3,7 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
-threads=${FLOW_THREADS:-1}
+threads=${FLOW_THREADS:-2}
 
 fail() {
   echo "flow: $*" >&2
