@@ -326,7 +326,7 @@ Plots
    and from 10 kHz.
 
 The plots, the tables above and the model records come from the run folders
-of ``signoff run signoff/wascol.toml`` at commit 86057ab, by ``make
+of ``signoff run signoff/wascol.toml`` at commit e9d7bdc, by ``make
 datasheet``. ``make plots`` draws the same plots from separate runs of the
 four benches.
 

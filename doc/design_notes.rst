@@ -401,4 +401,9 @@ CI past 30 minutes with the model and the flow
    digital clock (from d_osc, or inside Icarus) ran the sweep in 55 s but
    stopped with d_cosim's "time reversal" error when ngspice rejected a step
    after the sequencer had moved on, and 10 ns ramps jittered the edges by
-   nanoseconds.
+   nanoseconds. CI then passed at commit 5bc68c0 in 1790 s, too close to
+   its 30 minutes, because under eight runs at once each sweep ran only
+   about 10% faster than before. The linearity sweep now waits 18 clocks
+   after each row instead of 30, which still leaves the sequencer idle when
+   the next code is set (82.25 us of simulation against 88.85 us), the
+   flow runs on two threads, and the unit tests run beside the sign-off.

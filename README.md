@@ -35,7 +35,7 @@ estimated wire loads.
 ## Results
 
 The figures below are from `signoff run signoff/wascol.toml` at commit
-86057ab, with the drawn core extracted (capacitance only) and the pixel, bus,
+e9d7bdc, with the drawn core extracted (capacitance only) and the pixel, bus,
 drivers, buffer and bias as schematics, except where a row says otherwise.
 Each value is the worst over the corners tt (1.80 V, 27 C), ss_hot (1.62 V,
 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), unless a corner is
@@ -47,7 +47,7 @@ maximum for every row.
 | Conversion gain, typical | 1.92 to 2.08 mV/fC | 1.999 mV/fC | readout |
 | Conversion gain, every corner | 1.60 to 2.40 mV/fC | 1.772 to 2.273 mV/fC | readout |
 | Settling to 0.6 mV of the step after select | at most 250 ns | 128.6 ns, ss_hot | settle |
-| Nonlinearity over the Tint sweep | at most 3 mV | 1.10 mV, ff_hot | linearity |
+| Nonlinearity over the Tint sweep | at most 3 mV | 1.12 mV, ff_hot | linearity |
 | Output sigma at zero current | at most 12 mV | 4.54 mV, tt, 30 samples | zero |
 | Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.543 mV, tt | noise |
 | Cbus/Ca fit against the AC reference | at most 5% | 1.63%, tt | testmode |
@@ -59,7 +59,7 @@ maximum for every row.
 | Model against transistors, settled output over the Tint sweep | at most 3 mV | 1.25 mV, ff_hot (model against extracted core) | model |
 | Settling, 30 mismatch samples | at most 250 ns | 90.4 ns, tt | settle |
 | Cbus/Ca error, 30 mismatch samples | at most 5% | 2.04%, tt | testmode |
-| Nonlinearity, 30 mismatch samples | at most 3 mV | 0.54 mV, tt | linearity |
+| Nonlinearity, 30 mismatch samples | at most 3 mV | 0.55 mV, tt | linearity |
 | Sequencer testbench with the model, failed checks | 0 | 0 (Icarus) | logic |
 | Sequencer outputs unknown after reset | 0 | 0 (Icarus) | logic |
 | Sequencer place and route, routing and antenna violations | 0 | 0 (OpenROAD, sky130hd) | flow |
