@@ -407,3 +407,11 @@ CI past 30 minutes with the model and the flow
    after each row instead of 30, which still leaves the sequencer idle when
    the next code is set (82.25 us of simulation against 88.85 us), the
    flow runs on two threads, and the unit tests run beside the sign-off.
+
+Flow stopped under the unit tests' job server
+   Once ``make check`` ran the unit tests beside the sign-off with
+   ``make -j2``, CI at commit 6e87b85 stopped the flow at its floorplan
+   ("No rule to make target ... 2_1_floorplan.sdc"): the flow's own make
+   inherited the job server through MAKEFLAGS and ran its steps in
+   parallel, which they do not allow. ``scripts/flow.sh`` now calls the
+   flow's make without the calling make's flags.

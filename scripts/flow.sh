@@ -29,8 +29,10 @@ mkdir -p "$work"
 # Stock flow up to the final report; the GDS is not needed here
 cd "$work"
 status=0
+# The flow's make must not join the job server of a make that called us: its
+# parallel jobs race on the floorplan's targets and stop the flow.
 /usr/bin/time -f "%e %U %S" -o "$work/flow.time" \
-  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="$threads" \
     "$logs/6_report.log" "$results/6_final.v" > "$work/flow.log" 2>&1 || status=$?
 if [ "$status" -ne 0 ]; then
