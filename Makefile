@@ -35,18 +35,22 @@ readout: rtl layout
 	signoff sim signoff/wascol.toml readout --corner tt
 
 # The column's configuration runs in the foreground; the drawn core's and the
-# crossings' run beside it on the cores that it leaves idle.
+# crossings' run beside it on the cores that it leaves idle. signoff starts its
+# own jobs, so it gets none of this make's job-server flags. Each log ends with
+# the configuration's time.
 COLUMN := signoff/wascol.toml
+SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL sh -c 'start=$$(date +%s); signoff run $$1; status=$$?; \
+  echo "time $$1: $$(( $$(date +%s) - start )) s"; exit $$status' run
 signoff: rtl layout
 	@pids=""; for config in $(filter-out $(COLUMN),$(RUNS)); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF_RUN) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run $(COLUMN) 2>&1 | tee build/$$(basename $(COLUMN) .toml).signoff.log; \
+	$(SIGNOFF_RUN) $(COLUMN) 2>&1 | tee build/$$(basename $(COLUMN) .toml).signoff.log; \
 	for pid in $$pids; do wait $$pid; done; \
 	status=0; for config in $(RUNS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  [ $$config = $(COLUMN) ] || cat $$log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  tail -n 2 $$log | head -n 1 | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
 test: pytest signoff
@@ -109,18 +113,11 @@ $(FLOW_RESULTS)/6_final.v: $(RTL) flow/config.mk flow/constraint.sdc flow/post_c
 # The routed netlist under the sequencer's testbench with the kit's cell models, outside CI
 flow-sim: $(FLOW_RESULTS)/6_final.v
 	rm -rf build/flow-sim
-	mkdir -p build/flow-sim
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/flow-sim/wascol_seq_tb.vvp \
+	SIGNOFF_DIR=build/flow-sim sh scripts/logic_bench.sh -DFUNCTIONAL -DUNIT_DELAY=#1 \
 	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v \
-	  model/wascol_model.sv tb/wascol_seq_tb.sv
-	vvp -n build/flow-sim/wascol_seq_tb.vvp +folder=build/flow-sim > build/flow-sim/wascol_seq_tb.log
-	@grep '^FAIL ' build/flow-sim/wascol_seq_tb.log || true
-	@for figure in checks failures unknown_outputs; do \
-	  grep -E "^$$figure = [0-9]+$$" build/flow-sim/wascol_seq_tb.log || \
-	    { echo "flow-sim: no '$$figure' line in the testbench log"; exit 1; }; \
-	done
-	@grep -Eq '^failures = 0$$' build/flow-sim/wascol_seq_tb.log && \
-	  grep -Eq '^unknown_outputs = 0$$' build/flow-sim/wascol_seq_tb.log
+	  > build/flow-sim.log
+	@cat build/flow-sim.log
+	@grep -Eq '^failures = 0$$' build/flow-sim.log && grep -Eq '^unknown_outputs = 0$$' build/flow-sim.log
 
 # The datasheet's tables, plots and the model's records from one finished run of
 # the column's configuration: make datasheet RUN=folder LABEL="what made it"

@@ -13,10 +13,25 @@ vamp_rst amp_rst_src 0 pulse({vdd} 0 0.7u 2n 2n 798n 1u)
 vsample sample_src 0 pulse(0 {vdd} 0.75u 2n 2n 298n 1u)
 vrst rst_src 0 pwl(0 {vdd} 5.7u {vdd} 5.702u 0 6.15u 0 6.152u {vdd})
 vsel sel_src 0 pwl(0 0 5.75u 0 5.752u {vdd} 6.1u {vdd} 6.102u 0)
+vamp_rst_b amp_rst_b_src 0 pulse(0 {vdd} 0.7u 2n 2n 798n 1u)
+vsample_b sample_b_src 0 pulse({vdd} 0 0.75u 2n 2n 298n 1u)
+vrst_b rst_b_src 0 pwl(0 0 5.7u 0 5.702u {vdd} 6.15u {vdd} 6.152u 0)
+vsel_b sel_b_src 0 pwl(0 {vdd} 5.75u {vdd} 5.752u 0 6.1u 0 6.102u {vdd})
 rs_amp_rst amp_rst_src amp_rst 200
 rs_sample sample_src sample 200
 rs_rst rst_src rst 200
 rs_sel sel_src sel 200
+rs_amp_rst_b amp_rst_b_src amp_rst_b 200
+rs_sample_b sample_b_src sample_b 200
+rs_rst_b rst_b_src rst_b 200
+rs_sel_b sel_b_src sel_b 200
+
+* The compensation device stays on through the MIM slots, turns off with the
+* pixel's select and stays off through the test mode, as the sequencer holds it.
+vcomp comp_src 0 pwl(0 0 5.75u 0 5.752u {vdd})
+vcomp_b comp_b_src 0 pwl(0 {vdd} 5.75u {vdd} 5.752u 0)
+rs_comp comp_src comp 200
+rs_comp_b comp_b_src comp_b 200
 
 * Known MIM into vg. Its bottom plate steps up by step1 to step5 with sample
 * and returns inside the next reset; the bench sets the steps so that the
@@ -38,7 +53,7 @@ vvref vref_src 0 pwl(0 {vref}
 + 10.75u {vref} 10.76u {vref - 0.15} 11.5u {vref - 0.15} 11.51u {vref})
 rvref vref_src vref 50
 
-xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 .control

@@ -13,21 +13,26 @@ rvtest vtest_bias vtest 1k
 * sample edge: released at 1 us for 7 clocks, then at 2 us for 250.
 vrst rst_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 1.45u 0 1.452u {vdd} 2u {vdd} 2.002u 0)
 vsel sel_src 0 pwl(0 0 1.05u 0 1.052u {vdd} 1.4u {vdd} 1.402u 0 14.2u 0 14.202u {vdd})
+vrst_b rst_b_src 0 pwl(0 0 1u 0 1.002u {vdd} 1.45u {vdd} 1.452u 0 2u 0 2.002u {vdd})
+vsel_b sel_b_src 0 pwl(0 {vdd} 1.05u {vdd} 1.052u 0 1.4u 0 1.402u {vdd} 14.2u {vdd} 14.202u 0)
 rs_rst rst_src rst 200
 rs_sel sel_src sel 200
+rs_rst_b rst_b_src rst_b 200
+rs_sel_b sel_b_src sel_b 200
 
 * pixel at the far end of the bus, vg held at Vref at the near end
-xdrv 0 sel rst 0 amp_rst_t amp_rst_b sel_t sel_b rst_t rst_b sample_t sample_b vdd 0 wascol_drivers
-xpix far rst_b sel_t sel_b vr vref vdi vtest det vdd 0 wascol_pixel
+xdrv 0 vdd sel sel_b rst rst_b 0 vdd 0 vdd
++ amp_rst_t amp_rst_c sel_t sel_c rst_t rst_c sample_t sample_c comp_t comp_c vref vdd 0 wascol_drivers
+xpix far rst_c sel_t sel_c vr vref vdi vtest det vdd 0 wascol_pixel
 xbus near far vr vref vdd 0 wascol_bus
 rvg near vg 5
 vvg vg 0 {vref}
 
 * unused driver outputs, loaded as in the column
 camp_t amp_rst_t 0 100f
-camp_b amp_rst_b 0 100f
+camp_c amp_rst_c 0 100f
 csmp_t sample_t 0 50f
-csmp_b sample_b 0 50f
+csmp_c sample_c 0 50f
 
 * The charge is an integral of the held source's current, which came out
 * 0.1% apart between the default tolerance and this one.

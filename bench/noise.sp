@@ -17,11 +17,13 @@ vnoise_in noise_in 0 dc 0 ac 1
 * because the bus wire's own thermal noise and the amplifier's coupling through
 * the input device move charge around inside the network without changing the
 * total. The cells are wired as in the column, with the sense source added.
-xs_drivers high low high low s_amp_rst_t s_amp_rst_b s_sel_t s_sel_b s_rst_t s_rst_b s_sample_t s_sample_b
+xs_drivers high low low high high low low high low high
++ s_amp_rst_t s_amp_rst_b s_sel_t s_sel_b s_rst_t s_rst_b s_sample_t s_sample_b s_comp_t s_comp_b vref
 + vdd 0 wascol_drivers
 xs_pix s_bus_far s_rst_b s_sel_t s_sel_b vr vref vdi low s_det vdd 0 wascol_pixel
 xs_bus s_vg s_bus_far vr vref vdd 0 wascol_bus
 xs_core s_vg s_vg s_vg_sw s_amp s_hold vref s_ibias_ota s_amp_rst_t s_amp_rst_b s_sample_t s_sample_b vdd 0 wascol_core
+xs_comp s_vg s_comp_t vdd wascol_comp
 xs_bias s_ibias_ota s_ibias_buf vdd 0 wascol_bias
 xs_buf_load s_ibias_buf s_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vswitch s_vg s_vg_sw 0
@@ -30,7 +32,7 @@ ccharge reset_charge 0 1
 rcharge reset_charge 0 1 noisy=0
 
 * reset: amplifier reset closed, pixel held at vr, select open
-xreset out_reset vg_reset amp_reset high low high low vr vref vdi low vdd 0 wascol_column
+xreset out_reset vg_reset amp_reset high low low high high low low high low high vr vref vdi low vdd 0 wascol_column
 cload_reset out_reset 0 5p
 
 * transfer: select closed, S&H tracking
@@ -39,18 +41,17 @@ cload_reset out_reset 0 5p
 * so the loop is open over the whole band. A 1e12 Ohm resistor loses to the
 * leakage at vg, which rails amp_out. amp_out sits near vref instead of the
 * 0.3 V zero-signal level, which is accepted for the estimate.
-xtransfer out_transfer vg_transfer amp_transfer low high low high vr vref vdi low vdd 0 wascol_column
+xtransfer out_transfer vg_transfer amp_transfer low high high low low high high low high low vr vref vdi low vdd 0 wascol_column
 cload_transfer out_transfer 0 5p
 ldc_transfer amp_transfer vg_transfer 1e13
 
-* capacitance at vg just after the reset opens, the rest AC-grounded
-xcap out_cap vg_cap amp_cap low low high low vr vref vdi low vdd 0 wascol_column
+* capacitance at vg just after the reset opens, the rest AC-grounded, and the
+* feedback capacitance between vg and amp_out of the same core (Ca with its
+* plate and strap capacitance), as the test mode takes it
+xcap out_cap vg_cap amp_cap low high low high high low low high low high vr vref vdi low vdd 0 wascol_column
 cload_cap out_cap 0 5p
 vvg_cap vg_cap 0 dc {vref} ac 1
-vamp_cap amp_cap 0 {vref}
-vca_top ca_top 0 dc {vref} ac 1
-vca_bot ca_bot 0 {vref}
-xca_ref ca_top ca_bot wascol_ca
+vamp_cap amp_cap 0 dc {vref} ac 0
 
 * hold: the buffer alone on an ideal input, with its own bias block
 vbuffer_in buffer_in 0 0.3
@@ -77,9 +78,14 @@ set amp_transfer_v = "$&amp_transfer_v"
 
 ac lin 1 100k 100k
 let c_total = -imag(i(vvg_cap))/(2*pi*100k)
-let ca_f = -imag(i(vca_top))/(2*pi*100k)
 set c_total = "$&c_total"
+alter vvg_cap acmag = 0
+alter vamp_cap acmag = 1
+ac lin 1 100k 100k
+let ca_f = imag(i(vvg_cap))/(2*pi*100k)
 set ca_f = "$&ca_f"
+alter vamp_cap acmag = 0
+alter vvg_cap acmag = 1
 
 * test-current spectrum as A^2/Hz, from 10 Hz for fit.py
 noise v(itest_density) vnoise_in dec 20 10 100Meg

@@ -10,14 +10,17 @@ vbus bus 0 {vref}
 
 * reset released at 100 ns, select held open
 vrst rst_in 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+vrst_b rst_b_in 0 pwl(0 0 100n 0 102n {vdd})
 rrst rst_in rst 100
-xdrv 0 0 rst 0 amp_rst_t amp_rst_b sel_t sel_b rst_t rst_b sample_t sample_b vdd 0 wascol_drivers
+rrst_b rst_b_in rst_b 100
+xdrv 0 vdd 0 vdd rst rst_b 0 vdd 0 vdd
++ amp_rst_t amp_rst_c sel_t sel_c rst_t rst_c sample_t sample_c comp_t comp_c vref vdd 0 wascol_drivers
 camp_t amp_rst_t 0 100f
-camp_b amp_rst_b 0 100f
+camp_c amp_rst_c 0 100f
 csmp_t sample_t 0 50f
-csmp_b sample_b 0 50f
+csmp_c sample_c 0 50f
 
-xpix bus rst_b sel_t sel_b vr vref vdi 0 det vdd 0 wascol_pixel
+xpix bus rst_c sel_t sel_c vr vref vdi 0 det vdd 0 wascol_pixel
 
 * The droop is read to tens of microvolts, so the solver's junction
 * conductance is taken down to the devices' own leakage.

@@ -11,16 +11,21 @@ vvdi vdi 0 {vdi}
 * row timing: reset released at 20 ns, select at 100 ns
 vrst rst_in 0 pwl(0 {vdd} 20n {vdd} 22n 0)
 vsel sel_in 0 pwl(0 0 100n 0 102n {vdd})
+vrst_b rst_b_in 0 pwl(0 0 20n 0 22n {vdd})
+vsel_b sel_b_in 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 rrst rst_in rst 100
 rsel sel_in sel 100
-xdrv 0 sel rst 0 amp_rst_t amp_rst_b sel_t sel_b rst_t rst_b sample_t sample_b vdd 0 wascol_drivers
+rrst_b rst_b_in rst_b 100
+rsel_b sel_b_in sel_b 100
+xdrv 0 vdd sel sel_b rst rst_b 0 vdd 0 vdd
++ amp_rst_t amp_rst_c sel_t sel_c rst_t rst_c sample_t sample_c comp_t comp_c vref vdd 0 wascol_drivers
 camp_t amp_rst_t 0 100f
-camp_b amp_rst_b 0 100f
+camp_c amp_rst_c 0 100f
 csmp_t sample_t 0 50f
-csmp_b sample_b 0 50f
+csmp_c sample_c 0 50f
 
 * pixel at the far end, amplifier virtual ground as a held source at the near end
-xpix far rst_b sel_t sel_b vr vref vdi 0 det vdd 0 wascol_pixel
+xpix far rst_c sel_t sel_c vr vref vdi 0 det vdd 0 wascol_pixel
 xbus near far vr vref vdd 0 wascol_bus
 rvg near vg 5
 vvg vg 0 {vref}

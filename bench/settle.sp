@@ -1,29 +1,6 @@
 wascol settling: zero-current row, select held 2 us for the final value
-.include ../circuit/wascol_column.spice
+.include settle.inc
 
-.include supplies.inc
-vvref vref_src 0 {vref}
-rvref vref_src vref 50
-vvtest vtest 0 0
-
-* row timing as the sequencer gives it, with the select and sample held
-vamp_rst amp_rst_src 0 pwl(0 {vdd} 0.7u {vdd} 0.702u 0)
-vrst rst_src 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0)
-vsel sel_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
-vsample sample_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
-rs_amp_rst amp_rst_src amp_rst 200
-rs_rst rst_src rst 200
-rs_sel sel_src sel 200
-rs_sample sample_src sample 200
-
-xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
-cload out 0 5p
-
-* The output slope is read to microvolts, so the solver's own junction
-* conductance (default gmin, about 0.1 nA on the bus) is taken down and the
-* time steps are held to a tighter tolerance; at the default reltol the charge
-* error alone gave 0.8 mV/us at ss_hot.
-.option gmin=1e-15 reltol=1e-5
 .control
 save v(sel) v(amp_out) v(xcol.hold) v(out) v(vg) v(xcol.xpix.pix)
 tran 0.2n 2.8u 0 1n

@@ -29,9 +29,9 @@ vmode mode 0 0
 vtint tint_code 0 7
 vrows rows_code 0 0
 
-xlate out_late vg_late amp_late amp_rst sel rst sample vr_late vref_late vdi vtest vdd_late 0 wascol_column
+xlate out_late vg_late amp_late amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr_late vref_late vdi vtest vdd_late 0 wascol_column
 cload_late out_late 0 5p
-xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 .control

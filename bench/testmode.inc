@@ -18,7 +18,7 @@ vmode mode 0 {vdd}
 vtint tint_code 0 250
 vrows rows_code 0 12
 
-xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 * Reference: a second column at the third point's levels, reset and select
@@ -33,7 +33,7 @@ vvg_ac vg_ac 0 sin({vref - 0.0875} 5m 1meg)
 vamp_ac amp_out_ac 0 sin(0.5 5m 1.5meg)
 vlow_ac low_ac 0 0
 vhigh_ac high_ac 0 {vdd}
-xcol_ac out_ac vg_ac amp_out_ac low_ac low_ac high_ac low_ac vr vref_ac vdi vtest vdd 0 wascol_column
+xcol_ac out_ac vg_ac amp_out_ac low_ac high_ac low_ac high_ac high_ac low_ac low_ac high_ac high_ac low_ac vr vref_ac vdi vtest vdd 0 wascol_column
 cload_ac out_ac 0 5p
 
 .control

@@ -14,7 +14,7 @@ vmode mode 0 0
 vtint tint_code 0 7
 vrows rows_code 0 0
 
-xcol out vg amp_out amp_rst sel rst sample vr vref vdi vtest vdd 0 wascol_column
+xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
 .control

@@ -415,3 +415,71 @@ Flow stopped under the unit tests' job server
    inherited the job server through MAKEFLAGS and ran its steps in
    parallel, which they do not allow. ``scripts/flow.sh`` now calls the
    flow's make without the calling make's flags.
+
+Release-grade column
+--------------------
+
+These entries were met while taking the select's charge out of the zero
+level, redrawing the drivers and adding the review's rows. Unless a line
+says otherwise, a figure is from ``signoff sim`` of the named bench at the
+named corner, on the extracted core with the other blocks as schematics.
+
+Zero level 49 mV high from the select's channel charge
+   The three select devices draw about 25 fC from vg as they turn on, which
+   put the zero level at 349 mV and full scale at 847 mV at tt. A
+   column-level lvt pfet with both ends on vg (``wascol_comp``) now holds a
+   channel while no row is selected and gives it back as the select closes.
+   Its gate has its own driver stage from a new registered sequencer output,
+   ``comp``, high while any row is selected and through a whole test-mode
+   run, so that the device stays part of Cx there. At the selects' own gate
+   area (27.5/0.5 um) the zero level read 314.1 mV and full scale 811.2 mV
+   at tt (readout); at 38/0.5 um it reads 300.1 and 796.8 mV. The zero
+   level's temperature drift fell from about 340 uV/K (327 to 370 mV over
+   -40 to 85 C) to 8 uV/K (zero_drift, tt).
+
+Driver skew at the crossing corners
+   The old drivers made the complement with a pass gate and the true phase
+   with an inverter, so the two paths met different devices and crossed up
+   to 0.69 ns apart at fs, 85 C. Each switch control now leaves the
+   sequencer with its complement from a flip-flop of its own, and each
+   phase passes two equal inverters, so on either edge both paths meet one
+   nfet and one pfet transition. Three attempts are recorded, each over the
+   main corners and the crossings on the drivers bench, whose loads are now
+   the switches' own gates instead of fixed capacitors:
+
+   1. Stage 1 a copy of the output stage with a dummy of gate capacitance,
+      outputs of 1 to 3 ns: 0.89 ns worst (sel, fs, 85 C, 1.62 V). The
+      select's and the S&H's complement phases drive pfets with their
+      channels near vref, which load the edge differently from the true
+      phase's nfets, and the 2 ns sequencer edges met a switching threshold
+      that moves with process in the first stage only.
+   2. Dummy gates with their channels on vref, sized so that each phase
+      carries a mirror of the other phase's switch gates: 0.37 ns worst
+      (sel, ss, 1.98 V, -40 C); slower stages (1.5 to 3.7 ns edges) gave
+      0.41 to 0.52 ns.
+   3. Faster select and S&H stages (0.5 to 1 ns edges) with the first
+      stage's dummy retuned: 0.241 ns worst (sel, fs, 85 C, 1.62 V, the
+      falling edge of sel_t), 0.162 ns at most at the four main corners.
+
+   The remainder at fs and hot is the first stage's switching threshold,
+   which sits about 0.14 V below mid-supply there and meets the sequencer's
+   2 ns edges, against the faster edge between the stages. The crossing row
+   stays listed with its figure.
+
+Drivers bench with the whole core
+   Loading the drivers with the extracted core itself made each run of the
+   drivers bench take about 2 minutes under load. The bench loads them with
+   the reset switch and S&H subcircuits, whose gates are the same devices,
+   and 20 fF of wire on every line.
+
+Testbench checks that never ran
+   The complement checks first asked Icarus for ``$isunknown`` of a
+   concatenation of the five controls, which returned 1 for known values
+   after the first few microseconds, so the check ran 48 times in 24174
+   clocks. Each signal is now tested on its own; a complement driven from
+   the wrong next-state bit gives 5187 failures.
+
+A parameter named ln
+   ngspice reads ``ln`` in a subcircuit's parameter expressions as the
+   natural logarithm, so the driver's first parameter names (``ln`` for the
+   nfet's length) failed to parse. The lengths are ``l_n`` and ``l_p``.

@@ -6,7 +6,9 @@
 // pixel reset from 13. A release pointer runs exactly tint clocks ahead of the
 // read pointer and frees each row's reset as it passes clock 11 of that row, so
 // every read row has integrated for exactly tint clocks. In test mode no row is
-// selected and five slots ask the bench for the five Vref steps in turn.
+// selected and five slots ask the bench for the five Vref steps in turn. Each
+// switch control also leaves as a complement from a flip-flop of its own, so the
+// column's drivers start both phases on the same clock edge.
 module wascol_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,7 +24,13 @@ module wascol_seq (
   output logic       rst,
   output logic [6:0] row,
   output logic [6:0] rst_row,
-  output logic       rst_release
+  output logic       rst_release,
+  output logic       comp,
+  output logic       amp_rst_b,
+  output logic       sample_b,
+  output logic       sel_b,
+  output logic       rst_b,
+  output logic       comp_b
 );
 
   localparam int unsigned SLOT = 20;
@@ -183,6 +191,7 @@ module wascol_seq (
   // state, so that a decode glitch never reaches a switch or the tester.
   logic       reading_next, releasing_next;
   logic       amp_rst_next, sample_next, sel_next, valid_next, rst_release_next;
+  logic       comp_next;
   logic [6:0] row_next, rst_row_next;
   logic [2:0] vref_step_next;
 
@@ -193,6 +202,10 @@ module wascol_seq (
     sample_next      = reading_next && (pos_next >= 5'd5) && (pos_next <= 5'd10);
     sel_next         = reading_next && !test_next && (read_row_next == 7'd0) &&
                        (pos_next >= 5'd5) && (pos_next <= 5'd11);
+    // The select-charge compensation device is off while any row is selected,
+    // and held off through a test run so that it stays part of Cx.
+    comp_next        = (state_next != IDLE && test_next) ||
+                       (reading_next && !test_next && (pos_next >= 5'd5) && (pos_next <= 5'd11));
     row_next         = reading_next ? read_row_next : 7'd0;
     rst_row_next     = releasing_next ? release_row_next : 7'd0;
     rst_release_next = releasing_next && (release_pos_next == 5'(SAMPLE_EDGE));
@@ -212,6 +225,12 @@ module wascol_seq (
       rst_release <= 1'b0;
       vref_step   <= 3'd0;
       valid       <= 1'b0;
+      comp        <= 1'b0;
+      amp_rst_b   <= 1'b0;
+      sample_b    <= 1'b1;
+      sel_b       <= 1'b1;
+      rst_b       <= 1'b0;
+      comp_b      <= 1'b1;
     end else begin
       amp_rst     <= amp_rst_next;
       sample      <= sample_next;
@@ -221,6 +240,12 @@ module wascol_seq (
       rst_release <= rst_release_next;
       vref_step   <= vref_step_next;
       valid       <= valid_next;
+      comp        <= comp_next;
+      amp_rst_b   <= !amp_rst_next;
+      sample_b    <= !sample_next;
+      sel_b       <= !sel_next;
+      rst_b       <= !pixel_reset_next;
+      comp_b      <= !comp_next;
     end
   end
 

@@ -6,8 +6,13 @@ work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 rm -f "$work/testmode_points.txt" "$work/testmode_ac.txt"
 
+# The sequencer's sources (and any iverilog flags) may be given, for example
+# the routed netlist with the kit's cell models; the RTL is the default.
+if [ $# -eq 0 ]; then
+  set -- "$root/rtl/wascol_seq.sv"
+fi
 iverilog -g2012 -Wall -o "$work/wascol_seq_tb.vvp" \
-  "$root/rtl/wascol_seq.sv" "$root/model/wascol_model.sv" "$root/tb/wascol_seq_tb.sv"
+  "$@" "$root/model/wascol_model.sv" "$root/tb/wascol_seq_tb.sv"
 vvp -n "$work/wascol_seq_tb.vvp" "+folder=$work" > "$work/wascol_seq_tb.log"
 
 grep '^FAIL ' "$work/wascol_seq_tb.log" || true

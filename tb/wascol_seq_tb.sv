@@ -24,7 +24,8 @@ module wascol_seq_tb;
   logic [7:0] tint = 8'd7;
   logic [6:0] rows = 7'd12;
 
-  logic       amp_rst, sample, valid, sel, rst, rst_release;
+  logic       amp_rst, sample, valid, sel, rst, rst_release, comp;
+  logic       amp_rst_b, sample_b, sel_b, rst_b, comp_b;
   logic [2:0] vref_step;
   logic [6:0] row, rst_row;
 
@@ -51,6 +52,7 @@ module wascol_seq_tb;
   logic       r_sample  [MAX_CYCLES];
   logic       r_sel     [MAX_CYCLES];
   logic       r_rst     [MAX_CYCLES];
+  logic       r_comp    [MAX_CYCLES];
   logic       r_valid   [MAX_CYCLES];
   logic       r_release [MAX_CYCLES];
   logic [6:0] r_row     [MAX_CYCLES];
@@ -66,6 +68,7 @@ module wascol_seq_tb;
       r_sample[cycles]  = sample;
       r_sel[cycles]     = sel;
       r_rst[cycles]     = rst;
+      r_comp[cycles]    = comp;
       r_valid[cycles]   = valid;
       r_release[cycles] = rst_release;
       r_row[cycles]     = row;
@@ -73,6 +76,16 @@ module wascol_seq_tb;
       r_step[cycles]    = vref_step;
       r_out[cycles]     = out;
       cycles++;
+    end
+  end
+
+  // Every complement output is the inverse of its switch control, clock by clock.
+  always @(negedge clk) begin
+    if (rst_n === 1'b1) begin
+      checks++;
+      if (!(amp_rst_b === !amp_rst && sample_b === !sample && sel_b === !sel &&
+            rst_b === !rst && comp_b === !comp))
+        fail($sformatf("complement outputs not inverse at %0t", $time));
     end
   end
 
@@ -118,6 +131,12 @@ module wascol_seq_tb;
     if ($isunknown(row)) n++;
     if ($isunknown(rst_row)) n++;
     if ($isunknown(rst_release)) n++;
+    if ($isunknown(comp)) n++;
+    if ($isunknown(amp_rst_b)) n++;
+    if ($isunknown(sample_b)) n++;
+    if ($isunknown(sel_b)) n++;
+    if ($isunknown(rst_b)) n++;
+    if ($isunknown(comp_b)) n++;
     return n;
   endfunction
 
@@ -180,6 +199,9 @@ module wascol_seq_tb;
         expect_true(r_sample[edge_c-1] && !r_sample[edge_c], $sformatf("%s sample edge not at clock 11 of row %0d", tag, r));
         for (int k = c - 5; k < c + 15; k++)
           expect_true(r_row[k] == r, $sformatf("%s row changes inside its slot at cycle %0d", tag, k));
+        for (int k = c - 5; k < c + 15; k++)
+          expect_true(r_comp[k] == (k >= c && k <= edge_c),
+                      $sformatf("%s comp at clock %0d of row %0d", tag, k - c + 5, r));
         expect_true(last_release[r] == edge_c - tint_eff,
                     $sformatf("%s row %0d released %0d clocks before its sample edge, not %0d",
                               tag, r, edge_c - last_release[r], tint_eff));
@@ -222,6 +244,7 @@ module wascol_seq_tb;
     for (int c = 0; c < cycles; c++) begin
       expect_true(!r_sel[c] && !r_sample[c] && !r_valid[c], $sformatf("%s readout at cycle %0d", tag, c));
       expect_true(r_rst[c] && r_amp_rst[c], $sformatf("%s reset released at cycle %0d", tag, c));
+      expect_true(!r_comp[c], $sformatf("%s comp high at cycle %0d", tag, c));
     end
     start = 1'b0;
   endtask
@@ -246,6 +269,7 @@ module wascol_seq_tb;
     for (int c = 0; c < cycles; c++) begin
       expect_true(!r_sel[c], $sformatf("%s sel high at cycle %0d", tag, c));
       expect_true(r_rst[c], $sformatf("%s pixel reset released at cycle %0d", tag, c));
+      expect_true(r_comp[c] || c < 2, $sformatf("%s compensation device on at cycle %0d", tag, c));
       expect_true(!r_release[c], $sformatf("%s reset release pulse at cycle %0d", tag, c));
       expect_true(!(r_amp_rst[c] && r_step[c] != 3'd0), $sformatf("%s Vref stepped in reset at cycle %0d", tag, c));
       if (c > 0 && r_sample[c] && !r_sample[c-1] && c + 15 < cycles) begin
@@ -307,7 +331,8 @@ module wascol_seq_tb;
     #10;
     unknown_outputs += count_unknown();
     checks++;
-    if (!(rst === 1'b1 && sel === 1'b0 && sample === 1'b0 && valid === 1'b0 && amp_rst === 1'b1))
+    if (!(rst === 1'b1 && sel === 1'b0 && sample === 1'b0 && valid === 1'b0 && amp_rst === 1'b1 &&
+          comp === 1'b0))
       fail("reset: outputs not at their reset levels");
     #100 rst_n = 1'b1;
     repeat (2) @(posedge clk);
