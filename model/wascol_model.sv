@@ -5,16 +5,19 @@
 // rises (with sel in a normal row, with the Vref step in the test mode) the
 // charge amplifier heads for the charge-conservation level V0 as
 // V0 + (Vstart - V0) exp(-t/tau), and the held output is that value at the
-// falling edge of sample. Charge on the bus capacitance Cx enters only through
-// a change of Vref since the amplifier reset, which is the test mode. Every
-// parameter is an effective value that the model bench takes from block runs
-// at one corner; the defaults are only a typical set.
+// falling edge of sample. A selected row also brings a fixed charge Qsel (the
+// select's channel charge, found as the pixel's charge at Vr = Vref), which
+// leaves the amplifier's reset level alone. Charge on the bus capacitance Cx
+// enters only through a change of Vref since the amplifier reset, which is the
+// test mode. Every parameter is an effective value that the model bench takes
+// from block runs at one corner; the defaults are only a typical set.
 module wascol_model #(
-  parameter real CINT   = 510e-15,  // effective integration capacitance, F
-  parameter real CA     = 500e-15,  // effective feedback capacitance, F
-  parameter real CX     = 1.75e-12, // capacitance at vg except Ca, F
-  parameter real OFFSET = 0.0,      // settled output offset, V
-  parameter real TAU    = 20e-9     // settling time constant, s
+  parameter real CINT     = 510e-15,  // effective integration capacitance, F
+  parameter real CA       = 500e-15,  // effective feedback capacitance, F
+  parameter real CX       = 1.75e-12, // capacitance at vg except Ca, F
+  parameter real OFFSET   = 0.0,      // settled output offset, V
+  parameter real Q_SELECT = 0.0,      // fixed charge of a selected row into vg, C
+  parameter real TAU      = 20e-9     // settling time constant, s
 ) (
   input  real  vr,
   input  real  vref,
@@ -59,7 +62,8 @@ module wascol_model #(
     real v0;
     v0 = vref - (CX / CA) * (vref_at_reset - vref) + OFFSET;
     if (selected)
-      v0 = v0 - (CINT / CA) * (pix_at_select - vref) + i_pix * (t - t_select) / CA;
+      v0 = v0 - (CINT / CA) * (pix_at_select - vref) - Q_SELECT / CA
+           + i_pix * (t - t_select) / CA;
     return v0;
   endfunction
 

@@ -9,6 +9,9 @@ import statistics
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_bench  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "wascol.toml")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
@@ -21,15 +24,18 @@ LEVELS = [
 
 # Model parameters and the agreement, as the model bench prints them
 PARAMETERS = [
-    ("cint_ff", "Cint, effective", "fF"),
+    ("cint_ff", "Cint, effective (slope of the pixel's charge over Vr)", "fF"),
     ("ca_eff_ff", "Ca, effective (closed loop, extracted core)", "fF"),
     ("ca_mim_ff", "Ca, lone MIM", "fF"),
     ("cx_ff", "Cx, all capacitance at vg but Ca", "fF"),
-    ("offset_mv", "Offset", "mV"),
+    ("q_select_fc", "Select's fixed charge into vg (charge at Vr = Vref)", "fC"),
+    ("offset_mv", "Offset of the amplifier and sample-and-hold", "mV"),
+    ("row_offset_mv", "Offset of a row, select's charge included", "mV"),
     ("tau_ns", "Settling time constant", "ns"),
     ("i_model_na", "Test current, model", "nA"),
     ("i_transistor_na", "Test current, transistors", "nA"),
     ("err_mv", "Largest difference from the transistors over the Tint sweep", "mV"),
+    ("vr_err_mv", "Largest difference from the transistors at zero current, Vr 1.3 and 1.4 V", "mV"),
 ]
 
 
@@ -84,11 +90,11 @@ def read_values(run):
 def log_figure(run, bench, corner, name, log="run.log"):
     path = os.path.join(run, "spec", bench, corner, log)
     with open(path) as handle:
-        for line in handle:
-            match = re.match(rf"^{name}\s*=\s*(\S+)\s*$", line)
-            if match:
-                return float(match.group(1))
-    raise DatasheetError(f"{path}: no line '{name} = ...'")
+        values = model_bench.read_values(handle.read())
+    try:
+        return model_bench.need(values, [name], path)[0]
+    except model_bench.BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def number(value):

@@ -19,6 +19,19 @@ CLOCK_S = 50e-9
 # Tint codes of the step points, across the transistor sweep's 7 to 250
 STEP_CODES = [7, 68, 128, 189, 250]
 
+# Tint codes of the transistor sweep
+SWEEP_CODES = [7, 31, 56, 80, 104, 128, 153, 177, 201, 226, 250]
+
+# Zero-current Vr points: the pixel's charge for Cint and the select's charge,
+# and the column's rows, of which the first two check the model
+CHARGE_VR = [1.45, 1.50, 1.55]
+COLUMN_VR = [1.30, 1.40, 1.45, 1.50, 1.55]
+CHECK_VR = [1.30, 1.40]
+VR_MATCH_V = 0.005
+
+# Written to model_params.txt, in SI units
+PARAMETERS = ["CINT", "CA", "CX", "OFFSET", "Q_SELECT", "TAU", "I_PIX"]
+
 # Window of the settling fit, as error from the final value
 SETTLE_HIGH_V = 0.05
 SETTLE_LOW_V = 0.002
@@ -90,6 +103,29 @@ def pixel_line(short, long):
     return q_short + current * t_short, current
 
 
+def charge_line(vr_points, charges, vref):
+    """Effective Cint and the select's fixed charge, from Q = Cint (Vr - Vref) + Qsel at zero current.
+
+    The slope is taken over Vr, so a charge that does not move with Vr (the
+    select's channel charge) lands in the intercept and not in Cint.
+    """
+    if len(vr_points) != len(charges) or len(vr_points) < 2:
+        raise BenchError(f"need two or more Vr points, got {len(vr_points)} and {len(charges)}")
+    intercept, slope = fit.line_fit([vr - vref for vr in vr_points], charges)
+    if slope <= 0:
+        raise BenchError(f"the pixel's charge does not rise with Vr (slope {slope:.4g} F)")
+    return slope, intercept
+
+
+def check_points(found, expected, source, match=VR_MATCH_V):
+    """The Vr levels that a deck read, in the order that it was given them."""
+    if len(found) != len(expected):
+        raise BenchError(f"{source}: {len(found)} Vr points against {len(expected)}")
+    for level, nominal in zip(found, expected):
+        if abs(level - nominal) > match:
+            raise BenchError(f"{source}: Vr read {level:.4f} V where {nominal:.2f} V was set")
+
+
 def sweep_charges(q_zero, current, codes, clock=CLOCK_S):
     """Charge into vg at each Tint code, as the pixel line gives it."""
     return [q_zero - current * code * clock for code in codes]
@@ -125,32 +161,38 @@ def settling_tau(times, volts, start, span=SETTLE_SPAN_S, high=SETTLE_HIGH_V, lo
     return -1.0 / slope
 
 
-def read_sweep(text, source):
-    """(tint, vout) pairs, one line a code, from the model testbench."""
+def read_rows(text, source):
+    """(code, tint, vr, vout) of each 'row' line of the records testbench, which must end in 'done'."""
     rows = []
+    finished = False
     for line in text.splitlines():
         fields = line.split()
-        if not fields:
+        if not fields or fields[0] == "params" or "$finish" in line:
             continue
-        if len(fields) != 2:
-            raise BenchError(f"{source}: '{line.strip()}' is not 'tint vout'")
+        if fields == ["done"]:
+            finished = True
+            continue
+        if fields[0] != "row" or len(fields) != 5:
+            raise BenchError(f"{source}: '{line.strip()}' is not 'row code tint vr vout'")
         try:
-            rows.append((float(fields[0]), float(fields[1])))
+            rows.append((int(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])))
         except ValueError as error:
-            raise BenchError(f"{source}: '{line.strip()}' is not 'tint vout'") from error
+            raise BenchError(f"{source}: '{line.strip()}' is not 'row code tint vr vout'") from error
+    if not finished:
+        raise BenchError(f"{source}: the testbench did not finish")
     if not rows:
-        raise BenchError(f"{source}: no sweep points")
+        raise BenchError(f"{source}: no rows")
     return rows
 
 
-def sweep_difference(transistors, model):
-    """Largest |transistors - model| over codes that must match one to one; returns (error, index)."""
+def sweep_difference(transistors, model, match=TINT_MATCH_S):
+    """Largest |transistors - model| over (x, v) points that must match one to one; returns (error, index)."""
     if len(transistors) != len(model):
         raise BenchError(f"{len(transistors)} transistor points against {len(model)} model points")
     worst, index = -1.0, -1
-    for k, ((tint_t, v_t), (tint_m, v_m)) in enumerate(zip(transistors, model)):
-        if abs(tint_t - tint_m) > TINT_MATCH_S:
-            raise BenchError(f"point {k}: Tint {tint_t:.4g} s against {tint_m:.4g} s")
+    for k, ((x_t, v_t), (x_m, v_m)) in enumerate(zip(transistors, model)):
+        if abs(x_t - x_m) > match:
+            raise BenchError(f"point {k}: {x_t:.4g} against {x_m:.4g}")
         if not (math.isfinite(v_t) and math.isfinite(v_m)):
             raise BenchError(f"point {k}: output not finite")
         if abs(v_t - v_m) > worst:
@@ -249,6 +291,17 @@ def environment(name):
     return value
 
 
+def model_rows(folder, *arguments):
+    """One run of the records testbench image in the run folder."""
+    done = subprocess.run(["vvp", "-n", "model_records.vvp", "+record=tint", *arguments], cwd=folder,
+                          capture_output=True, text=True)
+    with open(folder / "model_records.log", "a") as handle:
+        handle.write(" ".join(arguments) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"model records testbench: exit {done.returncode}; see {folder / 'model_records.log'}")
+    return read_rows(done.stdout, "model records testbench")
+
+
 def run():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -270,7 +323,13 @@ def run():
         ["short_tint_s", "short_charge_c", "long_tint_s", "long_charge_c", "test_current_a"],
         "model_pixel")
     q_zero, i_model = pixel_line((t_short, q_short), (t_long, q_long))
-    cint = q_zero / (vr - vref)
+
+    # Pixel at zero current over Vr: Cint from the slope, the select's charge
+    # from the intercept
+    ngspice(bench / "model_zero.sp", header, netlist, folder)
+    points = read_columns(folder / "model_zero_points.txt", ["vr_v", "charge_c"])
+    check_points([p["vr_v"] for p in points], CHARGE_VR, "model_zero")
+    cint, q_select = charge_line([p["vr_v"] for p in points], [p["charge_c"] for p in points], vref)
 
     # Core in the column: charge gain and offset over the sweep's charges,
     # settling and test mode
@@ -296,36 +355,59 @@ def run():
     transistors = [(p["tint_s"], p["vout_v"])
                    for p in read_columns(folder / "linearity_points.txt", ["tint_s", "vout_v"])]
 
-    # Model sweep in Icarus
-    parameters = {"CINT": cint, "CA": ca_eff, "CX": cx, "OFFSET": offset, "TAU": tau,
-                  "I_PIX": i_model, "VR": vr, "VREF": vref}
-    icarus(folder, "-s", "wascol_model_sweep", "-o", "model_sweep.vvp",
-           *[f"-Pwascol_model_sweep.{name}={value!r}" for name, value in parameters.items()],
+    # Column rows at zero current over Vr
+    ngspice(bench / "model_vr.sp", header, netlist, folder)
+    column = [(p["vr_v"], p["vout_v"])
+              for p in read_columns(folder / "model_vr_points.txt", ["vr_v", "vout_v"])]
+    check_points([level for level, _ in column], COLUMN_VR, "model_vr")
+
+    # Model in Icarus through the records testbench: the sweep, then each Vr
+    # row at zero current
+    parameters = {"CINT": cint, "CA": ca_eff, "CX": cx, "OFFSET": offset, "Q_SELECT": q_select,
+                  "TAU": tau, "I_PIX": i_model, "VREF": vref}
+    icarus(folder, "-s", "wascol_model_records", "-o", "model_records.vvp",
+           *[f"-Pwascol_model_records.{name}={value!r}" for name, value in parameters.items()],
            str(ROOT / "rtl/wascol_seq.sv"), str(ROOT / "model/wascol_model.sv"),
-           str(ROOT / "tb/wascol_model_sweep.sv"))
-    done = subprocess.run(["vvp", "-n", "model_sweep.vvp"], cwd=folder, capture_output=True, text=True)
-    (folder / "model_sweep.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "timeout" in done.stdout:
-        raise BenchError(f"model sweep failed; see {folder / 'model_sweep.log'}")
-    model = read_sweep("\n".join(line for line in done.stdout.splitlines()
-                                 if "$finish" not in line), "model sweep")
+           str(ROOT / "tb/wascol_model_records.sv"))
+    (folder / "model_records.log").write_text("")
+    rows = model_rows(folder, f"+vr={vr!r}", "+codes=" + ",".join(str(code) for code in SWEEP_CODES))
+    if [row[0] for row in rows] != SWEEP_CODES:
+        raise BenchError(f"model sweep: codes {[row[0] for row in rows]}")
+    model = [(tint, out) for _, tint, _, out in rows]
     err, worst = sweep_difference(transistors, model)
+
+    model_column = []
+    for level, _ in column:
+        rows = model_rows(folder, f"+vr={level!r}", "+current=0", "+codes=7")
+        if len(rows) != 1 or rows[0][0] != 7:
+            raise BenchError(f"model row at Vr {level:.4f} V: {rows}")
+        model_column.append((rows[0][2], rows[0][3]))
+    checked = [k for k, level in enumerate(COLUMN_VR) if level in CHECK_VR]
+    vr_err, vr_worst = sweep_difference([column[k] for k in checked], [model_column[k] for k in checked],
+                                        match=1e-6)
 
     with open(folder / "model_sweep.txt", "w") as handle:
         handle.write("tint_s v_transistors_v v_model_v\n")
         for (tint, v_t), (_, v_m) in zip(transistors, model):
             handle.write(f"{tint:.6e} {v_t:.6f} {v_m:.6f}\n")
+    with open(folder / "model_vr.txt", "w") as handle:
+        handle.write("vr_v v_transistors_v v_model_v\n")
+        for (level, v_t), (_, v_m) in zip(column, model_column):
+            handle.write(f"{level:.6f} {v_t:.6f} {v_m:.6f}\n")
     with open(folder / "model_params.txt", "w") as handle:
-        for name in ["CINT", "CA", "CX", "OFFSET", "TAU", "I_PIX"]:
+        for name in PARAMETERS:
             handle.write(f"{name} {parameters[name]:.6e}\n")
 
     figures = [
         ("cint_ff", 1e15 * cint),
+        ("q_select_fc", 1e15 * q_select),
+        ("charge_over_swing_ff", 1e15 * q_zero / (vr - vref)),
         ("ca_eff_ff", 1e15 * ca_eff),
         ("ca_mim_ff", 1e15 * ca_mim),
         ("ca_eff_over_mim_pct", 100 * (ca_eff / ca_mim - 1)),
         ("c_step_ff", 1e15 * c_step),
         ("offset_mv", 1e3 * offset),
+        ("row_offset_mv", 1e3 * (offset - q_select / ca_eff)),
         ("vg_offset_mv", 1e3 * vg_offset),
         ("tau_ns", 1e9 * tau),
         ("cx_ff", 1e15 * cx),
@@ -336,6 +418,8 @@ def run():
         ("tint_last_us", 1e6 * tint_last),
         ("worst_tint_us", 1e6 * transistors[worst][0]),
         ("err_mv", 1e3 * err),
+        ("worst_vr_v", column[checked[vr_worst]][0]),
+        ("vr_err_mv", 1e3 * vr_err),
     ]
     for name, value in figures:
         print(f"{name} = {value:.4f}")

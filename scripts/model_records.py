@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long records of the column model: every Tint code, a Vr sweep and the test mode over Cx."""
+"""Long records of the column model: every Tint code, a Vr sweep against the transistors and the test mode over Cx."""
 
 import math
 import os
@@ -12,7 +12,7 @@ import fit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/wascol_seq.sv", "model/wascol_model.sv", "tb/wascol_model_records.sv"]
-PARAMETERS = ["CINT", "CA", "CX", "OFFSET", "TAU", "I_PIX"]
+PARAMETERS = ["CINT", "CA", "CX", "OFFSET", "Q_SELECT", "TAU", "I_PIX"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 
 VREF = 0.9
@@ -20,8 +20,13 @@ CLOCK = 50e-9
 SAMPLE_TIME = 6 * CLOCK
 SIGNAL_LOW = 0.3
 SIGNAL_HIGH = 0.8
-VR_STEPS = [1.40, 1.45, 1.50, 1.55, 1.60]
+VR_STEPS = [1.30, 1.40, 1.45, 1.50, 1.55, 1.60]
 VR_CODES = [7, 128, 250]
+
+# Zero-current rows of the transistors that the model bench wrote; the pixel
+# charges that set Cint and the select's charge were taken at 1.45, 1.50 and 1.55 V.
+PARAMETER_VR = [1.45, 1.50, 1.55]
+VR_LIMIT_MV = 3.0
 CX_STEPS_PF = [1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6]
 RATIO_LIMIT_PCT = 5.0
 
@@ -70,7 +75,7 @@ def row_level(parameters, vr, tint):
     """Charge conservation, with the settling left at the sample edge."""
     ratio = parameters["CINT"] / parameters["CA"]
     settled = ((1 + ratio) * VREF - ratio * vr + parameters["I_PIX"] * tint / parameters["CA"]
-               + parameters["OFFSET"])
+               + parameters["OFFSET"] - parameters["Q_SELECT"] / parameters["CA"])
     start = VREF + parameters["OFFSET"]
     return settled + (start - settled) * math.exp(-SAMPLE_TIME / parameters["TAU"])
 
@@ -103,7 +108,28 @@ def tint_record(parameters, work):
     }
 
 
-def vr_record(parameters, work):
+def read_transistor_points(path):
+    """(Vr, output) of the transistors' zero-current rows, from the model bench's model_vr.txt."""
+    rows = fit.read_table(path, ["vr_v", "v_transistors_v", "v_model_v"])
+    return [(row["vr_v"], row["v_transistors_v"]) for row in rows]
+
+
+def transistor_misses(points, model, limit_mv=VR_LIMIT_MV):
+    """Rows of (Vr, transistors, model, difference in mV, result) and the largest difference."""
+    if len(points) != len(model) or not points:
+        raise RecordError(f"{len(points)} transistor points against {len(model)} model rows")
+    table, worst = [], -1.0
+    for (vr, transistors), (vr_model, level) in zip(points, model):
+        if abs(vr - vr_model) > 1e-6:
+            raise RecordError(f"model row at {vr_model} V against a transistor point at {vr} V")
+        difference = 1e3 * (level - transistors)
+        worst = max(worst, abs(difference))
+        result = "pass" if abs(difference) <= limit_mv else f"FAIL: over {limit_mv:g} mV"
+        table.append((vr, transistors, level, difference, result))
+    return table, worst
+
+
+def vr_record(parameters, work, transistor_path):
     codes = ",".join(str(code) for code in VR_CODES)
     table = []
     for vr in VR_STEPS:
@@ -111,9 +137,20 @@ def vr_record(parameters, work):
         if [row[0] for row in rows] != VR_CODES:
             raise RecordError(f"the Vr record at {vr} V lacks codes")
         table.append((vr, [row[3] for row in rows]))
-    offset, slope = fit.line_fit([vr for vr, _ in table], [levels[0] for _, levels in table])
-    return {"table": table, "zero_slope": slope,
-            "expected_slope": -parameters["CINT"] / parameters["CA"]}
+
+    points = read_transistor_points(transistor_path)
+    model = []
+    for vr, _ in points:
+        rows = parse_rows(simulate(parameters, work, ["+record=tint", f"+vr={vr!r}", "+current=0",
+                                                      "+codes=7"]))
+        if [row[0] for row in rows] != [7]:
+            raise RecordError(f"the zero-current row at {vr} V is missing")
+        model.append((rows[0][2], rows[0][3]))
+    compared, worst = transistor_misses(points, model)
+    _, transistor_slope = fit.line_fit([vr for vr, _ in points], [level for _, level in points])
+    _, model_slope = fit.line_fit([vr for vr, _ in model], [level for _, level in model])
+    return {"table": table, "compared": compared, "worst_mv": worst,
+            "transistor_slope": transistor_slope, "model_slope": model_slope}
 
 
 def test_record(parameters, work):
@@ -134,17 +171,18 @@ def test_record(parameters, work):
     return table
 
 
-def corner_section(corner, parameters, work):
+def corner_section(corner, parameters, work, transistor_path):
     tint = tint_record(parameters, work)
-    vr = vr_record(parameters, work)
+    vr = vr_record(parameters, work, transistor_path)
     test = test_record(parameters, work)
     lines = [corner, "-" * len(corner), ""]
     lines += ["Parameters from the model bench at this corner:", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Cint (fF)", "     - Ca (fF)", "     - Cx (fF)", "     - Offset (mV)",
-              "     - tau (ns)", "     - I (nA)",
+              "     - Qsel (fC)", "     - tau (ns)", "     - I (nA)",
               f"   * - {1e15 * parameters['CINT']:.2f}", f"     - {1e15 * parameters['CA']:.2f}",
               f"     - {1e15 * parameters['CX']:.1f}", f"     - {1e3 * parameters['OFFSET']:.3f}",
+              f"     - {1e15 * parameters['Q_SELECT']:.2f}",
               f"     - {1e9 * parameters['TAU']:.2f}", f"     - {1e9 * parameters['I_PIX']:.3f}", ""]
     codes = tint["outside"]
     if codes and codes == list(range(codes[0], codes[-1] + 1)):
@@ -159,9 +197,24 @@ def corner_section(corner, parameters, work):
               f"{1e3 * tint['full']:.2f} mV at code 250, slope {1e-3 * tint['slope']:.3f} mV/us, "
               f"nonlinearity {1e3 * tint['inl']:.4f} mV, largest difference from the equation "
               f"{1e3 * tint['equation_error']:.4f} mV. {outside}", ""]
-    lines += [f"Vr sweep (output in mV at Tint codes {', '.join(str(c) for c in VR_CODES)}): "
-              f"the zero level moves {vr['zero_slope']:.4f} V/V against -Cint/Ca = "
-              f"{vr['expected_slope']:.4f}.", "",
+    misses = [row for row in vr["compared"] if row[4] != "pass"]
+    verdict = (f"FAIL: {len(misses)} of {len(vr['compared'])} points miss by more than {VR_LIMIT_MV:g} mV."
+               if misses else f"Every point is within {VR_LIMIT_MV:g} mV.")
+    lines += [f"Zero-current rows (Tint code 7) against the transistors' rows from the model bench. "
+              f"The points at {', '.join(f'{v:.2f}' for v in PARAMETER_VR)} V are the parameters' own "
+              f"Vr, the others are not. Largest difference {vr['worst_mv']:.2f} mV; the output moves "
+              f"{vr['model_slope']:.4f} V/V in the model and {vr['transistor_slope']:.4f} V/V in the "
+              f"transistors. {verdict}", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Vr (V)", "     - Transistors (mV)", "     - Model (mV)", "     - Difference (mV)",
+              "     - Points", "     - Result"]
+    for level, transistors, model, difference, result in vr["compared"]:
+        own = any(abs(level - v) < 1e-3 for v in PARAMETER_VR)
+        lines += [f"   * - {level:.2f}", f"     - {1e3 * transistors:.2f}", f"     - {1e3 * model:.2f}",
+                  f"     - {difference:+.2f}", f"     - {'parameters' if own else 'check'}",
+                  f"     - {result}"]
+    lines += ["", f"Vr sweep of the model alone (output in mV at Tint codes "
+              f"{', '.join(str(c) for c in VR_CODES)}, with the test current):", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Vr (V)"]
     lines += [f"     - code {code}" for code in VR_CODES]
     for level, outputs in vr["table"]:
@@ -192,14 +245,17 @@ def main(argv):
             "Model records", "=============", "",
             "These records run the column model behind the sequencer in Icarus, with the",
             "parameters that the model bench took at each corner. They are too long for CI",
-            "and come from `make model-records`. Figures here are from the model, not from",
-            "transistors. A line marked FAIL is a record that misses, kept as it came out.", "",
+            "and come from `make model-records`. Figures here are from the model, except the",
+            "zero-current rows over Vr, which the model bench ran on the transistors (extracted",
+            "core) at the same corner. A line marked FAIL is a record that misses, kept as it",
+            "came out.", "",
             f"Parameters from {label}.", ""]
     try:
         with tempfile.TemporaryDirectory() as work:
             for corner in CORNERS:
-                path = os.path.join(runs, "spec", "model", corner, "model_params.txt")
-                text += corner_section(corner, read_parameters(path), work)
+                folder = os.path.join(runs, "spec", "model", corner)
+                text += corner_section(corner, read_parameters(os.path.join(folder, "model_params.txt")),
+                                       work, os.path.join(folder, "model_vr.txt"))
     except (OSError, RecordError, fit.FitError, subprocess.CalledProcessError) as error:
         print(f"model_records.py: {error}", file=sys.stderr)
         return 1

@@ -53,3 +53,25 @@ def test_generator_fails_without_runs(tmp_path):
     output = tmp_path / "characteristics.rst"
     assert datasheet.main(["datasheet.py", str(output), "empty", str(tmp_path)]) == 1
     assert not output.exists()
+
+
+def model_log(tmp_path, text):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return str(tmp_path)
+
+
+def test_log_figure_known_answer(tmp_path):
+    run = model_log(tmp_path, "cint_ff = 503.0123\nvr_err_mv = 1.7000\nerr_mv = 1.0698\n")
+    assert datasheet.log_figure(run, "model", "tt", "err_mv", "command.log") == pytest.approx(1.0698)
+    assert datasheet.log_figure(run, "model", "tt", "vr_err_mv", "command.log") == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("text", ["cint_ff = 503.0\n", "err_mv = 1.0x\n", "err_mv = nan\n", ""])
+def test_log_figure_missing_or_garbled_fails(tmp_path, text):
+    run = model_log(tmp_path, text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.log_figure(run, "model", "tt", "err_mv", "command.log")
+    with pytest.raises(OSError):
+        datasheet.log_figure(run, "model", "ss_hot", "err_mv", "command.log")

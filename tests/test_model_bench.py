@@ -127,13 +127,38 @@ def test_sweep_difference_refuses_unmatched_points():
         model_bench.sweep_difference(transistors, [(1e-6, 0.3), (2e-6, math.nan)])
 
 
-def test_model_output_parsing():
-    rows = model_bench.read_sweep("3.500000e-07 0.289796105\n1.250000e-05 0.785714321\n", "tb")
-    assert rows == [(3.5e-07, 0.289796105), (1.25e-05, 0.785714321)]
+def test_vr_difference_in_both_orders():
+    transistors = [(1.30, 0.5485), (1.40, 0.4485)]
+    model = [(1.30, 0.5502), (1.40, 0.4495)]
+    for order in (1, -1):
+        error, index = model_bench.sweep_difference(transistors[::order], model[::order], match=1e-6)
+        assert error == pytest.approx(0.0017, abs=1e-12)
+        assert transistors[::order][index][0] == 1.30
+
+
+RECORDS = """params 5.1e-13 5e-13 1.75e-12 0 0 2e-08 2e-08 0.9
+row 7 3.500000000e-07 1.500000000 0.289796105
+row 250 1.250000000e-05 1.500000000 0.785714321
+done
+tb/wascol_model_records.sv:146: $finish called at 15776000 (1ps)
+"""
+
+
+def test_records_output_parsing():
+    rows = model_bench.read_rows(RECORDS, "tb")
+    assert rows == [(7, 3.5e-07, 1.5, 0.289796105), (250, 1.25e-05, 1.5, 0.785714321)]
+
+
+@pytest.mark.parametrize("text", [
+    RECORDS.replace("done\n", ""),
+    RECORDS.replace("0.785714321", "0.78x"),
+    RECORDS.replace("row 250", "error: timeout waiting for the row of code 250\nrow 250"),
+    "done\n",
+    "",
+])
+def test_records_output_unfinished_or_garbled_fails(text):
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_sweep("timeout\n", "tb")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.read_sweep("", "tb")
+        model_bench.read_rows(text, "tb")
 
 
 def test_settle_file_garbled_fails(tmp_path):
@@ -209,3 +234,67 @@ def test_pixel_line_refuses_swapped_rows_and_rising_charge():
 def test_sweep_charges_known_answer():
     charges = model_bench.sweep_charges(300e-15, 20e-9, [7, 250])
     assert charges == pytest.approx([293e-15, 50e-15], rel=1e-12)
+
+
+# Cint and the select's charge over Vr
+
+def zero_charges(cint, q_select, vref=0.9, levels=(1.45, 1.50, 1.55)):
+    return list(levels), [cint * (level - vref) + q_select for level in levels]
+
+
+@pytest.mark.parametrize("q_select", [25e-15, -25e-15])
+def test_charge_line_known_answer(q_select):
+    cint, found = model_bench.charge_line(*zero_charges(0.5e-12, q_select), 0.9)
+    assert cint == pytest.approx(0.5e-12, rel=1e-9)
+    assert found == pytest.approx(q_select, abs=1e-21)
+
+
+def test_charge_line_two_points_and_factor_two():
+    levels, charges = zero_charges(1.0e-12, 25e-15, levels=(1.45, 1.55))
+    cint, q_select = model_bench.charge_line(levels, charges, 0.9)
+    assert cint == pytest.approx(1.0e-12, rel=1e-9)
+    assert q_select == pytest.approx(25e-15, abs=1e-21)
+
+
+def test_charge_line_keeps_the_fixed_charge_out_of_cint():
+    # The old reading, charge over Vr - Vref at 1.5 V, puts 25 fC into Cint.
+    levels, charges = zero_charges(0.5e-12, 25e-15)
+    assert charges[1] / 0.6 == pytest.approx(0.5417e-12, rel=1e-3)
+    assert model_bench.charge_line(levels, charges, 0.9)[0] == pytest.approx(0.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_line_either_order(order):
+    levels, charges = zero_charges(0.5e-12, 25e-15)
+    cint, q_select = model_bench.charge_line(levels[::order], charges[::order], 0.9)
+    assert cint == pytest.approx(0.5e-12, rel=1e-9)
+    assert q_select == pytest.approx(25e-15, abs=1e-21)
+
+
+def test_charge_line_swapped_sign_fails():
+    levels, charges = zero_charges(0.5e-12, 25e-15)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_line(levels, charges[::-1], 0.9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_line(levels, [-charge for charge in charges], 0.9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_line(levels[:1], charges[:1], 0.9)
+
+
+def test_points_file_garbled_fails(tmp_path):
+    path = tmp_path / "model_zero_points.txt"
+    path.write_text("vr_v charge_c\n1.45 2.50402E-13\nno row at 1.50 V\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(path, ["vr_v", "charge_c"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(tmp_path / "absent.txt", ["vr_v", "charge_c"])
+
+
+def test_vr_points_must_be_the_ones_set():
+    model_bench.check_points([1.4501, 1.4999, 1.55], [1.45, 1.50, 1.55], "deck")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_points([-1.0, 1.50, 1.55], [1.45, 1.50, 1.55], "deck")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_points([1.45, 1.50], [1.45, 1.50, 1.55], "deck")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_points([1.55, 1.50, 1.45], [1.45, 1.50, 1.55], "deck")
