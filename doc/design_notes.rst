@@ -415,3 +415,25 @@ Flow stopped under the unit tests' job server
    inherited the job server through MAKEFLAGS and ran its steps in
    parallel, which they do not allow. ``scripts/flow.sh`` now calls the
    flow's make without the calling make's flags.
+
+Model's Cint held the select's charge
+   The model bench took Cint as the pixel's zero-current charge at Vr 1.5 V
+   over Vr - Vref, so the select's fixed channel charge went into Cint
+   (459.2 fF at tt against 503.0 fF from the slope) and the model's line
+   over Vr came out 9% flat. With those parameters the model reads 15.9 mV
+   low at Vr 1.30 V and 5.0 mV high at 1.55 V against zero-current rows of
+   the column at tt (``signoff sim signoff/wascol.toml model --corner tt``
+   at commit 21a8d8a for the parameters and at commit d885ab7 for the rows,
+   extracted core). The bench now reads the pixel's charge with the test
+   transistor off at Vr 1.45, 1.50 and 1.55 V and takes Cint from the slope
+   and the select's charge from the intercept at Vr = Vref (-26.3 fC at
+   tt, -44.2 fC at ff_hot), which the model adds to a selected row only,
+   so the amplifier's reset level and the test mode keep their own offset.
+   The model_vr row holds the model against zero-current rows at 1.30 and
+   1.40 V: vr_err_mv is 1.55, 1.43, 0.88 and 0.69 mV at tt, ss_hot, ss_cold
+   and ff_hot, and err_mv 1.00, 1.08, 1.09 and 1.36 mV (``signoff sim
+   signoff/wascol.toml model --samples 0`` at commit d885ab7, extracted
+   core). Most of what is left at 1.30 V is the MOS capacitor's curvature:
+   the transistors' rows fall 1.000 V/V from 1.30 to 1.40 V and 1.006 V/V
+   from 1.45 to 1.55 V at tt. The two new decks add about 42 s of CPU at tt
+   (6 s for the pixel's charges, 36 s for the five column rows).

@@ -298,7 +298,8 @@ def model_rows(folder, *arguments):
     with open(folder / "model_records.log", "a") as handle:
         handle.write(" ".join(arguments) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"model records testbench: exit {done.returncode}; see {folder / 'model_records.log'}")
+        raise BenchError(f"model records testbench: exit {done.returncode}; "
+                         f"see {folder / 'model_records.log'}")
     return read_rows(done.stdout, "model records testbench")
 
 

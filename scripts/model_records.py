@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long records of the column model: every Tint code, a Vr sweep against the transistors and the test mode over Cx."""
+"""Long records of the column model: every Tint code, Vr against the transistors and the test mode over Cx."""
 
 import math
 import os
@@ -206,8 +206,8 @@ def corner_section(corner, parameters, work, transistor_path):
               f"{vr['model_slope']:.4f} V/V in the model and {vr['transistor_slope']:.4f} V/V in the "
               f"transistors. {verdict}", "",
               ".. list-table::", "   :header-rows: 1", "",
-              "   * - Vr (V)", "     - Transistors (mV)", "     - Model (mV)", "     - Difference (mV)",
-              "     - Points", "     - Result"]
+              "   * - Vr (V)", "     - Transistors (mV)", "     - Model (mV)",
+              "     - Model less transistors (mV)", "     - Points", "     - Result"]
     for level, transistors, model, difference, result in vr["compared"]:
         own = any(abs(level - v) < 1e-3 for v in PARAMETER_VR)
         lines += [f"   * - {level:.2f}", f"     - {1e3 * transistors:.2f}", f"     - {1e3 * model:.2f}",

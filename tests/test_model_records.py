@@ -82,8 +82,11 @@ def test_transistor_points_read(tmp_path):
     assert model_records.read_transistor_points(str(path)) == [(1.3, 0.5485), (1.4, 0.4485)]
 
 
-@pytest.mark.parametrize("text", ["vr_v v_model_v\n1.3 0.55\n", "vr_v v_transistors_v v_model_v\n1.3 0.5x 0.55\n",
-                                  "vr_v v_transistors_v v_model_v\n"])
+@pytest.mark.parametrize("text", [
+    "vr_v v_model_v\n1.3 0.55\n",
+    "vr_v v_transistors_v v_model_v\n1.3 0.5x 0.55\n",
+    "vr_v v_transistors_v v_model_v\n",
+])
 def test_transistor_points_garbled_fail(tmp_path, text):
     path = tmp_path / "model_vr.txt"
     path.write_text(text)
