@@ -22,10 +22,10 @@ STEP_CODES = [7, 68, 128, 189, 250]
 # Tint codes of the transistor sweep
 SWEEP_CODES = [7, 31, 56, 80, 104, 128, 153, 177, 201, 226, 250]
 
-# Zero-current Vr points: the pixel's charge for Cint and the select's charge,
-# and the column's rows, of which the first two check the model
-CHARGE_VR = [1.45, 1.50, 1.55]
+# Vr of the column's zero-current rows: three give Cint and the select's
+# charge, and two others check the model
 COLUMN_VR = [1.30, 1.40, 1.45, 1.50, 1.55]
+CHARGE_VR = [1.45, 1.50, 1.55]
 CHECK_VR = [1.30, 1.40]
 VR_MATCH_V = 0.005
 
@@ -115,6 +115,13 @@ def charge_line(vr_points, charges, vref):
     if slope <= 0:
         raise BenchError(f"the pixel's charge does not rise with Vr (slope {slope:.4g} F)")
     return slope, intercept
+
+
+def row_charges(outputs, out_zero, ca_eff):
+    """Charge into vg of each row, from out = out_zero - Q/Ca as the known steps gave it."""
+    if ca_eff <= 0:
+        raise BenchError(f"Ca of {ca_eff:.4g} F")
+    return [ca_eff * (out_zero - output) for output in outputs]
 
 
 def check_points(found, expected, source, match=VR_MATCH_V):
@@ -325,13 +332,6 @@ def run():
         "model_pixel")
     q_zero, i_model = pixel_line((t_short, q_short), (t_long, q_long))
 
-    # Pixel at zero current over Vr: Cint from the slope, the select's charge
-    # from the intercept
-    ngspice(bench / "model_zero.sp", header, netlist, folder)
-    points = read_columns(folder / "model_zero_points.txt", ["vr_v", "charge_c"])
-    check_points([p["vr_v"] for p in points], CHARGE_VR, "model_zero")
-    cint, q_select = charge_line([p["vr_v"] for p in points], [p["charge_c"] for p in points], vref)
-
     # Core in the column: charge gain and offset over the sweep's charges,
     # settling and test mode
     charges = sweep_charges(q_zero, i_model, STEP_CODES)
@@ -356,11 +356,17 @@ def run():
     transistors = [(p["tint_s"], p["vout_v"])
                    for p in read_columns(folder / "linearity_points.txt", ["tint_s", "vout_v"])]
 
-    # Column rows at zero current over Vr
+    # Column rows at zero current over Vr. The charge that each row brings to
+    # vg is read through the charge gain, so whatever the column adds to a
+    # selected row is counted. Cint is the slope over the parameters' own Vr
+    # points and the select's charge the intercept at Vr = Vref.
     ngspice(bench / "model_vr.sp", header, netlist, folder)
     column = [(p["vr_v"], p["vout_v"])
               for p in read_columns(folder / "model_vr_points.txt", ["vr_v", "vout_v"])]
     check_points([level for level, _ in column], COLUMN_VR, "model_vr")
+    own = [column[COLUMN_VR.index(level)] for level in CHARGE_VR]
+    cint, q_select = charge_line([level for level, _ in own],
+                                 row_charges([v for _, v in own], out_zero, ca_eff), vref)
 
     # Model in Icarus through the records testbench: the sweep, then each Vr
     # row at zero current

@@ -281,13 +281,32 @@ def test_charge_line_swapped_sign_fails():
         model_bench.charge_line(levels[:1], charges[:1], 0.9)
 
 
+def test_row_charges_known_answer():
+    # 250 mV under the zero-charge output on 0.5 pF is 125 fC into vg
+    charges = model_bench.row_charges([0.6504, 0.9504, 0.4004], 0.9004, 0.5e-12)
+    assert charges == pytest.approx([125e-15, -25e-15, 250e-15], abs=1e-21)
+    assert model_bench.row_charges([0.6504], 0.9004, 1.0e-12) == pytest.approx([250e-15], abs=1e-21)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.row_charges([0.6504], 0.9004, -0.5e-12)
+
+
+def test_rows_give_cint_and_the_select_charge():
+    # rows of a column with Cint 0.5 pF, 25 fC from the select, Ca 0.5 pF and 1 mV of offset
+    levels = [1.45, 1.50, 1.55]
+    outputs = [0.901 - (0.5e-12 * (level - 0.9) + 25e-15) / 0.5e-12 for level in levels]
+    charges = model_bench.row_charges(outputs, 0.901, 0.5e-12)
+    cint, q_select = model_bench.charge_line(levels, charges, 0.9)
+    assert cint == pytest.approx(0.5e-12, rel=1e-9)
+    assert q_select == pytest.approx(25e-15, abs=1e-21)
+
+
 def test_points_file_garbled_fails(tmp_path):
-    path = tmp_path / "model_zero_points.txt"
-    path.write_text("vr_v charge_c\n1.45 2.50402E-13\nno row at 1.50 V\n")
+    path = tmp_path / "model_vr_points.txt"
+    path.write_text("vr_v vout_v\n1.3 0.548537\nmissing row 2\n")
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_columns(path, ["vr_v", "charge_c"])
+        model_bench.read_columns(path, ["vr_v", "vout_v"])
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_columns(tmp_path / "absent.txt", ["vr_v", "charge_c"])
+        model_bench.read_columns(tmp_path / "absent.txt", ["vr_v", "vout_v"])
 
 
 def test_vr_points_must_be_the_ones_set():
