@@ -417,23 +417,24 @@ Flow stopped under the unit tests' job server
    flow's make without the calling make's flags.
 
 Model's Cint held the select's charge
-   The model bench took Cint as the pixel's zero-current charge at Vr 1.5 V
-   over Vr - Vref, so the select's fixed channel charge went into Cint
-   (459.2 fF at tt against 503.0 fF from the slope) and the model's line
-   over Vr came out 9% flat. With those parameters the model reads 15.9 mV
-   low at Vr 1.30 V and 5.0 mV high at 1.55 V against zero-current rows of
-   the column at tt (``signoff sim signoff/wascol.toml model --corner tt``
-   at commit 21a8d8a for the parameters and at commit d885ab7 for the rows,
-   extracted core). The bench now reads the pixel's charge with the test
-   transistor off at Vr 1.45, 1.50 and 1.55 V and takes Cint from the slope
-   and the select's charge from the intercept at Vr = Vref (-26.3 fC at
-   tt, -44.2 fC at ff_hot), which the model adds to a selected row only,
-   so the amplifier's reset level and the test mode keep their own offset.
-   The model_vr row holds the model against zero-current rows at 1.30 and
-   1.40 V: vr_err_mv is 1.55, 1.43, 0.88 and 0.69 mV at tt, ss_hot, ss_cold
-   and ff_hot, and err_mv 1.00, 1.08, 1.09 and 1.36 mV (``signoff sim
-   signoff/wascol.toml model --samples 0`` at commit d885ab7, extracted
-   core). Most of what is left at 1.30 V is the MOS capacitor's curvature:
-   the transistors' rows fall 1.000 V/V from 1.30 to 1.40 V and 1.006 V/V
-   from 1.45 to 1.55 V at tt. The two new decks add about 42 s of CPU at tt
-   (6 s for the pixel's charges, 36 s for the five column rows).
+   The model bench took Cint as the pixel's charge at Vr 1.5 V over
+   Vr - Vref, so the select's fixed channel charge went into Cint (459.2 fF
+   against 502.4 fF from the slope at tt), and the model read 15.9 mV low
+   at Vr 1.30 V against a zero-current row of the column (``signoff sim
+   signoff/wascol.toml model --corner tt``, parameters at commit 21a8d8a,
+   row at commit d885ab7, extracted core). The bench now runs zero-current
+   rows of the whole column at Vr 1.30 to 1.55 V, reads each row's charge
+   into vg through the charge gain of the known steps, and takes Cint from
+   the slope over 1.45 to 1.55 V and the select's charge (a model parameter
+   of its own, added to selected rows only) from the intercept at
+   Vr = Vref; read through the column, that charge counts whatever the
+   column adds or cancels at select, and the lone pixel's charges into a
+   held vg gave nearly the same Cint (503.0 fF at tt, commit d885ab7). The
+   model_vr row, the model against the rows at 1.30 and 1.40 V, reads 0.74,
+   1.08, 0.72 and 0.13 mV at tt, ss_hot, ss_cold and ff_hot, and err_mv
+   0.40, 1.32, 0.83 and 1.70 mV (``signoff sim signoff/wascol.toml model
+   --samples 0`` at commit f8c02e1, extracted core), where the fitted offset
+   gave 1.00, 1.08, 1.09 and 1.36 mV, because the zero level is now pinned
+   by the rows and the column's own bow over the sweep (largest near
+   7.65 us) is no longer split about the line. The five rows add about
+   36 s of CPU to the bench at tt.
