@@ -81,7 +81,8 @@ layout-png: layout
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
-# The model's long records at the four corners, outside CI; writes doc/model_records.rst
+# The model's long records at the four corners, outside CI, with its zero-current
+# rows against the transistors' rows over Vr; writes doc/model_records.rst
 model-records: rtl layout
 	rm -rf build/records
 	signoff sim signoff/wascol.toml model --samples 0 --out build/records

@@ -113,7 +113,7 @@ def charge_line(vr_points, charges, vref):
         raise BenchError(f"need two or more Vr points, got {len(vr_points)} and {len(charges)}")
     intercept, slope = fit.line_fit([vr - vref for vr in vr_points], charges)
     if slope <= 0:
-        raise BenchError(f"the pixel's charge does not rise with Vr (slope {slope:.4g} F)")
+        raise BenchError(f"the charge at zero current does not rise with Vr (slope {slope:.4g} F)")
     return slope, intercept
 
 
@@ -193,7 +193,7 @@ def read_rows(text, source):
 
 
 def sweep_difference(transistors, model, match=TINT_MATCH_S):
-    """Largest |transistors - model| over (x, v) points that must match one to one; returns (error, index)."""
+    """Largest |transistors - model| over (x, v) points matched one to one; returns (error, index)."""
     if len(transistors) != len(model):
         raise BenchError(f"{len(transistors)} transistor points against {len(model)} model points")
     worst, index = -1.0, -1
