@@ -430,11 +430,12 @@ Model's Cint held the select's charge
    Vr = Vref; read through the column, that charge counts whatever the
    column adds or cancels at select, and the lone pixel's charges into a
    held vg gave nearly the same Cint (503.0 fF at tt, commit d885ab7). The
-   model_vr row, the model against the rows at 1.30 and 1.40 V, reads 0.74,
-   1.08, 0.72 and 0.13 mV at tt, ss_hot, ss_cold and ff_hot, and err_mv
-   0.40, 1.32, 0.83 and 1.70 mV (``signoff sim signoff/wascol.toml model
-   --samples 0`` at commit f8c02e1, extracted core), where the fitted offset
+   model_vr row, the model against the rows at 1.30 and 1.40 V, reads 0.73,
+   1.09, 0.85 and 0.09 mV at tt, ss_hot, ss_cold and ff_hot, and err_mv
+   0.41, 1.33, 0.81 and 1.70 mV (``signoff sim signoff/wascol.toml model
+   --samples 0`` at commit e475e9c, extracted core), where the fitted offset
    gave 1.00, 1.08, 1.09 and 1.36 mV, because the zero level is now pinned
    by the rows and the column's own bow over the sweep (largest near
-   7.65 us) is no longer split about the line. The five rows add about
-   36 s of CPU to the bench at tt.
+   7.65 us) is no longer split about the line. The five rows run as
+   one-row frames, a row every microsecond, and add about 18 s of CPU to
+   the bench at tt.
