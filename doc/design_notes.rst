@@ -437,5 +437,6 @@ Model's Cint held the select's charge
    gave 1.00, 1.08, 1.09 and 1.36 mV, because the zero level is now pinned
    by the rows and the column's own bow over the sweep (largest near
    7.65 us) is no longer split about the line. The five rows run as
-   one-row frames, a row every microsecond, and add about 18 s of CPU to
-   the bench at tt.
+   one-row frames, a row every microsecond, and the bench took 253.9 s of
+   CPU at tt against 224.5 s before (``signoff sim signoff/wascol.toml
+   model --corner tt`` at commits e475e9c and 21a8d8a, run side by side).

@@ -6,8 +6,8 @@
 // charge amplifier heads for the charge-conservation level V0 as
 // V0 + (Vstart - V0) exp(-t/tau), and the held output is that value at the
 // falling edge of sample. A selected row also brings a fixed charge Qsel (the
-// select's channel charge, found as the pixel's charge at Vr = Vref), which
-// leaves the amplifier's reset level alone. Charge on the bus capacitance Cx
+// select's channel charge, read as a row's charge at Vr = Vref), which leaves
+// the amplifier's reset level alone. Charge on the bus capacitance Cx
 // enters only through a change of Vref since the amplifier reset, which is the
 // test mode. Every parameter is an effective value that the model bench takes
 // from block runs at one corner; the defaults are only a typical set.
