@@ -89,7 +89,9 @@ alter vvg_cap acmag = 1
 
 * test-current spectrum as A^2/Hz, from 10 Hz for fit.py
 noise v(itest_density) vnoise_in dec 20 10 100Meg
-setplot noise1
+* The spectrum is the plot before the integrated one; its number follows the
+* analyses run before it.
+setplot previous
 let si = onoise_spectrum^2
 let points = length(frequency)
 echo "freq_hz si_a2_per_hz" > noise_test_current.txt

@@ -5,20 +5,25 @@
 * of the second. The switch gates are nfets on one phase and pfets on the other,
 * both with their channels near vref, so each output also carries dummy gates
 * that mirror the other phase's load about mid-supply.
+
+.subckt wascol_drivers amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b
++ amp_rst_t amp_rst_c sel_t sel_c rst_t rst_c sample_t sample_c comp_t comp_c vref vdd vss
+
+* one channel, true and complement, sizes as parameters
 .subckt wascol_driver in in_b out out_c vref vdd vss
 + w_n=0.6 l_n=0.5 w_p=1.2 l_p=0.5 sn=0.42 sp=0.42 tn=0.42 tp=0.42 cn=0.42 cp=0.42
 
 * true path
 XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ copy of the output stage
 XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ copy of the output stage
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ 1 to 3 ns edges into the load
-XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ 1 to 3 ns edges into the load
+XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ output stage, sized to its load
+XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ output stage, sized to its load
 
 * complement path, the same stages
 XMn1_c mid_c in_b vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ copy of the output stage
 XMp1_c mid_c in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ copy of the output stage
-XMn2_c out_c mid_c vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ 1 to 3 ns edges into the load
-XMp2_c out_c mid_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ 1 to 3 ns edges into the load
+XMn2_c out_c mid_c vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n} ad={0.29*w_n} as={0.29*w_n} pd={2*w_n+0.58} ps={2*w_n+0.58} $ output stage, sized to its load
+XMp2_c out_c mid_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_p} l={l_p} ad={0.29*w_p} as={0.29*w_p} pd={2*w_p+0.58} ps={2*w_p+0.58} $ output stage, sized to its load
 
 * dummy gates with their channels on vref
 XDn1 vref mid vref vss sky130_fd_pr__nfet_01v8 w={sn} l=0.5 $ first stage's load, a copy of the output's
@@ -30,9 +35,6 @@ XDpt vref out vref vdd sky130_fd_pr__pfet_01v8_lvt w={tp} l=0.5 $ mirrors the co
 XDnc vref out_c vref vss sky130_fd_pr__nfet_01v8 w={cn} l=0.5 $ mirrors the true output's pfet gates
 XDpc vref out_c vref vdd sky130_fd_pr__pfet_01v8_lvt w={cp} l=0.5 $ mirrors the true output's nfet gates
 .ends wascol_driver
-
-.subckt wascol_drivers amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b
-+ amp_rst_t amp_rst_c sel_t sel_c rst_t rst_c sample_t sample_c comp_t comp_c vref vdd vss
 
 * amplifier reset switch: nfet 7/0.15 on the true phase, lvt pfet 10/0.35 on the complement
 xamp_rst amp_rst amp_rst_b amp_rst_t amp_rst_c vref vdd vss wascol_driver

@@ -416,6 +416,31 @@ Flow stopped under the unit tests' job server
    parallel, which they do not allow. ``scripts/flow.sh`` now calls the
    flow's make without the calling make's flags.
 
+Model's Cint held the select's charge
+   The model bench took Cint as the pixel's charge at Vr 1.5 V over
+   Vr - Vref, so the select's fixed channel charge went into Cint (459.2 fF
+   against 502.4 fF from the slope at tt), and the model read 15.9 mV low
+   at Vr 1.30 V against a zero-current row of the column (``signoff sim
+   signoff/wascol.toml model --corner tt``, parameters at commit 21a8d8a,
+   row at commit d885ab7, extracted core). The bench now runs zero-current
+   rows of the whole column at Vr 1.30 to 1.55 V, reads each row's charge
+   into vg through the charge gain of the known steps, and takes Cint from
+   the slope over 1.45 to 1.55 V and the select's charge (a model parameter
+   of its own, added to selected rows only) from the intercept at
+   Vr = Vref; read through the column, that charge counts whatever the
+   column adds or cancels at select, and the lone pixel's charges into a
+   held vg gave nearly the same Cint (503.0 fF at tt, commit d885ab7). The
+   model_vr row, the model against the rows at 1.30 and 1.40 V, reads 0.73,
+   1.09, 0.85 and 0.09 mV at tt, ss_hot, ss_cold and ff_hot, and err_mv
+   0.41, 1.33, 0.81 and 1.70 mV (``signoff sim signoff/wascol.toml model
+   --samples 0`` at commit e475e9c, extracted core), where the fitted offset
+   gave 1.00, 1.08, 1.09 and 1.36 mV, because the zero level is now pinned
+   by the rows and the column's own bow over the sweep (largest near
+   7.65 us) is no longer split about the line. The five rows run as
+   one-row frames, a row every microsecond, and the bench took 253.9 s of
+   CPU at tt against 224.5 s before (``signoff sim signoff/wascol.toml
+   model --corner tt`` at commits e475e9c and 21a8d8a, run side by side).
+
 Release-grade column
 --------------------
 
