@@ -237,3 +237,124 @@ reading it.
      - Sequencer testbench unchanged in timing; ``make`` fails if synthesis
        finds an output that is not a flip-flop's; ``make flow-sim`` runs the
        routed netlist under the same testbench.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The column at the landing of the drawn core, the model, the flow and the
+datasheet was run again on its extracted core with decks of its own (a Vr
+sweep at zero current, overloaded rows, temperature and process points) and
+its netlists, benches and pending list were read. The six cases come from
+those runs and that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The zero level is 349 mV and full scale 847 mV at tt, so the settle
+       row's step is 0.55 V at tt and 0.48 V at ss_hot. Cint/Ca is right
+       (-1.001 V/V against Vr); the 49 mV is about 25 fC that the select
+       draws from vg at each row, and it follows the select's threshold
+       (327 mV at -40 C, 370 mV at 85 C).
+     - high
+     - One column-level lvt pfet on vg (``wascol_comp``) gives its channel
+       back as the select closes, on its own driver from the registered
+       sequencer output ``comp``, held off through the test mode.
+     - Rows ``zero_level`` and ``full_scale`` at tt, ``zero_level_range``
+       and ``full_scale_range`` at every corner, ``zero_level_drift``
+       (printed), ``settle_full_step`` at every corner on a step of at least
+       0.6 V; the sequencer testbench checks ``comp`` in every slot.
+   * - 23
+     - The model bench took Cint as the zero-current charge over Vr - Vref,
+       so the select's charge went into Cint and the model missed the
+       transistors by 16.4 mV at Vr = 1.30 V.
+     - high
+     - Cint from the slope of the column's zero-current charge against Vr,
+       the select's charge from the intercept.
+     - Row ``model_vr`` at every corner (1.30 and 1.40 V, apart from the
+       parameters' 1.45 to 1.55 V); the records compare the Vr sweep with
+       the transistor rows.
+   * - 24
+     - After overloaded rows det falls to 0.18 V and climbs back through
+       Minj's subthreshold current, so the next zero row reads 1.66 mV low
+       at ff_hot.
+     - medium
+     - det is restored at every pixel reset.
+     - Row ``overload_recovery`` at every corner.
+   * - 25
+     - pm_reset is 60.5 deg at ss_hot on the extracted core against 60; the
+       reset loop crosses at 70 to 91 MHz.
+     - high
+     - Less reset-loop bandwidth, the conservative lumped loop bench
+       unchanged.
+     - Row ``pm_reset_margin`` (66 deg) at every corner.
+   * - 26
+     - SIGNOFF OPEN on the amplifier's offset sigma, 2.008 mV against 2 mV.
+     - medium
+     - The larger input pair, redrawn common-centroid with dummies.
+     - Row ``ota_offset_sigma`` over 30 samples on the extracted core.
+   * - 27
+     - The pending list's 'tool:' row read a documented behaviour of
+       ``signoff sim --corner`` as a fault, and three finds in shared files
+       had been mended there.
+     - low
+     - The four rows are gone.
+     - ``signoff/pending``.
+
+Review of the plan for the release-grade column
+-----------------------------------------------
+
+The plan for the repairs of cases 22 to 27 and for drawing the pixel, the
+buffer and the bias was read against the netlists, with no simulation. The
+cases that the release-grade column meets are below; case 29 and the drawn
+pixel's side of case 31 come with the drawn pixel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A later sample edge returns only about 2 fC of the select's 25 fC and
+       moves Tint off its definition; a cancelling device in every pixel
+       loads the bus 127 times; one hung on sel_t loads that stage six times
+       over and breaks the skew row.
+     - high
+     - One column-level device on its own driver and registered output, as
+       case 22; the sequencer gives every switch control with its
+       complement, and the drivers are mirror-image paths.
+     - ``zero_level`` and ``full_scale`` at tt; ``driver_skew`` at the four
+       corners and ``driver_skew_crossings`` at the crossings;
+       ``test_residual`` in the test mode.
+   * - 30
+     - model_vr at Vr = 1.6 V at ff_hot would read about 0.11 V once the
+       select's charge is cancelled, below the chain's floor.
+     - high
+     - The model's Vr points are 1.30 and 1.40 V, inside the chain's range
+       at every corner.
+     - ``model_vr`` at every corner.
+   * - 31
+     - The dark droop at ff, 85 C, 1.62 V is 0.887 mV against 1 mV, and a
+       row line past pix adds about 2.2 mV for each fF.
+     - medium
+     - Both droop rows are kept on the schematic pixel; the coupling budget
+       comes with the drawn pixel.
+     - ``pixel_dark_droop`` and ``pixel_dark_droop_fs`` in
+       ``signoff/wascol_crossings.toml``.
+   * - 32
+     - A clamp on pix leaves det collapsed under overload; a det clamp that
+       passes under 0.4 nA at full scale cannot sit above 0.15 V.
+     - high
+     - det held at a set level while the pixel reset is on.
+     - ``overload_recovery`` at every corner; full scale, the shortest Tint
+       and both droop rows kept.
