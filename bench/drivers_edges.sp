@@ -54,7 +54,7 @@ crst_c rst_c 0 20f
 ccomp_t comp_t 0 20f
 
 .control
-tran 20p 1000n
+tran 20p 1000n 0 100p
 let vmax = v(vdd)[0]
 let lo = 0.1*vmax
 let hi = 0.9*vmax

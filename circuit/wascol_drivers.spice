@@ -42,7 +42,7 @@ xamp_rst amp_rst amp_rst_b amp_rst_t amp_rst_c vref vdd vss wascol_driver
 
 * S&H: nfets and the pfet dummies on the true phase, lvt pfets on the complement
 xsample sample sample_b sample_t sample_c vref vdd vss wascol_driver
-+ w_n=1.0 l_n=0.5 w_p=2.4 l_p=0.5 sn=16 sp=16 tn=21 cp=6
++ w_n=1.0 l_n=0.5 w_p=2.4 l_p=0.5 sn=16 sp=16 tn=21 cn=4.7 cp=6
 
 * row select: sel_t holds hi, sel_c drives the three select devices and the clamp
 xsel sel sel_b sel_t sel_c vref vdd vss wascol_driver

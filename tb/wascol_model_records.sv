@@ -20,7 +20,8 @@ module wascol_model_records #(
   logic [7:0] tint = 8'd7;
   logic [6:0] rows = 7'd12;
 
-  logic       amp_rst, sample, valid, sel, rst, rst_release;
+  logic       amp_rst, sample, valid, sel, rst, rst_release, comp;
+  logic       amp_rst_b, sample_b, sel_b, rst_b, comp_b;
   logic [2:0] vref_step;
   logic [6:0] row, rst_row;
 
