@@ -63,8 +63,8 @@ def source_of(bench):
     if "deck" in bench:
         with open(os.path.join(ROOT, bench["deck"])) as handle:
             deck = handle.read()
-        if "testmode.inc" in deck:
-            with open(os.path.join(ROOT, "bench", "testmode.inc")) as handle:
+        for included in re.findall(r"^\.include\s+(\w+\.inc)\s*$", deck, re.M):
+            with open(os.path.join(ROOT, "bench", included)) as handle:
                 deck += handle.read()
         return "extracted core" if re.search(r"wascol_(column|core)\b", deck) else "schematic"
     return {"model": "model, extracted core", "logic": "Icarus", "flow": "routed netlist"}.get(

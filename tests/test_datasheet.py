@@ -75,3 +75,11 @@ def test_log_figure_missing_or_garbled_fails(tmp_path, text):
         datasheet.log_figure(run, "model", "tt", "err_mv", "command.log")
     with pytest.raises(OSError):
         datasheet.log_figure(run, "model", "ss_hot", "err_mv", "command.log")
+
+
+def test_source_follows_the_deck_and_its_includes():
+    assert datasheet.source_of({"name": "settle_full", "deck": "bench/settle_full.sp"}) == "extracted core"
+    assert datasheet.source_of({"name": "testmode", "deck": "bench/testmode.sp"}) == "extracted core"
+    assert datasheet.source_of({"name": "drivers_edges", "deck": "bench/drivers_edges.sp"}) == "schematic"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of(None)
