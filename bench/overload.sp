@@ -53,7 +53,8 @@ cload out 0 5p
 save v(out) v(rst) v(xcol.det) v(xcol.xpix.pix)
 tran 0.5n 5.5u 0 2n
 
-* rows 1 and 4, read at clock 19 and with det at the pixel reset's release
+* rows 1 and 4, read at clock 19, with det at the pixel reset's release and
+* pix 5 ns before the select
 let t_read_reference = 0.5u + 1u + 975n
 let t_read_overload = 0.5u + 4u + 975n
 let failed = 0
@@ -74,11 +75,15 @@ let vout_overload = -1
 let det_reference = -1
 let det_overload = -1
 let det_overload_low = -1
+let pix_reference = -1
+let pix_overload = -1
 meas tran vout_reference find v(out) at=t_read_reference
 meas tran vout_overload find v(out) at=t_read_overload
 meas tran det_reference find v(xcol.det) at=t_det_reference
 meas tran det_overload find v(xcol.det) at=t_det_overload
 meas tran det_overload_low min v(xcol.det) from=3.0u to=4.1u
+meas tran pix_reference find v(xcol.xpix.pix) at=1.745u
+meas tran pix_overload find v(xcol.xpix.pix) at=4.745u
 if vout_reference < 0
   let failed = 1
 end
@@ -91,12 +96,19 @@ end
 if det_overload < 0
   let failed = 1
 end
+if pix_reference < 0
+  let failed = 1
+end
+if pix_overload < 0
+  let failed = 1
+end
 
 if failed > 0
   echo "overload: a measure failed"
   quit 1
 end
 let recovery = 1e3*abs(vout_overload - vout_reference)
+let pix_memory = 1e6*abs(pix_overload - pix_reference)
 let vout_reference_mv = 1e3*vout_reference
 let vout_overload_mv = 1e3*vout_overload
 echo "vout_reference_mv = $&vout_reference_mv"
@@ -104,6 +116,7 @@ echo "vout_overload_mv = $&vout_overload_mv"
 echo "det_start_reference_v = $&det_reference"
 echo "det_start_overload_v = $&det_overload"
 echo "det_overload_low_v = $&det_overload_low"
+echo "pix_memory_uv = $&pix_memory"
 echo "recovery_mv = $&recovery"
 .endc
 .end

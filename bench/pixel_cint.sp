@@ -6,9 +6,10 @@ vvr vr 0 {vr} ac 1
 vvref vref 0 {vref}
 vvdi vdi 0 {vdi}
 vrstb rst_b 0 0
+vsel sel 0 0
 vselb sel_b 0 {vdd}
 vbus bus 0 {vref}
-xpix bus rst_b 0 sel_b vr vref vdi vtest det vdd 0 wascol_pixel
+xpix bus rst_b sel sel_b vr vref vdi vtest det vdd 0 wascol_pixel
 
 * test current bias: a replica of Mtest fed 20 nA
 itest_ref 0 vtest 20n
@@ -44,11 +45,16 @@ op
 let pix_leak_pa = -i(vvr)*1e12
 echo "pix_leak_pa = $&pix_leak_pa"
 
-* test current with pix held at vr
+* Test current through the closed select with the reset open. In reset, det
+* is held at vr and the test device runs at another drain voltage.
+let supply = v(vdd)
 alter vvr dc = 1.5
 alter itest_ref dc = 20n
+alter vrstb dc = $&supply
+alter vsel dc = $&supply
+alter vselb dc = 0
 op
-let itest_na = -i(vvr)*1e9
+let itest_na = -i(vbus)*1e9
 let vtest_v = v(vtest)
 let det_v = v(det)
 echo "itest_na = $&itest_na"
