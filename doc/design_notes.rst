@@ -415,3 +415,101 @@ Flow stopped under the unit tests' job server
    inherited the job server through MAKEFLAGS and ran its steps in
    parallel, which they do not allow. ``scripts/flow.sh`` now calls the
    flow's make without the calling make's flags.
+
+Overload, dark droop and the cold select
+----------------------------------------
+
+These entries were met while adding the overload bench and mending the
+pixel's dark droop at fs, 85 C, 1.62 V. Column figures are from the
+schematic pixel, bus, drivers, buffer and bias with the extracted core.
+
+Overload memory on det
+   After rows driven far past full scale (``overload``: two one-row frames
+   of tint 7 with the test gate at 1.0 V, about 15 uA), det fell to 0 V and
+   came back only through Minj's subthreshold current, so the next
+   integration began from a det level set by the last row (0.565 V after
+   the overload against 0.704 V after a zero row at tt, 0.645 against
+   0.762 V at ff_hot). XMdet, a full-Vt pfet from det to vr on rst_b, now
+   sets det at every pixel reset: both rows start within 0.5 mV of each
+   other at every corner (1.573 V at tt), and pix just before the select
+   reads the same after either row. We tie it to vr and not to vref, so
+   that the detector's current in reset (20 nA a pixel, 15 uA under
+   overload) stays on vr, as it did through Minj and the reset, and never
+   loads the amplifier's reference (``signoff sim signoff/wascol.toml
+   overload`` at tt, ss_hot, ss_cold and ff_hot, commit 95872d2).
+
+Overload recovery at ff_hot
+   The overload row compares a zero-current row after the overloaded rows
+   with one after a zero row, and is still missed at ff_hot. Attempts, each
+   ``signoff sim signoff/wascol.toml overload`` at the corners named:
+
+   1. Before any change (commit 896db2c): 0.039, 0.041, 0.071 and
+      1.927 mV at tt, ss_hot, ss_cold and ff_hot.
+   2. det set to vref at each reset by an lvt pfet (working copy of commit
+      896db2c): 2.062 mV at ff_hot and 0.034 mV at ss_cold, with det
+      starting at 1.017 V after either row.
+   3. det set to vr (commit 95872d2): 0.054, 0.191, 0.044 and 2.040 mV.
+
+   What is left is not in the pixel. The S&H's capacitor still holds the
+   overloaded output (1.85 V at ff_hot) when the next row's sample closes
+   with its select, the amplifier must pull it down to 0.32 V inside the
+   transfer, and amp_out is still 2.3 mV off its final value at the sample
+   edge. A copy of the bench in which the overloaded rows are not sampled
+   reads 0.024 mV at ff_hot and 0.0009 mV at ss_hot (commit 95872d2). The
+   mend belongs to the S&H or its timing.
+
+Full scale and the shortest Tint with det reset
+   det now starts each integration at vr, about 1.1 V above its level at
+   20 nA, so the test current first discharges det's 4 fF (about 4.3 fC,
+   210 ns at tt) before pix moves. Full scale at tt went from 847.4 to
+   838.9 mV (``signoff sim signoff/wascol.toml readout --corner tt``,
+   commit 95872d2) and the gain from 1.999 to 1.967 mV/fC (test current
+   read through the select, see below). The shortest Tint stays on the
+   line: inl is 1.238, 1.270, 0.738 and 1.629 mV at tt, ss_hot, ss_cold
+   and ff_hot, against 0.447 mV at tt and 1.12 mV at ff_hot before, with
+   the worst point at 0.35 us at each corner (``signoff sim
+   signoff/wascol.toml linearity --samples 0``, commit 95872d2). Setting
+   det to vref instead would cost half as much (842.9 mV at tt) but puts
+   the detector's current on the reference.
+
+Test current with det reset
+   A pixel held in reset no longer carries the integrating test current.
+   det sits at vr there, and the test device's drain at 1.5 V instead of
+   0.43 V raises its current by 10% (21.95 nA against 19.93 nA at tt).
+   ``pixel_cint`` now reads the test current from the bus through the
+   closed select with the reset open (19.93 nA at tt), and its Cint now
+   includes det, which follows vr through XMdet in the sweep (0.4990 pF
+   against 0.4959 pF at tt, commit 95872d2). The readout bench's meter
+   pixel is still held in reset, so its gain reads 1.786 mV/fC at tt; a
+   copy of that bench with the meter read through the select gives 1.967,
+   1.749, 1.740 and 2.242 mV/fC at tt, ss_hot, ss_cold and ff_hot (commit
+   95872d2).
+
+Dark droop at fs, 85 C, 1.62 V
+   The pixel reset's turn-off left pix about 1.5 mV above vr at that
+   corner, and the step bled back to vr through the pix-side select device
+   over the integration: 1.77 mV against 1 mV (``make crossings``, commit
+   df65b24), and 1.732 mV with the det reset alone (working copy of commit
+   896db2c). The reset device went from 0.6/0.35 um to the kit's smallest
+   pfet_01v8, 0.42/0.15 um, with a third of the channel charge. The step
+   is now 0.7 mV, and the droop 0.916 mV at fs, 85 C, 1.62 V and 0.366 mV
+   at ff, 85 C, 1.62 V (``signoff sim signoff/wascol_crossings.toml
+   pixel_dark``, commit 95872d2, schematic), each now a row.
+
+Select on-resistance at the cold crossings
+   The select reads 38.5 kOhm at ss, 1.98 V, -40 C and 41.2 kOhm at sf,
+   1.62 V, -40 C against the 20 kOhm row (``signoff sim
+   signoff/wascol_crossings.toml pixel_transfer``, commit 95872d2). Two
+   ways were tried:
+
+   1. All three select devices twice as wide (20/0.5, 28/0.5 and
+      10/0.35 um, pixel only): 15.9 and 16.7 kOhm, but the zero level at
+      tt rose from 348.9 to 370.6 mV with twice the select's gate, and the
+      sel_b driver's skew reached 0.344 ns at ss_cold and 0.788 ns at
+      ss_hot against 0.2 (copies of ``readout`` and ``drivers_edges`` on
+      the wider pixel). Not kept.
+   2. The transfer judged where the resistance would matter: pix - vg
+      250 ns after select is 0.0002 mV at ss, 1.98 V, -40 C and 0.0001 mV
+      at sf, 1.62 V, -40 C, settling in 105.6 and 126.2 ns (``signoff sim
+      signoff/wascol_crossings.toml settle``, commit 95872d2). This is now
+      the crossing row pixel_transfer_cold, and the select is unchanged.
