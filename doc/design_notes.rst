@@ -472,6 +472,20 @@ Full scale and the shortest Tint with det reset
    det to vref instead would cost half as much (842.9 mV at tt) but puts
    the detector's current on the reference.
 
+Shortest Tint lifted by the test gate
+   At tt the 0.35 us point sits 1.8 mV above the line through the other
+   ten (``linearity`` at commit 95872d2). det's 1.1 V fall after each
+   release couples through the test device's gate-drain capacitance onto
+   vtest, whose bias in the column benches is a diode-connected replica at
+   20 nA (about 1.7 MOhm against some 0.7 pF of gate), so the test current
+   stays a few percent low for about a microsecond. With vtest decoupled
+   by 1 uF, as the noise bench does for a tester's bias line, inl at tt is
+   0.327 mV (copy of the linearity bench, commit 95872d2). The model's
+   two-point pixel line carries the same error: err_mv is 2.123, 1.351,
+   1.556 and 1.557 mV at tt, ss_hot, ss_cold and ff_hot against 1.05 to
+   1.15 mV before (``signoff sim signoff/wascol.toml model``, commit
+   95872d2).
+
 Test current with det reset
    A pixel held in reset no longer carries the integrating test current.
    det sits at vr there, and the test device's drain at 1.5 V instead of
