@@ -60,13 +60,11 @@ xbias_hold bias_ota buffer_bias vdd 0 wascol_bias
 xbias_load bias_ota bias_ota 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 cload_buffer buffer_out 0 5p
 
-* test current: a selected pixel out of reset, its bus held at 1.2 V
-* The replica's own noise would reach the test gate, so vtest is decoupled as a
-* tester's bias line would be. Its corner is far below 10 Hz.
+* test current: a selected pixel out of reset, its bus held at 1.2 V, its gate
+* on the decoupled replica line, whose corner is far below 10 Hz
 vbus_test bus_drive 0 1.2
 vsense bus_drive bus_test 0
 xpixel_test bus_test vdd high low vr vref vdi vtest_bias det_test vdd 0 wascol_pixel
-cvtest vtest_bias 0 1u
 hsense itest_density 0 vsense 1
 
 .control

@@ -26,19 +26,19 @@ vrows rows_code 0 12
 xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
 
-* The test current is read from the Vr supply of a second pixel, same devices
-* and same vdi and vtest, held in reset beside the column. The column's own Vr
-* also carries the leakage of the bus's 127 unselected pixels.
-xpix_meter bus_meter 0 0 vdd vr_meter vref vdi vtest det_meter vdd 0 wascol_pixel
+* The test current is read from the bus of a second pixel, same devices and
+* same vdi and vtest, selected beside the column with its bus held at vref. A
+* pixel in reset no longer carries it, because det is then set to vr.
+xpix_meter bus_meter vdd vdd 0 vr_meter vref vdi vtest det_meter vdd 0 wascol_pixel
 vvr_meter vr_meter 0 {vr}
 vbus_meter bus_meter 0 {vref}
 
 .control
-save v(out) v(sel) v(rst) v(vr) v(vdd) i(vvr_meter) i(vsupply) v(xcol.xpix.pix)
+save v(out) v(sel) v(rst) v(vr) v(vdd) i(vbus_meter) i(vsupply) v(xcol.xpix.pix)
 tran 1n 27.7u 0 10n
 
 * test current, in idle before the first row
-meas tran imeter avg i(vvr_meter) from=1.0u to=1.4u
+meas tran imeter avg i(vbus_meter) from=1.0u to=1.4u
 let itest = -imeter
 
 * row 0 of frame 0 (full scale) and of frame 1 (zero current)
