@@ -49,11 +49,11 @@ let before_release = release1 - 2n
 meas tran pix_first find v(xcol.xpix.pix) at=before_release
 meas tran vr_first find v(vr) at=before_release
 
-* clock 19 of the row and clock 3 of the next, both in the valid window
+* clock 19 of the row and clock 1 of the next, both in the valid window
 let t_full = sel_fall1 + 375n
-let t_full_late = sel_fall1 + 575n
+let t_full_late = sel_fall1 + 475n
 let t_zero = sel_fall2 + 375n
-let t_zero_late = sel_fall2 + 575n
+let t_zero_late = sel_fall2 + 475n
 meas tran vzero find v(out) at=t_zero
 meas tran vzero_late find v(out) at=t_zero_late
 meas tran vfull find v(out) at=t_full

@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 // Real-number model of the wascol column, from the pixel to the buffered output.
 //
-// The pixel integrates its current on Cint from Vr once rst falls. When sample
-// rises (with sel in a normal row, with the Vref step in the test mode) the
-// charge amplifier heads for the charge-conservation level V0 as
-// V0 + (Vstart - V0) exp(-t/tau), and the held output is that value at the
-// falling edge of sample. A selected row also brings a fixed charge Qsel (the
+// The pixel integrates its current on Cint from Vr once rst falls. When the
+// amplifier reset opens, and again at sel in a normal row or at the Vref step
+// in the test mode, the charge amplifier heads for the charge-conservation level
+// V0 as V0 + (Vstart - V0) exp(-t/tau), and the held output is that value at
+// the falling edge of sample. A selected row also brings a fixed charge Qsel (the
 // select's channel charge, read as a row's charge at Vr = Vref), which leaves
 // the amplifier's reset level alone. Charge on the bus capacitance Cx
 // enters only through a change of Vref since the amplifier reset, which is the
@@ -82,15 +82,18 @@ module wascol_model #(
     end
   end
 
-  // Transfer from the sample edge, which the select edge joins in a normal row
-  always @(posedge sample) begin
+  // A new approach from the present output at each event that moves V0
+  function automatic void restart();
     t_start = now();
     v_start = amp_out;
-  end
+  endfunction
+
+  always @(negedge amp_rst or posedge sel) restart();
+  always @(vref) if (!amp_rst) restart();
 
   // Amplifier output, updated each nanosecond while it moves
   always #1 begin
-    if (!amp_rst && sample)
+    if (!amp_rst)
       amp_out = amplifier_level(now());
   end
 

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // Row sequencer of the wascol column: normal readout and the Cbus/Ca test mode.
 //
-// Each row takes a 20-clock slot: amplifier reset in clocks 0 to 3, select and
-// sample from clock 5, sample edge at clock 11, select off at 12 and the row's
-// pixel reset from 13. A release pointer runs exactly tint clocks ahead of the
+// Each row takes a 20-clock slot: amplifier reset in clocks 0 to 3, sample from
+// clock 2, select from clock 5, sample edge at clock 11, select off at 12 and
+// the row's pixel reset from 13. The sample closes inside the amplifier reset so
+// that the reset takes up whatever the hold capacitor kept from the last row. A release pointer runs exactly tint clocks ahead of the
 // read pointer and frees each row's reset as it passes clock 11 of that row, so
 // every read row has integrated for exactly tint clocks. In test mode no row is
 // selected and five slots ask the bench for the five Vref steps in turn. Each
@@ -135,9 +136,9 @@ module wascol_seq (
       end
 
       TAIL: begin
-        // Hold the last sample valid up to clock 4, then stop.
+        // Hold the last sample valid up to clock 2, then stop.
         pos_next = pos + 5'd1;
-        if (pos == 5'd3) begin
+        if (pos == 5'd1) begin
           state_next     = IDLE;
           read_done_next = 1'b0;
         end
@@ -199,7 +200,7 @@ module wascol_seq (
     reading_next     = (state_next == RUN);
     releasing_next   = (state_next == PREAMBLE || state_next == RUN) && !test_next;
     amp_rst_next     = !reading_next || (pos_next < 5'd4);
-    sample_next      = reading_next && (pos_next >= 5'd5) && (pos_next <= 5'd10);
+    sample_next      = reading_next && (pos_next >= 5'd2) && (pos_next <= 5'd10);
     sel_next         = reading_next && !test_next && (read_row_next == 7'd0) &&
                        (pos_next >= 5'd5) && (pos_next <= 5'd11);
     // The select-charge compensation device is off while any row is selected,
@@ -210,9 +211,9 @@ module wascol_seq (
     rst_row_next     = releasing_next ? release_row_next : 7'd0;
     rst_release_next = releasing_next && (release_pos_next == 5'(SAMPLE_EDGE));
     vref_step_next   = (reading_next && test_next && pos_next >= 5'd5) ? point_next : 3'd0;
-    // Out is valid on the held sample from clock 15 to clock 4 of the next slot.
+    // Out is valid on the held sample from clock 15 to clock 2 of the next slot.
     valid_next       = (reading_next && pos_next >= 5'd15) ||
-                       ((reading_next || state_next == TAIL) && read_done_next && pos_next < 5'd4);
+                       ((reading_next || state_next == TAIL) && read_done_next && pos_next < 5'd2);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
