@@ -30,11 +30,19 @@ echo "gm_id = $&gm_id"
 echo "cin_ff = $&cin_ff"
 echo "itotal_ua = $&itotal_ua"
 
-* incremental gain at four output levels
+* incremental gain at six output levels
 alter vset dc = 0.18
 ac lin 1 0.1 0.1
 let dcgain_018_db = vdb(out)
 echo "dcgain_018_db = $&dcgain_018_db"
+alter vset dc = 0.2
+ac lin 1 0.1 0.1
+let dcgain_02_db = vdb(out)
+echo "dcgain_02_db = $&dcgain_02_db"
+alter vset dc = 0.25
+ac lin 1 0.1 0.1
+let dcgain_025_db = vdb(out)
+echo "dcgain_025_db = $&dcgain_025_db"
 alter vset dc = 0.3
 ac lin 1 0.1 0.1
 let dcgain_03_db = vdb(out)

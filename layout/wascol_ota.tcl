@@ -15,10 +15,13 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Device placement and geometry
 
-proc place {name model w l nf x y top bottom} {
+# Devices placed with metal 0 keep their strips in local interconnect, and
+# each tap on them gets its own contact.
+proc place {name model w l nf x y top bottom {metal 1}} {
     global dev
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc $top botc $bottom
+    set vias [expr {$metal ? 100 : 0}]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc $top botc $bottom viasrc $vias viadrn $vias
     if {[string match nfet* $model]} {
         set inset 0.0
         set low [expr {$bottom ? 0.44 : 0.13}]
@@ -30,7 +33,7 @@ proc place {name model w l nf x y top bottom} {
         set pad 0.32
         set half [expr {$l / 2.0 - 0.02}]
     }
-    set dev($name) [dict create x $x l $l nf $nf inset $inset half $half \
+    set dev($name) [dict create x $x l $l nf $nf inset $inset half $half metal $metal \
         bot [expr {$y + $low}] top [expr {$y + $low + $w}] pad $pad \
         width [expr {$nf * ($l + 0.29) + 0.29 + 2 * $inset}]]
 }
@@ -92,6 +95,10 @@ proc wire {name nets map} {
     foreach net $nets {
         if {[dict exists $map $net]} {
             tap $net [strip $name $i] [dict get $map $net]
+            set y [dict get $map $net]
+            if {![geo $name metal] && $y > [geo $name bot] && $y < [geo $name top]} {
+                mcon [strip $name $i] $y
+            }
         }
         incr i
     }
@@ -147,7 +154,7 @@ set pfet pfet_01v8_lvt
 # model's current depends strongly on it. The fold, mirror and out nodes are
 # joined by straight strips and short tracks, bias nets use the left channel.
 
-set edge 63.8
+set edge 74.6
 set left 5.0
 set ptop 40.4
 set railtop [expr {$ptop + 1.9}]
@@ -158,21 +165,24 @@ foreach net {vss vdd vbp vcn vcas} {
     set line($net) [expr {0.9 + $k * $pitch}]
     incr k
 }
-set line(vcp) 63.0
+set line(vcp) [expr {$edge - 0.5}]
 
 # XMP1/XMP2: one row of 5 um fingers, gate bar on top, drains down to the fold tracks
 set fold1y [expr {$ptop - 4.2}]
 set fold2y [expr {$ptop - 6.5}]
-place tops $pfet 5 2 20 $left [expr {$ptop - 5 - 0.31}] 1 0
+place tops $pfet 5 2 20 $left [expr {$ptop - 5 - 0.31}] 1 0 0
 set topnets {}
 foreach d {fold1 fold2 fold2 fold1 fold2 fold1 fold1 fold2 fold2 fold1} {
     lappend topnets vdd $d
 }
 lappend topnets vdd
 wire tops $topnets [list fold1 $fold1y fold2 $fold2y]
+set low [expr {[geo tops bot] + 0.25}]
 for {set i 1} {$i < 20} {incr i 2} {
-    if {[lindex $topnets $i] eq "fold2"} {
-        stripto tops $i [expr {$fold2y - 0.22}]
+    if {[lindex $topnets $i] eq "fold2" || $i == 19} {
+        set x [strip tops $i]
+        vstrip $x [expr {min($fold2y - 0.22, [geo tops bot])}] [expr {$i == 19 ? $fold1y : $low + 0.2}]
+        mcon $x $low
     }
 }
 
@@ -180,6 +190,7 @@ for {set i 1} {$i < 20} {incr i 2} {
 for {set i 0} {$i <= 20} {incr i 2} {
     set x [strip tops $i]
     via $x [expr {$ptop - 0.5}]
+    mcon $x [expr {$ptop - 0.5}]
     rect m2 [expr {$x - 0.2}] [expr {$ptop - 0.5}] [expr {$x + 0.2}] $raily
     via $x $raily
 }
@@ -188,9 +199,9 @@ bar [expr {$left - 0.8}] [expr {[finger tops 19] + 0.98}] $y
 tap vbp [expr {$left - 0.5}] $y
 
 # Cascodes XMP3/XMP4, XMPC and XMPA at the right end of the row
-place xmp3 $pfet 14 0.7 1 52.5 [expr {$ptop - 14 - 0.31}] 1 0
-place xmp4 $pfet 14 0.7 1 54.7 [expr {$ptop - 14 - 0.31}] 1 0
-place xmpc $pfet 14 0.7 1 57.4 [expr {$ptop - 14 - 0.31}] 1 0
+place xmp3 $pfet 14 0.35 1 52.5 [expr {$ptop - 14 - 0.31}] 1 0
+place xmp4 $pfet 14 0.35 1 54.7 [expr {$ptop - 14 - 0.31}] 1 0
+place xmpc $pfet 14 0.35 1 57.4 [expr {$ptop - 14 - 0.31}] 1 0
 tap fold1 [strip xmp3 0] $fold1y
 tap fold2 [strip xmp4 1] $fold2y
 stripto xmpc 1 [padtop xmpc]
@@ -209,7 +220,7 @@ tap vcpa [strip xmpa 0] [expr {$ptop - 0.5}]
 
 # Bias sources XMPB/XMPN/XMPS below the left end of the row, in the same well
 set biastop [expr {$ptop - 8.0}]
-place biasp $pfet 5 2 6 $left [expr {$biastop - 5 - 0.31}] 1 0
+place biasp $pfet 5 1.72 6 $left [expr {$biastop - 5 - 0.31}] 1 0
 set biaspnets {vdd vbp vdd vcn vdd vcas vdd}
 wire biasp $biaspnets [list vdd [expr {$biastop - 4.4}] vcn [expr {$biastop - 2.9}] vcas [expr {$biastop - 1.4}]]
 stripto biasp 1 [padtop biasp]
@@ -219,19 +230,23 @@ tap vbp [expr {$left - 0.5}] $y
 
 # N band under the row: cascodes XM1C/XM2C with drains up to the fold tracks
 set ntop [expr {$ptop - 7.4}]
-place casc1 $nfet 12 0.3 2 [expr {[strip tops 19] - 0.735}] [expr {$ntop - 12 - 0.44}] 0 1
-place casc2 $nfet 12 0.3 2 [expr {[strip tops 17] - 0.735}] [expr {$ntop - 12 - 0.44}] 0 1
+place casc1 $nfet 3 0.3 2 [expr {[strip tops 19] - 0.735}] [expr {$ntop - 3 - 0.44}] 0 1
+place casc2 $nfet 3 0.3 2 [expr {[strip tops 17] - 0.735}] [expr {$ntop - 3 - 0.44}] 0 1
 set drain1x 39.8
 set drain2x 40.4
-wire casc1 {drain1 fold1 drain1} [list drain1 [expr {$ntop - 3.0}]]
-wire casc2 {drain2 fold2 drain2} [list drain2 [expr {$ntop - 5.0}]]
-hit drain1 [expr {$ntop - 3.0}] $drain1x
-hit drain2 [expr {$ntop - 5.0}] $drain2x
+wire casc1 {drain1 fold1 drain1} [list drain1 [expr {$ntop - 1.0}]]
+wire casc2 {drain2 fold2 drain2} [list drain2 [expr {$ntop - 2.0}]]
+hit drain1 [expr {$ntop - 1.0}] $drain1x
+hit drain2 [expr {$ntop - 2.0}] $drain2x
 stripto casc1 1 [geo tops bot]
 stripto casc2 1 [geo tops bot]
-set vcasy [padbottom casc1]
-bar [expr {[finger casc2 0] - 0.145}] [expr {[finger casc1 1] + 0.145}] $vcasy
-tap vcas [expr {([right casc2] + [geo casc1 x]) / 2.0}] $vcasy
+# the vcas track stays under the bias sources' tracks
+set vcasy [expr {$ntop - 6.275}]
+set y [padbottom casc1]
+bar [expr {[finger casc2 0] - 0.145}] [expr {[finger casc1 1] + 0.145}] $y
+set x [expr {([right casc2] + [geo casc1 x]) / 2.0}]
+line $x [expr {$vcasy - 0.22}] $y
+tap vcas $x $vcasy
 
 # Diode stack, XMNC and XMNB
 set vcny 15.225
@@ -260,10 +275,10 @@ tap vcn $fx $vcny
 
 # Mirror XMN5/XMN6 and cascodes XMN3/XMN4, each drain straight under its pfet
 set mtop [expr {$ptop - 14.9}]
-place sinks $nfet 10 0.5 2 50.41 [expr {$mtop - 10 - 0.13}] 1 0
+place sinks $nfet 7 0.35 2 50.41 [expr {$mtop - 7 - 0.13}] 1 0
 place xmn3 $nfet 10 0.5 1 [expr {[strip xmp3 1] - 0.935}] [expr {$mtop - 10 - 0.44}] 0 1
 place xmn4 $nfet 10 0.5 1 [expr {[strip xmp4 0] - 0.145}] [expr {$mtop - 10 - 0.44}] 0 1
-set map {sink1 17.0 sink2 18.0}
+set map {sink1 20.0 sink2 21.0}
 wire sinks {sink1 vss sink2} $map
 wire xmn3 {sink1 mirror} $map
 wire xmn4 {out sink2} $map
@@ -275,9 +290,11 @@ tap vcn [expr {[right xmn4] + 0.4}] $vcny
 set outy 16.3
 tap out [strip xmn4 0] $outy
 
-# Input pair: ABBA BAAB units of two fingers, dummies at both ends
-set pairtop 12.4
+# Input pair: ABBA BAAB BAAB ABBA units of two fingers, dummies at both ends
+set pairw 6.5
+set pairl 0.15
 set pairbottom 4.9
+set pairtop [expr {$pairbottom + $pairw}]
 set inpy [expr {$pairtop + 0.385}]
 set inny [expr {$inpy + 0.6}]
 set inpby [expr {$pairbottom - 0.385}]
@@ -285,19 +302,21 @@ set innby [expr {$inpby - 0.6}]
 set inpx 41.0
 set count 0
 set x 41.5
-foreach unit {D A B B A B A A B D} {
+foreach unit {D A B B A B A A B B A A B A B B A D} {
     set name pair[incr count]
     if {$unit eq "D"} {
-        place $name $nfet 7.5 0.2 1 $x [expr {$pairbottom - 0.44}] 1 1
+        place $name $nfet $pairw $pairl 1 $x [expr {$pairbottom - 0.44}] 1 1 0
         set fx [finger $name 0]
+        set dx [expr {[right $name] - $x}]
         rect m1 [expr {$fx - 0.145}] [expr {[padtop $name] - 0.115}] [expr {$fx + 0.145}] [expr {[padtop $name] + 0.24}]
-        rect m1 $x [expr {[padbottom $name] - 0.115}] [expr {$x + 0.78}] [expr {$pairbottom + 0.3}]
-        rect m1 [expr {$x + 0.24}] 3.0 [expr {$x + 0.54}] [padbottom $name]
-        mcon [expr {$x + 0.39}] 3.0
-        set x [expr {$x + 0.78 + 0.6}]
+        rect m1 $x [expr {[padbottom $name] - 0.115}] [expr {$x + $dx}] [expr {$pairbottom + 0.5}]
+        foreach i {0 1} {mcon [strip $name $i] [expr {$pairbottom + 0.3}]}
+        rect m1 [expr {$x + $dx / 2.0 - 0.15}] 3.0 [expr {$x + $dx / 2.0 + 0.15}] [padbottom $name]
+        mcon [expr {$x + $dx / 2.0}] 3.0
+        set x [expr {$x + $dx + 0.6}]
         continue
     }
-    place $name $nfet 7.5 0.2 2 $x [expr {$pairbottom - 0.44}] 1 1
+    place $name $nfet $pairw $pairl 2 $x [expr {$pairbottom - 0.44}] 1 1 0
     if {$unit eq "A"} {
         set gate inp
         set net drain1
@@ -316,7 +335,7 @@ foreach unit {D A B B A B A A B D} {
     set fx [finger $name 0]
     rect m1 [expr {$fx - 0.145}] [expr {$low - 0.22}] [expr {$fx + 0.145}] [expr {[padbottom $name] + 0.115}]
     tap $gate $fx $low
-    set x [expr {$x + 1.27 + 0.6}]
+    set x [expr {[right $name] + 0.6}]
 }
 set innx [expr {$x - 0.6 + 0.48}]
 hit drain1 7.9 $drain1x
@@ -328,16 +347,16 @@ foreach {gate x} [list inp $inpx inn $innx] {
     tap $gate $x $low
     line $x [expr {$low - 0.22}] [expr {$high + 0.22}]
 }
-foreach {net x top bottom} [list drain1 $drain1x [expr {$ntop - 3.0}] 7.9 drain2 $drain2x [expr {$ntop - 5.0}] 10.2] {
+foreach {net x top bottom} [list drain1 $drain1x [expr {$ntop - 1.0}] 7.9 drain2 $drain2x [expr {$ntop - 2.0}] 10.2] {
     via $x $top
     via $x $bottom
     line $x [expr {$bottom - 0.22}] [expr {$top + 0.22}]
 }
 
 # Tail and bias sinks: one device with ibias on the gate
-place bias $nfet 12.5 1 24 $left 1.27 1 0
+place bias $nfet 12.5 1 22 $left 1.27 1 0
 set biasnets {}
-foreach d {tail tail tail vbp tail tail ibias tail tail vcp tail tail} {
+foreach d {tail tail tail vbp tail ibias tail vcp tail tail tail} {
     lappend biasnets vss $d
 }
 lappend biasnets vss
@@ -345,7 +364,7 @@ wire bias $biasnets {vcp 2.0 tail 5.6 vbp 9.0}
 extend bias $biasnets vss 0.8
 extend bias $biasnets ibias [padtop bias]
 set y [padtop bias]
-bar [expr {$left - 0.8}] [expr {[finger bias 23] + 0.48}] $y
+bar [expr {$left - 0.8}] [expr {[finger bias 21] + 0.48}] $y
 tap ibias [expr {$left - 0.5}] $y
 
 # Rails, taps and wells
@@ -363,10 +382,11 @@ for {set x 1.2} {$x < $edge - 0.5} {set x [expr {$x + 2.5}]} {
 ptap [expr {$line(vss) - 0.3}] 37.0 16.0
 mcon $line(vss) 16.0
 hit vss 16.0 $line(vss)
-ptap 39.5 61.0 14.2
-ptap 40.5 61.0 3.0
-foreach y {3.0 14.2} {mcon 60.5 $y}
-line 60.5 0.4 14.35
+set tapx [expr {$edge - 1.1}]
+ptap 39.5 [expr {$tapx + 0.5}] 14.2
+ptap 40.5 [expr {$tapx + 0.5}] 3.0
+foreach y {3.0 14.2} {mcon $tapx $y}
+line $tapx 0.4 14.35
 stripto sinks 1 14.2
 mcon [strip sinks 1] 14.2
 
