@@ -94,12 +94,18 @@ iinjb 0 outb dc 0 ac 1
 save v(outa) v(inna) i(vinjb) v(r_vg) v(r_inn) v(t_vg) v(t_inn) v(q_vg) v(q_inn) v(u_vg) v(u_inn)
 let pm_worst = 180
 let ugf_worst = 0
+let missed = 0
 foreach ib 7u 14u 10u
   alter iba dc = $ib
   alter ibb dc = $ib
   foreach level 0.3 0.8
     alter vin dc = $level
     ac dec 40 1 1g
+
+    * A failed meas keeps the last value, so each one starts from a mark
+    let ugf = -1
+    let phase_ugf = 1
+    let gain_low = -1
 
     * Tv from the voltage run, Ti as the current into the driving side over
     * the current into the gate, combined as (Tv Ti - 1) / (Tv + Ti + 2)
@@ -111,6 +117,9 @@ foreach ib 7u 14u 10u
     meas ac ugf when gain=1 fall=1
     meas ac phase_ugf find phase at=ugf
     meas ac gain_low find gain at=10
+    if ugf < 0 | phase_ugf > 0 | gain_low < 0
+      let missed = missed + 1
+    end
     let pm = 180 + phase_ugf
     let ugf_mhz = ugf / 1e6
     let a0_db = 20 * log10(gain_low)
@@ -121,10 +130,14 @@ foreach ib 7u 14u 10u
     end
   end
 end
-echo "pm_buffer_deg = $&pm_worst"
-echo "ugf_buffer_mhz = $&ugf_worst"
-echo "pm_10u_deg = $&pm"
-echo "ugf_10u_mhz = $&ugf_mhz"
+if missed > 0
+  echo "loop: the buffer's crossing was not measured in $&missed runs"
+else
+  echo "pm_buffer_deg = $&pm_worst"
+  echo "ugf_buffer_mhz = $&ugf_worst"
+  echo "pm_10u_deg = $&pm"
+  echo "ugf_10u_mhz = $&ugf_mhz"
+end
 
 * charge amplifier
 ac dec 100 1k 2G
@@ -134,6 +147,10 @@ let reset_db = db(reset_gain)
 let transfer_db = db(transfer_gain)
 let reset_ph = 180/pi*cph(reset_gain)
 let transfer_ph = 180/pi*cph(transfer_gain)
+let ugf_reset = -1
+let ugf_transfer = -1
+let ph_reset = 1
+let ph_transfer = 1
 meas ac ugf_reset when reset_db=0
 meas ac ugf_transfer when transfer_db=0
 meas ac ph_reset find reset_ph when reset_db=0
@@ -144,10 +161,18 @@ let pm_reset_deg = 180 + ph_reset
 let pm_transfer_deg = 180 + ph_transfer
 let ugf_reset_mhz = ugf_reset/1e6
 let ugf_transfer_mhz = ugf_transfer/1e6
-echo "pm_reset_deg = $&pm_reset_deg"
-echo "pm_transfer_deg = $&pm_transfer_deg"
-echo "ugf_reset_mhz = $&ugf_reset_mhz"
-echo "ugf_transfer_mhz = $&ugf_transfer_mhz"
+if ugf_reset < 0 | ph_reset > 0
+  echo "loop: the reset loop's crossing was not measured"
+else
+  echo "pm_reset_deg = $&pm_reset_deg"
+  echo "ugf_reset_mhz = $&ugf_reset_mhz"
+end
+if ugf_transfer < 0 | ph_transfer > 0
+  echo "loop: the transfer loop's crossing was not measured"
+else
+  echo "pm_transfer_deg = $&pm_transfer_deg"
+  echo "ugf_transfer_mhz = $&ugf_transfer_mhz"
+end
 
 * the same loops with the bias cell, bus and pixel
 let reset_real = -v(q_vg)/v(q_inn)
