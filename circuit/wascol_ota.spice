@@ -5,9 +5,9 @@
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ weak-inversion unit, so the tail stays saturated near 80 mV
 XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 10 uA into the top-source diode
 XMB2 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 10 uA into the pfet cascode bias
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.86 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ shorter than the top sources, so they carry 47 uA and the folded branches about 9
-XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.86 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA into the nfet cascode bias
-XMPS vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.86 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA into the input cascode bias
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.72 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ shorter than the top sources, so they carry 47 uA and the folded branches about 9
+XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.72 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA into the nfet cascode bias
+XMPS vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.72 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA into the input cascode bias
 
 * cascode bias replicas
 XMPA vcpa vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, leaves about 0.55 V across the top sources
@@ -27,8 +27,8 @@ XM1C fold1 vcas drain1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.7
 XM2C fold2 vcas drain2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * folded branches, about 9 uA each
-XMP1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 47 uA, large area against lvt mismatch
-XMP2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMP1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 47 uA, large area against lvt mismatch
+XMP2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XMP3 mirror vcp fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ shortest lvt, the fold pole sets the reset phase margin
 XMP4 out vcp fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMN3 mirror vcn sink1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

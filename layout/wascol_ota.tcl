@@ -170,7 +170,7 @@ set line(vcp) [expr {$edge - 0.5}]
 # XMP1/XMP2: one row of 5 um fingers, gate bar on top, drains down to the fold tracks
 set fold1y [expr {$ptop - 4.2}]
 set fold2y [expr {$ptop - 6.5}]
-place tops $pfet 5 2.15 20 $left [expr {$ptop - 5 - 0.31}] 1 0 0
+place tops $pfet 5 2 20 $left [expr {$ptop - 5 - 0.31}] 1 0 0
 set topnets {}
 foreach d {fold1 fold2 fold2 fold1 fold2 fold1 fold1 fold2 fold2 fold1} {
     lappend topnets vdd $d
@@ -199,10 +199,9 @@ bar [expr {$left - 0.8}] [expr {[finger tops 19] + 0.98}] $y
 tap vbp [expr {$left - 0.5}] $y
 
 # Cascodes XMP3/XMP4, XMPC and XMPA at the right end of the row
-set column [expr {[right tops] + 1.05}]
-place xmp3 $pfet 14 0.35 1 $column [expr {$ptop - 14 - 0.31}] 1 0
-place xmp4 $pfet 14 0.35 1 [expr {$column + 2.2}] [expr {$ptop - 14 - 0.31}] 1 0
-place xmpc $pfet 14 0.35 1 [expr {$column + 4.9}] [expr {$ptop - 14 - 0.31}] 1 0
+place xmp3 $pfet 14 0.35 1 52.5 [expr {$ptop - 14 - 0.31}] 1 0
+place xmp4 $pfet 14 0.35 1 54.7 [expr {$ptop - 14 - 0.31}] 1 0
+place xmpc $pfet 14 0.35 1 57.4 [expr {$ptop - 14 - 0.31}] 1 0
 tap fold1 [strip xmp3 0] $fold1y
 tap fold2 [strip xmp4 1] $fold2y
 stripto xmpc 1 [padtop xmpc]
@@ -212,7 +211,7 @@ tap vcp [expr {([right xmp4] + [geo xmpc x]) / 2.0}] $y
 hit vcp $y $line(vcp)
 
 # XMPA sits under the rail with its gate pad tied to XMPC's drain
-place xmpa $pfet 1 1.5 1 [expr {$column + 7.1}] [expr {$ptop - 1 - 0.5}] 0 1
+place xmpa $pfet 1 1.5 1 59.6 [expr {$ptop - 1 - 0.5}] 0 1
 set y [padbottom xmpa]
 rect m1 [expr {[strip xmpc 1] - 0.115}] [expr {$y - 0.115}] [expr {[finger xmpa 0] + 0.73}] [expr {$y + 0.115}]
 stripto xmpa 1 [expr {$railtop - 1.0}]
@@ -221,7 +220,7 @@ tap vcpa [strip xmpa 0] [expr {$ptop - 0.5}]
 
 # Bias sources XMPB/XMPN/XMPS below the left end of the row, in the same well
 set biastop [expr {$ptop - 8.0}]
-place biasp $pfet 5 1.86 6 $left [expr {$biastop - 5 - 0.31}] 1 0
+place biasp $pfet 5 1.72 6 $left [expr {$biastop - 5 - 0.31}] 1 0
 set biaspnets {vdd vbp vdd vcn vdd vcas vdd}
 wire biasp $biaspnets [list vdd [expr {$biastop - 4.4}] vcn [expr {$biastop - 2.9}] vcas [expr {$biastop - 1.4}]]
 stripto biasp 1 [padtop biasp]
@@ -276,7 +275,7 @@ tap vcn $fx $vcny
 
 # Mirror XMN5/XMN6 and cascodes XMN3/XMN4, each drain straight under its pfet
 set mtop [expr {$ptop - 14.9}]
-place sinks $nfet 7 0.35 2 [expr {$column - 2.09}] [expr {$mtop - 7 - 0.13}] 1 0
+place sinks $nfet 7 0.35 2 50.41 [expr {$mtop - 7 - 0.13}] 1 0
 place xmn3 $nfet 10 0.5 1 [expr {[strip xmp3 1] - 0.935}] [expr {$mtop - 10 - 0.44}] 0 1
 place xmn4 $nfet 10 0.5 1 [expr {[strip xmp4 0] - 0.145}] [expr {$mtop - 10 - 0.44}] 0 1
 set map {sink1 20.0 sink2 21.0}
@@ -393,7 +392,7 @@ mcon [strip sinks 1] 14.2
 
 # substrate tap along the top of the cascode row
 set y [expr {$ntop + 0.65}]
-ptap 21.0 [expr {$column - 2.3}] $y
+ptap 21.0 50.2 $y
 stripto xmnb 0 $y
 mcon [strip xmnb 0] $y
 
@@ -402,12 +401,12 @@ mcon $line(vdd) 26.7
 hit vdd 26.7 $line(vdd)
 
 # well tap beside the cascodes, tied up to the rail
-ntap [expr {$column + 7.2}] [expr {$column + 10.1}] 29.0
-mcon [expr {$column + 9.85}] 29.0
-line [expr {$column + 9.85}] 28.85 [expr {$railtop - 0.6}]
+ntap 59.7 62.6 29.0
+mcon 62.35 29.0
+line 62.35 28.85 [expr {$railtop - 0.6}]
 
 rect nwell 0 [expr {$ptop - 5.4}] $edge $railtop
-rect nwell [expr {$column - 0.5}] [expr {$ptop - 14.4}] $edge [expr {$ptop - 5.4}]
+rect nwell 52.0 [expr {$ptop - 14.4}] $edge [expr {$ptop - 5.4}]
 rect nwell 0 26.2 20.0 [expr {$ptop - 5.4}]
 
 # Pins: ibias and inp on the left, inn and out on the right
