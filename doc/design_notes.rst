@@ -415,3 +415,101 @@ Flow stopped under the unit tests' job server
    inherited the job server through MAKEFLAGS and ran its steps in
    parallel, which they do not allow. ``scripts/flow.sh`` now calls the
    flow's make without the calling make's flags.
+
+Second revision of the charge amplifier
+---------------------------------------
+
+This revision raised the reset phase margin to the project's 66 degrees,
+brought the offset sigma under 2 mV and kept the gain at the bottom of the
+output range. Figures marked "edited netlist" come from a hand-run ngspice
+deck holding the loop bench's lumped reset loop (1.5 pF on vg, ideal 10 uA)
+on the extracted core of commit 21a8d8a, with device lines or wiring
+capacitors edited; "schematic" figures come from the same deck on the
+schematic core, or from ``signoff sim signoff/wascol.toml ota_op``.
+
+Reset phase margin 60.5 degrees against the project's 66
+   The extracted core read 60.5 degrees at ss_hot and 60.8 at ss_cold
+   (``loop``, commit 21a8d8a), where the reset loop crosses at 70 and
+   91 MHz. With the cascodes at 0.35 um each fold node carries about 45 fF
+   against 137 uS of cascode gm at ss_cold, and 40 fF more on each fold
+   node cost 6 degrees there (edited netlist).
+   Attempts, as pm_reset at ss_hot and ss_cold:
+
+   - Cascodes XMP3, XMP4 and XMPC from L = 0.7 to 0.5 um: 63.3 and
+     62.8 (edited netlist). At 0.35 um: 65.8 and 64.2, with 1.0 dB less gain
+     at 0.2 V out and 2.1 dB less at 0.3 V at tt (schematic). Kept.
+   - Reset switch three times wider on top of that: 67.9 and 65.1 (edited
+     netlist). Not kept: three times the switch charge for 1 degree cold.
+   - Mirror XMN5/XMN6 at half width: 1.5 and 1.7 degrees more, but 2.8 dB
+     less gain at 0.2 V out at tt (schematic). 7/0.35 um instead gives
+     3 degrees for 1 dB, which was kept.
+   - Top sources XMP1/XMP2 and their bias sources at a quarter of their
+     area with the same W/L: 1.5 and 0.2 degrees (edited netlist), partly
+     from a shift of the branch current. Not kept, for the top sources'
+     mismatch area.
+   - Input cascodes XM1C/XM2C at half width: 1.1 degrees at ss_cold
+     (edited netlist), kept and later halved again.
+   - Tail at 80 uA (eight units instead of nine), with the top sources
+     trimmed so that the gain at the bottom of the range is kept: the loop
+     crosses about 10% lower and gm stays at 775 uS at ss_hot, over the
+     750 uS row. The trim is the bias sources' length (1.72 um against the
+     top sources' 2 um), which leaves 6.5 uA in each folded branch at tt.
+     More branch current would raise the fold pole, but every 0.02 um of
+     that trim moves the gain at 0.3 V by about 0.5 dB.
+
+   With the larger input pair (next entry) these gave 72.6, 70.0, 71.5 and
+   74.7 degrees at tt, ss_hot, ss_cold and ff_hot on the schematic, and
+   67.8, 64.8, 66.1 and 70.8 on the first redrawn core (``loop``, extracted,
+   uncommitted layout). Its wiring on the fold nodes was 16 fF each, most
+   of it from the top row's metal1 strips beside their gates, and 30 fF
+   on each pair drain, mostly to the tail strips. Fold tracks in metal3
+   read 17.5 fF and 64.6 degrees at ss_hot, and were dropped. Strips in
+   local interconnect, with a contact at each tap, took the drains to
+   18 fF and the folds to 13 fF: 65.8 and 67.1 degrees at ss_hot and
+   ss_cold. The input cascodes at 3 um fingers then gave 69.8, 66.7, 67.9
+   and 73.1 degrees at tt, ss_hot, ss_cold and ff_hot (``signoff sim
+   signoff/wascol.toml loop`` at each corner, extracted core, commit
+   6f8f972), with the transfer at 88.2 degrees or more and the buffer at
+   63.8 at ff_hot. A top row at 2.15 um and bias sources at 1.86 um read
+   69.9, 67.3, 66.9 and 73.6 (commit 37fba0b), but 2.11, 2.25 and 2.04 mV
+   of offset sigma over three draws, so the core went back to 6f8f972.
+
+Offset sigma and the input pair
+   The 120/0.15 um pair of the first revision's notes puts 43.5 fF on inn
+   at ss, -40 C (``ota_op`` at ss_cold, schematic), where the crossing row
+   holds 40 fF, and 112/0.15 um puts 41.1 fF there. Lengths of 0.16 and
+   0.17 um give 43.5 and 50.1 fF at widths of 100 and 104 um. The pair is
+   now 104/0.15 um in sixteen units of two 6.5 um fingers, ABBA BAAB BAAB
+   ABBA with a dummy at each end: 32.7, 35.6 and 39.0 fF at tt, ss_hot and
+   ss_cold, and 39.0 fF at the ss_1v62_cold crossing, with gm of 859 uS at
+   tt and 775 uS at ss_hot. The sigma reads 1.812 mV (``signoff sim
+   signoff/wascol.toml offset --corner tt --samples 30``, extracted core,
+   commit 6f8f972), and 1.433 and 1.824 mV with ``--seed 2`` and
+   ``--seed 3``. On the schematic an earlier sizing with the same pair
+   (top sources at 2.3 um) read 2.316 mV, and the core of commit 37fba0b
+   read 2.11 mV, so with 30 samples the row is met with little margin.
+
+Gain at the bottom of the output range
+   Shorter cascodes and a smaller mirror take gain at the bottom of the
+   range, and more branch current takes it everywhere. The larger pair
+   gives about 0.6 dB back. With the trim above, the DC gain at 0.2, 0.25
+   and 0.3 V out is 56.7, 64.9 and 67.7 dB at tt and 49.8, 60.1 and
+   65.1 dB at ff_hot, against 55.3, 63.9 and 67.6 dB and 47.3, 58.2 and
+   64.0 dB before (``ota_op``, schematic, commits 6f8f972 and 21a8d8a). At
+   0.6 V out the gain fell from 72.2 to 68.5 dB at tt, and at 0.9 V from
+   60.1 to 51.1 dB at ss_hot. Nonlinearity over the sweep is 0.48 mV at
+   ss_hot and 1.01 mV at ff_hot (``linearity``, extracted core,
+   commit 6f8f972).
+
+Reset residue with the slower reset loop
+   The reset loop now crosses at 61 to 81 MHz, which still leaves about
+   twenty of its time constants in the 50 ns reset. The amplifier's output
+   before each select sits within 3 mV of vref at every corner, and
+   settling after select reads 85.7, 131.2, 117.6 and 95.8 ns at tt,
+   ss_hot, ss_cold and ff_hot (``signoff sim signoff/wascol.toml settle
+   --samples 0`` at each corner, extracted core, commit af0ec6b, whose
+   core is that of 6f8f972), against 128.6 ns at ss_hot before. The readout
+   reads a zero level of 349.6, 416.7, 381.8 and 320.0 mV, full scale of
+   847.4, 861.3, 814.6 and 892.1 mV and a gain of 1.997 mV/fC at tt
+   (``readout`` at the same commit), within 1 mV and 0.1% of the figures
+   of the first revision, so no reset residue reaches the output.

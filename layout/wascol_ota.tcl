@@ -177,6 +177,7 @@ foreach d {fold1 fold2 fold2 fold1 fold2 fold1 fold1 fold2 fold2 fold1} {
 }
 lappend topnets vdd
 wire tops $topnets [list fold1 $fold1y fold2 $fold2y]
+# fold2 drains and the drain over XM1C are contacted at their lower ends
 set low [expr {[geo tops bot] + 0.25}]
 for {set i 1} {$i < 20} {incr i 2} {
     if {[lindex $topnets $i] eq "fold2" || $i == 19} {
