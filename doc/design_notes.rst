@@ -513,3 +513,26 @@ Reset residue with the slower reset loop
    847.4, 861.3, 814.6 and 892.1 mV and a gain of 1.997 mV/fC at tt
    (``readout`` at the same commit), within 1 mV and 0.1% of the figures
    of the first revision, so no reset residue reaches the output.
+
+Side effects on the other rows
+   The lower tail current and the larger pair lowered the read noise
+   estimate from 0.543 to 0.502 mV at tt and from 0.522 to 0.480 mV at
+   ss_hot (``signoff sim signoff/wascol.toml noise``, extracted core,
+   commit af0ec6b), the zero-current sigma reads 4.72 mV against 4.54
+   (``zero --corner tt --samples 30``), and the column's power at tt fell
+   from 0.723 to 0.695 mW (``readout``). The test mode's Cbus/Ca error rose
+   from 1.63% to 2.62% at tt and reads 2.05% at ff_hot, with a largest
+   residual of 0.22 mV at tt (``testmode --samples 0`` at tt and ff_hot,
+   same commit): the fit now reads 3.168 against 3.253 from the AC
+   reference. The rows hold 5% and 0.5 mV. The cause was not isolated in
+   this revision.
+
+Core area and wiring
+   The redrawn amplifier is 74.6 um wide against 63.8 um, because the
+   pair's sixteen units sit in one row beside the tail. The core is
+   133.9 by 42.3 um (5664 um2, against 5207 um2) with 503.3 fF of
+   extracted wiring capacitance (493.9 fF in the extraction of commit
+   21a8d8a), and ``signoff run signoff/wascol_core.toml`` ends SIGNOFF
+   PASS with DRC, LVS, settling at the four corners, the hold coupling
+   (0.0032 fF) and the missing-via fault caught. The fault's patch needed
+   no change, because the core's script did not change.
