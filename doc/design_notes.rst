@@ -497,9 +497,13 @@ Gain at the bottom of the output range
    65.1 dB at ff_hot, against 55.3, 63.9 and 67.6 dB and 47.3, 58.2 and
    64.0 dB before (``ota_op``, schematic, commits 6f8f972 and 21a8d8a). At
    0.6 V out the gain fell from 72.2 to 68.5 dB at tt, and at 0.9 V from
-   60.1 to 51.1 dB at ss_hot. Nonlinearity over the sweep is 0.48 mV at
-   ss_hot and 1.01 mV at ff_hot (``linearity``, extracted core,
-   commit 6f8f972).
+   60.1 to 51.1 dB at ss_hot. Nonlinearity over the sweep is 0.41, 0.48,
+   0.20 and 1.01 mV at tt, ss_hot, ss_cold and ff_hot (``linearity
+   --samples 0``, extracted core, commits af0ec6b and 6f8f972, the same
+   core), over outputs from 363, 428, 393 and 335 mV. The zero level that
+   the select's charge cancellation will bring to about 0.23 V at ff_hot
+   was not simulated here; there the gain lies between 49.8 and 60.1 dB,
+   against 47.3 and 58.2 dB before.
 
 Reset residue with the slower reset loop
    The reset loop now crosses at 61 to 81 MHz, which still leaves about
@@ -519,7 +523,9 @@ Side effects on the other rows
    estimate from 0.543 to 0.502 mV at tt and from 0.522 to 0.480 mV at
    ss_hot (``signoff sim signoff/wascol.toml noise``, extracted core,
    commit af0ec6b), the zero-current sigma reads 4.72 mV against 4.54
-   (``zero --corner tt --samples 30``), and the column's power at tt fell
+   (``zero --corner tt --samples 30``), settling over 30 mismatch samples
+   at tt takes at most 104.0 ns against 90.4 (``settle --corner tt
+   --samples 30``), and the column's power at tt fell
    from 0.723 to 0.695 mW (``readout``). The test mode's Cbus/Ca error rose
    from 1.63% to 2.62% at tt and reads 2.05% at ff_hot, with a largest
    residual of 0.22 mV at tt (``testmode --samples 0`` at tt and ff_hot,
