@@ -530,8 +530,10 @@ Side effects on the other rows
    from 1.63% to 2.62% at tt and reads 2.05% at ff_hot, with a largest
    residual of 0.22 mV at tt (``testmode --samples 0`` at tt and ff_hot,
    same commit): the fit now reads 3.168 against 3.253 from the AC
-   reference. The rows hold 5% and 0.5 mV. The cause was not isolated in
-   this revision.
+   reference. Over 30 mismatch samples at tt the error is 2.35 to 2.80%
+   (``testmode --corner tt --samples 30``), against 2.04% at most before.
+   The rows hold 5% and 0.5 mV. The cause was not isolated in this
+   revision.
 
 Core area and wiring
    The redrawn amplifier is 74.6 um wide against 63.8 um, because the
