@@ -6,15 +6,15 @@ wascol model bench: closed-loop charge gain, offset, settling and test mode of t
 vvtest vtest 0 0
 
 * Eleven row slots of 20 clocks from 0.5 us: the amplifier reset in clocks 0
-* to 4, sample from clock 2 to 11, read at clock 19.5. Slots 0 to 4 step a
+* to 4, sample from clock 0 to 11, read at clock 19.5. Slots 0 to 4 step a
 * known MIM into vg, slot 5 selects the dark pixel (Tint of 7 clocks), and
 * slots 6 to 10 are the test mode's five Vref steps.
 vamp_rst amp_rst_src 0 pulse({vdd} 0 0.7u 2n 2n 798n 1u)
-vsample sample_src 0 pulse(0 {vdd} 0.6u 2n 2n 448n 1u)
+vsample sample_src 0 pulse(0 {vdd} 0.5u 2n 2n 548n 1u)
 vrst rst_src 0 pwl(0 {vdd} 5.7u {vdd} 5.702u 0 6.15u 0 6.152u {vdd})
 vsel sel_src 0 pwl(0 0 5.75u 0 5.752u {vdd} 6.1u {vdd} 6.102u 0)
 vamp_rst_b amp_rst_b_src 0 pulse(0 {vdd} 0.7u 2n 2n 798n 1u)
-vsample_b sample_b_src 0 pulse({vdd} 0 0.6u 2n 2n 448n 1u)
+vsample_b sample_b_src 0 pulse({vdd} 0 0.5u 2n 2n 548n 1u)
 vrst_b rst_b_src 0 pwl(0 0 5.7u 0 5.702u {vdd} 6.15u {vdd} 6.152u 0)
 vsel_b sel_b_src 0 pwl(0 {vdd} 5.75u {vdd} 5.752u 0 6.1u 0 6.102u {vdd})
 rs_amp_rst amp_rst_src amp_rst 200

@@ -6,7 +6,7 @@ vvref vref_src 0 {vref}
 rvref vref_src vref 50
 
 * One-row frames of tint 7, one row a microsecond as the sequencer gives them:
-* amplifier reset at clocks 0 to 4, sample from 2, select 5 to 12, sample edge at 11, pixel
+* amplifier reset at clocks 0 to 4, sample from 0, select 5 to 12, sample edge at 11, pixel
 * reset from 13 to the next row's clock 4. Rows 0 and 1 read zero current,
 * rows 2 and 3 run the test gate at 1.0 V and row 4 reads zero current again.
 .param row = 1u
@@ -30,11 +30,11 @@ vsel sel_src 0 pwl(0 0
 + {t0+3*row+250n} 0 {t0+3*row+252n} {vdd} {t0+3*row+600n} {vdd} {t0+3*row+602n} 0
 + {t0+4*row+250n} 0 {t0+4*row+252n} {vdd} {t0+4*row+600n} {vdd} {t0+4*row+602n} 0)
 vsample sample_src 0 pwl(0 0
-+ {t0+100n} 0 {t0+102n} {vdd} {t0+550n} {vdd} {t0+552n} 0
-+ {t0+row+100n} 0 {t0+row+102n} {vdd} {t0+row+550n} {vdd} {t0+row+552n} 0
-+ {t0+2*row+100n} 0 {t0+2*row+102n} {vdd} {t0+2*row+550n} {vdd} {t0+2*row+552n} 0
-+ {t0+3*row+100n} 0 {t0+3*row+102n} {vdd} {t0+3*row+550n} {vdd} {t0+3*row+552n} 0
-+ {t0+4*row+100n} 0 {t0+4*row+102n} {vdd} {t0+4*row+550n} {vdd} {t0+4*row+552n} 0)
++ {t0+0n} 0 {t0+2n} {vdd} {t0+550n} {vdd} {t0+552n} 0
++ {t0+row+0n} 0 {t0+row+2n} {vdd} {t0+row+550n} {vdd} {t0+row+552n} 0
++ {t0+2*row+0n} 0 {t0+2*row+2n} {vdd} {t0+2*row+550n} {vdd} {t0+2*row+552n} 0
++ {t0+3*row+0n} 0 {t0+3*row+2n} {vdd} {t0+3*row+550n} {vdd} {t0+3*row+552n} 0
++ {t0+4*row+0n} 0 {t0+4*row+2n} {vdd} {t0+4*row+550n} {vdd} {t0+4*row+552n} 0)
 * complements, and the compensation device's gate with the select's timing
 bamp_rst_b amp_rst_b_src 0 v = {vdd} - v(amp_rst_src)
 brst_b rst_b_src 0 v = {vdd} - v(rst_src)

@@ -49,15 +49,15 @@ let before_release = release1 - 2n
 meas tran pix_first find v(xcol.xpix.pix) at=before_release
 meas tran vr_first find v(vr) at=before_release
 
-* clock 19 of the row and clock 1 of the next, both in the valid window
+* clocks 15 and 19 of the row, the ends of the valid window
 let t_full = sel_fall1 + 375n
-let t_full_late = sel_fall1 + 475n
+let t_full_early = sel_fall1 + 175n
 let t_zero = sel_fall2 + 375n
-let t_zero_late = sel_fall2 + 475n
+let t_zero_early = sel_fall2 + 175n
 meas tran vzero find v(out) at=t_zero
-meas tran vzero_late find v(out) at=t_zero_late
+meas tran vzero_early find v(out) at=t_zero_early
 meas tran vfull find v(out) at=t_full
-meas tran vfull_late find v(out) at=t_full_late
+meas tran vfull_early find v(out) at=t_full_early
 
 * power over frame 1
 meas tran isupply avg i(vsupply) from=14.5u to=27.5u
@@ -68,8 +68,8 @@ let charge_fc = itest*tint*1e15
 let cg = 1e3*(vfull - vzero)/charge_fc
 let power = -1e3*isupply*vsupply_avg
 let pix_err = abs(1e3*(pix_first - vr_first))
-let droop_zero = 1e3*abs(vzero - vzero_late)
-let droop_full = 1e3*abs(vfull - vfull_late)
+let droop_zero = 1e3*abs(vzero - vzero_early)
+let droop_full = 1e3*abs(vfull - vfull_early)
 let droop = max(droop_zero, droop_full)
 let vzero_mv = 1e3*vzero
 let vfull_mv = 1e3*vfull

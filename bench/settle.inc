@@ -10,12 +10,12 @@ vvtest vtest 0 0
 vamp_rst amp_rst_src 0 pwl(0 {vdd} 0.7u {vdd} 0.702u 0)
 vrst rst_src 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0)
 vsel sel_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
-vsample sample_src 0 pwl(0 0 0.6u 0 0.602u {vdd})
+vsample sample_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vcomp comp_src 0 pwl(0 0 0.75u 0 0.752u {vdd})
 vamp_rst_b amp_rst_b_src 0 pwl(0 0 0.7u 0 0.702u {vdd})
 vrst_b rst_b_src 0 pwl(0 0 0.6u 0 0.602u {vdd})
 vsel_b sel_b_src 0 pwl(0 {vdd} 0.75u {vdd} 0.752u 0)
-vsample_b sample_b_src 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0)
+vsample_b sample_b_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 vcomp_b comp_b_src 0 pwl(0 {vdd} 0.75u {vdd} 0.752u 0)
 rs_amp_rst amp_rst_src amp_rst 200
 rs_rst rst_src rst 200

@@ -18,7 +18,12 @@ The settled output of a row is
 
 where I is the current that discharges Cint over the integration time Tint.
 With Vr = 1.5 V, Vref = 0.9 V and Cint equal to Ca, a dark pixel reads near
-0.3 V and the output rises by 2 mV for each fC of integrated charge.
+0.3 V and the output rises by 2 mV for each fC of integrated charge. The three
+select devices draw a fixed charge from the virtual ground as they close,
+about 25 fC, which would lift the zero level by 50 mV and follow their
+threshold with temperature. One compensation device on the virtual ground,
+switched against the selects, gives the same charge back, so the equation
+holds at any Vr.
 
 Block diagram
 -------------
@@ -36,7 +41,8 @@ Block diagram
                                              |
                                 bus: 127 unselected pixels and the column wire, 1.5 pF
 
-   wascol_seq --> drivers --> amp_rst, sel, rst, sample
+   compensation pfet on vg, off while a row is selected (comp)
+   wascol_seq --> drivers --> amp_rst, sel, rst, sample, comp, each with its complement
    bias: MOS-only beta multiplier with start-up, feeds the amplifier and the buffer
 
 The charge amplifier, Ca, its reset switch and the sample-and-hold form one
@@ -56,11 +62,14 @@ Column (``wascol_column``):
      - Description
    * - out
      - output
-     - Buffered held output, valid from clock 15 of a row to clock 4 of the next
-   * - amp_rst, sel, rst, sample
+     - Buffered held output, valid from clock 15 to clock 19 of a row
+   * - amp_rst, sel, rst, sample, comp
      - input
      - Logic levels from the sequencer (amplifier reset, row 0 select, row 0
-       pixel reset, sample)
+       pixel reset, sample, compensation device off)
+   * - amp_rst_b, sel_b, rst_b, sample_b, comp_b
+     - input
+     - Their complements, from the sequencer's own flip-flops
    * - vr
      - supply input
      - Pixel reset level
@@ -110,6 +119,14 @@ Sequencer (``wascol_seq``):
    * - amp_rst, sample, sel, rst
      - output
      - Switch controls of the column, each from a flip-flop
+   * - comp
+     - output
+     - High while any row is selected and through a test-mode run: the
+       compensation device is off
+   * - amp_rst_b, sample_b, sel_b, rst_b, comp_b
+     - output
+     - Complements of the five controls, each from a flip-flop of its own, so
+       that the drivers start both phases on the same clock edge
    * - vref_step[2:0]
      - output
      - Test point that the tester must set on Vref (0 for none)
@@ -187,17 +204,19 @@ row's slot.
    * - Clocks
      - Event
    * - 0 to 3
-     - amp_rst high: the amplifier output is reset to Vref
+     - amp_rst high: the amplifier output is reset to Vref. sample rises with
+       it, so the reset takes the hold capacitor to Vref too, whatever the
+       last row left there (an overloaded one included)
    * - 5
-     - sample rises, and sel rises for row 0: transfer starts
+     - sel rises for row 0 and comp rises for every row: transfer starts
    * - 11
      - sample falls: the output is held. The row has integrated for exactly
        tint clocks
    * - 12
-     - sel falls
+     - sel and comp fall
    * - 13
      - rst rises: the row's pixel is reset to Vr
-   * - 15 to 4 of the next row
+   * - 15 to 19
      - valid high: out may be read
 
 Each row's reset is released exactly tint clocks before its sample edge by a
@@ -213,7 +232,8 @@ Test mode
 The test mode measures Cbus/Ca, the ratio of all capacitance at the virtual
 ground except Ca to Ca, with no detector bonded:
 
-#. Set mode to 1 and start. The pixel stays in reset and no row is selected.
+#. Set mode to 1 and start. The pixel stays in reset, no row is selected,
+   and comp holds the compensation device off, so that it is part of Cx.
 #. In each slot the amplifier is reset at Vref = 0.9 V. From clock 5 the
    sequencer asks for point n on vref_step, and the tester sets
    Vref' = 0.9 V - (25 + 31.25 (n - 1)) mV, so the points step down by
@@ -260,18 +280,24 @@ Model
 
 ``model/wascol_model.sv`` is a real-number model of the column for the
 integrator's simulations. It uses the row equation above with effective
-values of Cint and Ca and an offset, and approaches the settled level as
-V0 + (Vstart - V0) exp(-t/tau) from the sample edge. In the test mode it
-gives V0 = Vref' - (Cx/Ca)(Vref0 - Vref'). Its ports follow the column's, with
-real voltages for vr, vref and out and the pixel's current as a real input.
+values of Cint and Ca, an offset, and a fixed charge Qsel that a selected row
+brings into vg (what is left of the select's charge after the compensation),
+and approaches the settled level as V0 + (Vstart - V0) exp(-t/tau) from the
+reset's opening, the select and each Vref step. In the test mode it gives
+V0 = Vref' - (Cx/Ca)(Vref0 - Vref'). Its ports follow the column's, with real
+voltages for vr, vref and out and the pixel's current as a real input.
 
-The model bench takes each parameter from block runs at the same corner:
-Cint and the pixel's current from two reads of one lit pixel, the effective
-Ca and the offset from five steps of a known MIM into vg of the extracted
-core with its reset open, tau from a fit of the settling, and Cx from the
-test mode. It then runs the sequencer and the model in Icarus over the same
-Tint sweep as the transistors and prints the largest difference of settled
-output (the model row of the characteristics table).
+The model bench takes each parameter from block runs at the same corner. The
+effective Ca and the offset come from five steps of a known MIM into vg of the
+extracted core with its reset open, and read every row's charge into vg.
+Cint is the slope of the column's zero-current charge over Vr from 1.45 to
+1.55 V and Qsel its intercept at Vr = Vref, so a charge that does not scale
+with Vr never lands in Cint. tau comes from a fit of the settling, Cx from the
+test mode and the current from the lit pixel. The bench then runs the
+sequencer and the model in Icarus over the same Tint sweep as the
+transistors and prints the largest difference of settled output (the model
+row), and compares the model with zero-current rows at Vr of 1.30 and 1.40 V,
+points apart from its parameters' own (the model_vr row).
 
 .. include:: characteristics.rst
    :start-after: .. _model-parameters:
@@ -281,10 +307,9 @@ that its extracted plate and strap capacitance bring it to 0.5 pF. A model
 built on the lone MIM would put about 5% too much gain on the signal, some
 24 mV at full scale (estimate from the two values at tt).
 
-Long records on the model (every tint code, a Vr sweep and the test mode over
-the bus capacitance) are kept in the model records, made by ``make
-model-records`` outside CI. They show, for example, that codes from 227 up
-read above 0.8 V at tt.
+Long records on the model (every tint code, a Vr sweep against the
+transistors' zero-current rows, and the test mode over the bus capacitance)
+are kept in the model records, made by ``make model-records`` outside CI.
 
 Sequencer implementation
 ------------------------

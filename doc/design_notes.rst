@@ -610,7 +610,8 @@ Overload recovery at ff_hot
    transfer, and amp_out is still 2.3 mV off its final value at the sample
    edge. A copy of the bench in which the overloaded rows are not sampled
    reads 0.024 mV at ff_hot and 0.0009 mV at ss_hot (commit 95872d2). The
-   mend belongs to the S&H or its timing.
+   mend belongs to the S&H or its timing; see "Hold capacitor's memory of an
+   overloaded row" below.
 
 Full scale and the shortest Tint with det reset
    det now starts each integration at vr, about 1.1 V above its level at
@@ -749,3 +750,32 @@ A parameter named ln
    ngspice reads ``ln`` in a subcircuit's parameter expressions as the
    natural logarithm, so the driver's first parameter names (``ln`` for the
    nfet's length) failed to parse. The lengths are ``l_n`` and ``l_p``.
+
+Hold capacitor's memory of an overloaded row
+   With the select's charge cancelled the zero level at ff_hot fell to 0.20
+   V, and the overloaded row's 1.85 V on the S&H capacitor, which the
+   amplifier met at the next row's sample edge near the bottom of its range,
+   left that row 11.5 mV off (overload, ff_hot, commit 791e842). The sample
+   now closes with the amplifier reset at clock 0, while amp_out still sits
+   where the hold capacitor does, and both go to the reset level together.
+   Closing it later inside the reset left a second step for the reset to
+   take up: from clock 3 the row read 2.24 mV off at ff_hot, from clock 2
+   0.15 mV at ff_hot but 0.634 mV at ss_hot and 0.548 mV at tt, and from
+   clock 1 0.72 mV at ss_hot. From clock 0 it reads 0.041 mV at ss_hot (the
+   overload bench with its sample edge moved, commits 791e842 and c51dac0).
+   The valid window is now clocks 15 to 19 of the row instead of 15 to 4 of
+   the next, and the sample edge that defines Tint stays at clock 11.
+
+Settling near the bottom of the range
+   With the zero level at 0.30 V at tt and 0.21 V at ff_hot, the settle
+   row's step ends where the amplifier's output devices are near the edge of
+   saturation, and the output dips 1.1 mV (tt) and 7 mV (ff_hot) below its
+   final value before it recovers. Settling took 152 ns at tt with the
+   compensation switching, against 118 and 117 ns with the compensation
+   device held on or held off, where the zero level stays at 350 mV (settle
+   bench at tt with the device's gate held, commit c51dac0 with the sample
+   at clock 0). A slower edge on the device's gate (its driver at L = 2 and
+   4 um) gave 153 ns at tt and 176 ns at ff_hot, the same as its own driver,
+   so the time goes to the lower level, not to the device's charge. The
+   locked 250 ns row holds at every corner; the 150 ns stretch row is
+   missed at tt and ff_hot and listed.

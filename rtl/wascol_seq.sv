@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 // Row sequencer of the wascol column: normal readout and the Cbus/Ca test mode.
 //
-// Each row takes a 20-clock slot: amplifier reset in clocks 0 to 3, sample from
-// clock 2, select from clock 5, sample edge at clock 11, select off at 12 and
-// the row's pixel reset from 13. The sample closes inside the amplifier reset so
-// that the reset takes up whatever the hold capacitor kept from the last row. A release pointer runs exactly tint clocks ahead of the
+// Each row takes a 20-clock slot: amplifier reset and sample from clock 0, the
+// reset open at 4, select from clock 5, sample edge at clock 11, select off at
+// 12 and the row's pixel reset from 13. The sample closes with the amplifier
+// reset, so the reset takes up whatever the hold capacitor kept from the last
+// row, and the held output is valid from clock 15 to the end of the slot. A release pointer runs exactly tint clocks ahead of the
 // read pointer and frees each row's reset as it passes clock 11 of that row, so
 // every read row has integrated for exactly tint clocks. In test mode no row is
 // selected and five slots ask the bench for the five Vref steps in turn. Each
@@ -38,7 +39,7 @@ module wascol_seq (
   localparam int unsigned TINT_MIN = 7;
   localparam int unsigned SAMPLE_EDGE = 11;
 
-  typedef enum logic [1:0] {IDLE, PREAMBLE, RUN, TAIL} state_t;
+  typedef enum logic [1:0] {IDLE, PREAMBLE, RUN} state_t;
 
   state_t      state, state_next;
   logic        test, test_next;
@@ -52,7 +53,6 @@ module wascol_seq (
   logic [2:0]  point, point_next;
   logic        pixel_reset, pixel_reset_next;
   logic        stopping, stopping_next;
-  logic        read_done, read_done_next;
 
   logic [7:0]  tint_clamped;
   logic [11:0] frame_limit;
@@ -78,12 +78,10 @@ module wascol_seq (
     point_next       = point;
     pixel_reset_next = pixel_reset;
     stopping_next    = stopping || !start;
-    read_done_next   = read_done;
 
     case (state)
       IDLE: begin
         stopping_next  = 1'b0;
-        read_done_next = 1'b0;
         if (start && accept) begin
           test_next        = mode;
           tint_next        = tint_clamped;
@@ -124,23 +122,13 @@ module wascol_seq (
             pos_next       = 5'd0;
             read_row_next  = (read_row == rows_q) ? 7'd0 : read_row + 7'd1;
             point_next     = (point == 3'd5) ? 3'd1 : point + 3'd1;
-            read_done_next = 1'b1;
-            if (stopping_next) state_next = TAIL;
+            if (stopping_next) state_next = IDLE;
           end else begin
             pos_next = pos + 5'd1;
           end
           // The read row goes back into reset two clocks after its sample edge.
           if (!test && read_row == 7'd0 && pos == 5'd12)
             pixel_reset_next = 1'b1;
-        end
-      end
-
-      TAIL: begin
-        // Hold the last sample valid up to clock 2, then stop.
-        pos_next = pos + 5'd1;
-        if (pos == 5'd1) begin
-          state_next     = IDLE;
-          read_done_next = 1'b0;
         end
       end
 
@@ -152,7 +140,7 @@ module wascol_seq (
         release_pos_next == 5'(SAMPLE_EDGE) && release_row_next == 7'd0)
       pixel_reset_next = 1'b0;
 
-    if (state_next == IDLE || state_next == TAIL)
+    if (state_next == IDLE)
       pixel_reset_next = 1'b1;
   end
 
@@ -170,7 +158,6 @@ module wascol_seq (
       point       <= 3'd1;
       pixel_reset <= 1'b1;
       stopping    <= 1'b0;
-      read_done   <= 1'b0;
     end else begin
       state       <= state_next;
       test        <= test_next;
@@ -184,7 +171,6 @@ module wascol_seq (
       point       <= point_next;
       pixel_reset <= pixel_reset_next;
       stopping    <= stopping_next;
-      read_done   <= read_done_next;
     end
   end
 
@@ -200,7 +186,7 @@ module wascol_seq (
     reading_next     = (state_next == RUN);
     releasing_next   = (state_next == PREAMBLE || state_next == RUN) && !test_next;
     amp_rst_next     = !reading_next || (pos_next < 5'd4);
-    sample_next      = reading_next && (pos_next >= 5'd2) && (pos_next <= 5'd10);
+    sample_next      = reading_next && (pos_next <= 5'd10);
     sel_next         = reading_next && !test_next && (read_row_next == 7'd0) &&
                        (pos_next >= 5'd5) && (pos_next <= 5'd11);
     // The select-charge compensation device is off while any row is selected,
@@ -211,9 +197,8 @@ module wascol_seq (
     rst_row_next     = releasing_next ? release_row_next : 7'd0;
     rst_release_next = releasing_next && (release_pos_next == 5'(SAMPLE_EDGE));
     vref_step_next   = (reading_next && test_next && pos_next >= 5'd5) ? point_next : 3'd0;
-    // Out is valid on the held sample from clock 15 to clock 2 of the next slot.
-    valid_next       = (reading_next && pos_next >= 5'd15) ||
-                       ((reading_next || state_next == TAIL) && read_done_next && pos_next < 5'd2);
+    // Out is valid on the held sample from clock 15 to the end of the slot.
+    valid_next       = reading_next && (pos_next >= 5'd15);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -186,8 +186,8 @@ module wascol_seq_tb;
       if (c > 0 && !r_rst[c] && r_rst[c-1]) last_release0 = c;
       if (c > 0 && r_rst[c] && !r_rst[c-1]) last_reset_rise0 = c;
 
-      // A sample rising edge marks clock 2 of a slot, so c is clock 5.
-      if (c > 8 && r_sample[c-3] && !r_sample[c-4] && c + 15 < cycles) begin
+      // A sample rising edge marks clock 0 of a slot, so c is clock 5.
+      if (c > 5 && r_sample[c-5] && !r_sample[c-6] && c + 15 < cycles) begin
         int r;
         int edge_c;
         r = r_row[c];
@@ -212,8 +212,8 @@ module wascol_seq_tb;
                        (r == 0) ? held_level(row_level(tint_eff), 6) : VREF + OFFSET,
                        $sformatf("%s model output of row %0d at clock %0d", tag, r, k - c + 5));
         for (int k = c - 5; k < c + 10; k++)
-          expect_true(!r_valid[k] || k < c - 3, $sformatf("%s valid high at clock %0d of row %0d", tag, k - c + 5, r));
-        for (int k = c - 3; k <= c + 5; k++)
+          expect_true(!r_valid[k], $sformatf("%s valid high at clock %0d of row %0d", tag, k - c + 5, r));
+        for (int k = c - 5; k <= c + 5; k++)
           expect_true(r_sample[k], $sformatf("%s sample low at clock %0d of row %0d", tag, k - c + 5, r));
         if (r == 0) begin
           reads0++;
@@ -274,7 +274,7 @@ module wascol_seq_tb;
       expect_true(r_comp[c] || c < 2, $sformatf("%s compensation device on at cycle %0d", tag, c));
       expect_true(!r_release[c], $sformatf("%s reset release pulse at cycle %0d", tag, c));
       expect_true(!(r_amp_rst[c] && r_step[c] != 3'd0), $sformatf("%s Vref stepped in reset at cycle %0d", tag, c));
-      if (c > 3 && r_sample[c-3] && !r_sample[c-4] && c + 15 < cycles) begin
+      if (c > 5 && r_sample[c-5] && !r_sample[c-6] && c + 15 < cycles) begin
         expect_true(r_step[c] == expected[2:0],
                     $sformatf("%s point %0d asks for step %0d", tag, expected, r_step[c]));
         for (int k = c; k < c + 15; k++)
