@@ -106,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-20 22:17 UTC on commit df65b24, 110 runs, 19.3 min of CPU and 9.5 min of wall time with at most 2 runs at once.
+Started 2026-12-21 08:59 UTC on commit a0e1343, 110 runs, 18.6 min of CPU and 12.5 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -123,115 +123,126 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-521.25
-       settle_ns=98.505
-       pix_vg_err_mv=0.0013
-       slope_mv_per_us=0.0263
-     - settle met: 98.505 ns (at most 250) (binds at every corner)
-       settle_fast met: 98.505 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0013 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0263 mV/us (at most 0.3) (binds at every corner)
-     - 16
-   * - ss_1v62_hot
-     - step_mv=-482.72
-       settle_ns=128.65
-       pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.0231
-     - settle met: 128.648 ns (at most 250) (binds at every corner)
-       settle_fast met: 128.648 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0231 mV/us (at most 0.3) (binds at every corner)
-     - 12
-   * - ss_1v98_cold
-     - step_mv=-521.31
-       settle_ns=104.62
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0612
-     - settle met: 104.621 ns (at most 250) (binds at every corner)
-       settle_fast met: 104.621 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0612 mV/us (at most 0.3) (binds at every corner)
-     - 12
-   * - ss_1v98_hot
-     - step_mv=-489.77
-       settle_ns=119.86
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0153
-     - settle met: 119.862 ns (at most 250) (binds at every corner)
-       settle_fast met: 119.862 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0153 mV/us (at most 0.3) (binds at every corner)
-     - 12
-   * - ff_1v62_hot
-     - step_mv=-565.3
-       settle_ns=92.883
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0626
-     - settle met: 92.8828 ns (at most 250) (binds at every corner)
-       settle_fast met: 92.8828 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0626 mV/us (at most 0.3) (binds at every corner)
-     - 12
-   * - fs_1v62_cold
-     - step_mv=-539.03
-       settle_ns=116.83
-       pix_vg_err_mv=0.0006
-       slope_mv_per_us=0.093
-     - settle met: 116.832 ns (at most 250) (binds at every corner)
-       settle_fast met: 116.832 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0006 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.093 mV/us (at most 0.3) (binds at every corner)
-     - 15
-   * - fs_1v62_hot
-     - step_mv=-484.39
-       settle_ns=118.13
-       pix_vg_err_mv=0.0004
-       slope_mv_per_us=0.0132
-     - settle met: 118.126 ns (at most 250) (binds at every corner)
-       settle_fast met: 118.126 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0132 mV/us (at most 0.3) (binds at every corner)
-     - 13
-   * - sf_1v62_cold
-     - step_mv=-590.44
-       settle_ns=125.4
-       pix_vg_err_mv=0.0009
-       slope_mv_per_us=0.0077
-     - settle met: 125.396 ns (at most 250) (binds at every corner)
-       settle_fast met: 125.396 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0077 mV/us (at most 0.3) (binds at every corner)
-     - 17
-   * - sf_1v62_hot
-     - step_mv=-553.99
-       settle_ns=103.45
-       pix_vg_err_mv=0.0004
-       slope_mv_per_us=0.028
-     - settle met: 103.446 ns (at most 250) (binds at every corner)
-       settle_fast met: 103.446 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0004 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.028 mV/us (at most 0.3) (binds at every corner)
-     - 16
-   * - ss_passives_low
-     - step_mv=-612.1
-       settle_ns=101.23
-       pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.03
-     - settle met: 101.234 ns (at most 250) (binds at every corner)
-       settle_fast met: 101.234 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.03 mV/us (at most 0.3) (binds at every corner)
-     - 16
-   * - ff_passives_high
-     - step_mv=-445.8
-       settle_ns=117.98
+     - step_mv=-531.25
+       settle_ns=127.34
        pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0492
-     - settle met: 117.981 ns (at most 250) (binds at every corner)
-       settle_fast met: 117.981 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0473
+     - settle met: 127.341 ns (at most 250) (binds at every corner)
+       settle_fast met: 127.341 ns (at most 150) (stretch)
        pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0492 mV/us (at most 0.3) (binds at every corner)
-     - 20
+       bus_leak_slope met: 0.0473 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 25
+   * - ss_1v62_hot
+     - step_mv=-537
+       settle_ns=151.04
+       pix_vg_err_mv=0.0008
+       slope_mv_per_us=0.0019
+     - settle met: 151.038 ns (at most 250) (binds at every corner)
+       settle_fast missed: 151.038 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0008 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0019 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0008 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 24
+   * - ss_1v98_cold
+     - step_mv=-528.74
+       settle_ns=107.73
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0529
+     - settle met: 107.728 ns (at most 250) (binds at every corner)
+       settle_fast met: 107.728 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0529 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 25
+   * - ss_1v98_hot
+     - step_mv=-531.82
+       settle_ns=118.73
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0685
+     - settle met: 118.731 ns (at most 250) (binds at every corner)
+       settle_fast met: 118.731 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0685 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 28
+   * - ff_1v62_hot
+     - step_mv=-693.26
+       settle_ns=185.62
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.0336
+     - settle met: 185.622 ns (at most 250) (binds at every corner)
+       settle_fast missed: 185.622 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0336 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 25
+   * - fs_1v62_cold
+     - step_mv=-606.52
+       settle_ns=140.21
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0189
+     - settle met: 140.206 ns (at most 250) (binds at every corner)
+       settle_fast met: 140.206 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0189 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 26
+   * - fs_1v62_hot
+     - step_mv=-618.38
+       settle_ns=664.48
+       pix_vg_err_mv=0.0011
+       slope_mv_per_us=0.4523
+     - settle missed: 664.484 ns (at most 250) (binds at every corner)
+       settle_fast missed: 664.484 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0011 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope missed: 0.4523 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0011 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 24
+   * - sf_1v62_cold
+     - step_mv=-597.19
+       settle_ns=161.16
+       pix_vg_err_mv=0.002
+       slope_mv_per_us=0.0664
+     - settle met: 161.161 ns (at most 250) (binds at every corner)
+       settle_fast missed: 161.161 ns (at most 150) (stretch)
+       pixel_transfer met: 0.002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0664 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 24
+   * - sf_1v62_hot
+     - step_mv=-600.76
+       settle_ns=182.86
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.0264
+     - settle met: 182.86 ns (at most 250) (binds at every corner)
+       settle_fast missed: 182.86 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0264 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 24
+   * - ss_passives_low
+     - step_mv=-680.21
+       settle_ns=156.85
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0007
+     - settle met: 156.851 ns (at most 250) (binds at every corner)
+       settle_fast missed: 156.851 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0007 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 26
+   * - ff_passives_high
+     - step_mv=-547.35
+       settle_ns=167.37
+       pix_vg_err_mv=0.0011
+       slope_mv_per_us=0.011
+     - settle met: 167.372 ns (at most 250) (binds at every corner)
+       settle_fast missed: 167.372 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0011 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.011 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0011 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 25
 
 pixel_dark (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -245,60 +256,71 @@ pixel_dark (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - dark_droop_mv=0.002
-       dark_leak_na=8e-05
-     - pixel_dark_droop met: 0.002 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ss_1v62_hot
-     - dark_droop_mv=0.109
-       dark_leak_na=0.00436
-     - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ss_1v98_cold
      - dark_droop_mv=0
        dark_leak_na=0
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ss_1v98_hot
-     - dark_droop_mv=0.096
-       dark_leak_na=0.00384
-     - pixel_dark_droop met: 0.096 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.007
+       dark_leak_na=0.00028
+     - pixel_dark_droop met: 0.007 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.007 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ff_1v62_hot
-     - dark_droop_mv=0.887
-       dark_leak_na=0.03548
-     - pixel_dark_droop met: 0.887 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.361
+       dark_leak_na=0.01444
+     - pixel_dark_droop met: 0.361 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.361 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - fs_1v62_cold
      - dark_droop_mv=0
        dark_leak_na=0
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - fs_1v62_hot
-     - dark_droop_mv=1.769
-       dark_leak_na=0.07076
-     - pixel_dark_droop missed: 1.769 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.907
+       dark_leak_na=0.03628
+     - pixel_dark_droop met: 0.907 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.907 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - sf_1v62_cold
-     - dark_droop_mv=0.002
-       dark_leak_na=8e-05
-     - pixel_dark_droop met: 0.002 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0
+       dark_leak_na=0
+     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - sf_1v62_hot
-     - dark_droop_mv=0.174
-       dark_leak_na=0.00696
-     - pixel_dark_droop met: 0.174 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.005
+       dark_leak_na=0.0002
+     - pixel_dark_droop met: 0.005 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.005 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ss_passives_low
-     - dark_droop_mv=0.109
-       dark_leak_na=0.00436
-     - pixel_dark_droop met: 0.109 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - ff_passives_high
-     - dark_droop_mv=0.887
-       dark_leak_na=0.03548
-     - pixel_dark_droop met: 0.887 mV (at most 1) (binds at ff_1v62_hot)
-     - 3
+     - dark_droop_mv=0.361
+       dark_leak_na=0.01444
+     - pixel_dark_droop met: 0.361 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.361 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
 
 drivers_edges (drivers)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,324 +334,335 @@ drivers_edges (drivers)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - amp_rst_t_rise_ns=1.9937
-       amp_rst_t_fall_ns=1.5307
-       amp_rst_b_rise_ns=1.994
-       amp_rst_b_fall_ns=1.5327
-       amp_rst_skew_on_ns=0.07807
-       amp_rst_skew_off_ns=0.093
-       sel_t_rise_ns=1.6796
-       sel_t_fall_ns=1.4518
-       sel_b_rise_ns=1.4056
-       sel_b_fall_ns=1.2455
-       sel_skew_on_ns=0.0447
-       sel_skew_off_ns=0.026
-       rst_t_rise_ns=1.6098
-       rst_t_fall_ns=1.3916
-       rst_b_rise_ns=1.6745
-       rst_b_fall_ns=1.2884
-       rst_skew_on_ns=0.1744
-       rst_skew_off_ns=0.1685
-       sample_t_rise_ns=1.9607
-       sample_t_fall_ns=1.5253
-       sample_b_rise_ns=1.9607
-       sample_b_fall_ns=1.527
-       sample_skew_on_ns=0.1165
-       sample_skew_off_ns=0.1787
-       skew_ns=0.1787
-       drivers_supply_ua=1.0344
-     - driver_skew met: 0.1787 ns (at most 0.2) (binds at every corner)
-     - 36
+     - amp_rst_t_rise_ns=1.4832
+       amp_rst_t_fall_ns=1.0686
+       amp_rst_b_rise_ns=1.3877
+       amp_rst_b_fall_ns=0.99647
+       amp_rst_skew_on_ns=0.04333
+       amp_rst_skew_off_ns=0.1183
+       sel_t_rise_ns=0.51077
+       sel_t_fall_ns=0.48922
+       sel_b_rise_ns=0.53628
+       sel_b_fall_ns=0.50292
+       sel_skew_on_ns=0.0276
+       sel_skew_off_ns=0.0196
+       rst_t_rise_ns=1.7796
+       rst_t_fall_ns=1.427
+       rst_b_rise_ns=1.7679
+       rst_b_fall_ns=1.4215
+       rst_skew_on_ns=0.0433
+       rst_skew_off_ns=0.0338
+       sample_t_rise_ns=0.61665
+       sample_t_fall_ns=0.55826
+       sample_b_rise_ns=0.60194
+       sample_b_fall_ns=0.54734
+       sample_skew_on_ns=0.0227
+       sample_skew_off_ns=0.0245
+       skew_ns=0.1183
+       drivers_supply_ua=1.5041
+     - driver_skew met: 0.1183 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1183 ns (at most 0.2) (binds at every corner)
+     - 17
    * - ss_1v62_hot
-     - amp_rst_t_rise_ns=2.2545
-       amp_rst_t_fall_ns=2.2488
-       amp_rst_b_rise_ns=2.2569
-       amp_rst_b_fall_ns=2.2504
-       amp_rst_skew_on_ns=0.1061
-       amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=1.9629
-       sel_t_fall_ns=2.4487
-       sel_b_rise_ns=1.7471
-       sel_b_fall_ns=2.825
-       sel_skew_on_ns=0.1603
-       sel_skew_off_ns=0.0938
-       rst_t_rise_ns=1.8745
-       rst_t_fall_ns=2.3167
-       rst_b_rise_ns=1.9601
-       rst_b_fall_ns=2.1391
-       rst_skew_on_ns=0.0892
-       rst_skew_off_ns=0.1191
-       sample_t_rise_ns=2.2634
-       sample_t_fall_ns=2.4404
-       sample_b_rise_ns=2.2667
-       sample_b_fall_ns=2.4413
-       sample_skew_on_ns=0.1713
-       sample_skew_off_ns=0.0905
-       skew_ns=0.1713
-       drivers_supply_ua=1.084
-     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
-     - 33
+     - amp_rst_t_rise_ns=1.8478
+       amp_rst_t_fall_ns=1.6345
+       amp_rst_b_rise_ns=1.7443
+       amp_rst_b_fall_ns=1.6655
+       amp_rst_skew_on_ns=0.05837
+       amp_rst_skew_off_ns=0.0643
+       sel_t_rise_ns=0.70482
+       sel_t_fall_ns=0.73196
+       sel_b_rise_ns=0.70178
+       sel_b_fall_ns=1.0732
+       sel_skew_on_ns=0.0065
+       sel_skew_off_ns=0.0898
+       rst_t_rise_ns=2.1957
+       rst_t_fall_ns=2.3314
+       rst_b_rise_ns=2.1824
+       rst_b_fall_ns=2.3327
+       rst_skew_on_ns=0.0037
+       rst_skew_off_ns=0.0194
+       sample_t_rise_ns=0.81947
+       sample_t_fall_ns=0.85939
+       sample_b_rise_ns=0.77786
+       sample_b_fall_ns=0.85158
+       sample_skew_on_ns=0.0058
+       sample_skew_off_ns=0.0746
+       skew_ns=0.0898
+       drivers_supply_ua=1.7298
+     - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
+     - 16
    * - ss_1v98_cold
-     - amp_rst_t_rise_ns=1.6318
-       amp_rst_t_fall_ns=1.1636
-       amp_rst_b_rise_ns=1.6322
-       amp_rst_b_fall_ns=1.1661
-       amp_rst_skew_on_ns=0.1825
-       amp_rst_skew_off_ns=0.1079
-       sel_t_rise_ns=1.2602
-       sel_t_fall_ns=1.084
-       sel_b_rise_ns=1.0639
-       sel_b_fall_ns=0.91018
-       sel_skew_on_ns=0.1421
-       sel_skew_off_ns=0.0511
-       rst_t_rise_ns=1.2191
-       rst_t_fall_ns=1.0466
-       rst_b_rise_ns=1.26
-       rst_b_fall_ns=0.9676
-       rst_skew_on_ns=0.2075
-       rst_skew_off_ns=0.106
-       sample_t_rise_ns=1.5194
-       sample_t_fall_ns=1.1555
-       sample_b_rise_ns=1.5198
-       sample_b_fall_ns=1.1569
-       sample_skew_on_ns=0.1826
-       sample_skew_off_ns=0.1232
-       skew_ns=0.2075
-       drivers_supply_ua=1.3204
-     - driver_skew missed: 0.2075 ns (at most 0.2) (binds at every corner)
-     - 33
+     - amp_rst_t_rise_ns=1.2256
+       amp_rst_t_fall_ns=0.83643
+       amp_rst_b_rise_ns=1.0721
+       amp_rst_b_fall_ns=0.76073
+       amp_rst_skew_on_ns=0.037
+       amp_rst_skew_off_ns=0.167
+       sel_t_rise_ns=0.49919
+       sel_t_fall_ns=0.43542
+       sel_b_rise_ns=0.43305
+       sel_b_fall_ns=0.44906
+       sel_skew_on_ns=0.0579
+       sel_skew_off_ns=0.0385
+       rst_t_rise_ns=1.372
+       rst_t_fall_ns=1.1074
+       rst_b_rise_ns=1.3417
+       rst_b_fall_ns=1.0999
+       rst_skew_on_ns=0.0273
+       rst_skew_off_ns=0.0038
+       sample_t_rise_ns=0.58124
+       sample_t_fall_ns=0.47856
+       sample_b_rise_ns=0.51089
+       sample_b_fall_ns=0.45798
+       sample_skew_on_ns=0.0354
+       sample_skew_off_ns=0.0466
+       skew_ns=0.167
+       drivers_supply_ua=2.0355
+     - driver_skew met: 0.167 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.167 ns (at most 0.2) (binds at every corner)
+     - 16
    * - ss_1v98_hot
-     - amp_rst_t_rise_ns=1.8226
-       amp_rst_t_fall_ns=1.7451
-       amp_rst_b_rise_ns=1.8235
-       amp_rst_b_fall_ns=1.7469
-       amp_rst_skew_on_ns=0.01538
-       amp_rst_skew_off_ns=0.0063
-       sel_t_rise_ns=1.5325
-       sel_t_fall_ns=1.8949
-       sel_b_rise_ns=1.3139
-       sel_b_fall_ns=1.4449
-       sel_skew_on_ns=0.0156
-       sel_skew_off_ns=0.1455
-       rst_t_rise_ns=1.4772
-       rst_t_fall_ns=1.8144
-       rst_b_rise_ns=1.532
-       rst_b_fall_ns=1.6685
-       rst_skew_on_ns=0.0054
-       rst_skew_off_ns=0.0827
-       sample_t_rise_ns=1.8104
-       sample_t_fall_ns=1.9178
-       sample_b_rise_ns=1.8122
-       sample_b_fall_ns=1.9184
-       sample_skew_on_ns=0.064
-       sample_skew_off_ns=0.0569
-       skew_ns=0.1455
-       drivers_supply_ua=1.39
-     - driver_skew met: 0.1455 ns (at most 0.2) (binds at every corner)
-     - 37
+     - amp_rst_t_rise_ns=1.5684
+       amp_rst_t_fall_ns=1.327
+       amp_rst_b_rise_ns=1.3438
+       amp_rst_b_fall_ns=1.2456
+       amp_rst_skew_on_ns=0.03431
+       amp_rst_skew_off_ns=0.1625
+       sel_t_rise_ns=0.66282
+       sel_t_fall_ns=0.6657
+       sel_b_rise_ns=0.51657
+       sel_b_fall_ns=0.62063
+       sel_skew_on_ns=0.1304
+       sel_skew_off_ns=0.0145
+       rst_t_rise_ns=1.7496
+       rst_t_fall_ns=1.8659
+       rst_b_rise_ns=1.7087
+       rst_b_fall_ns=1.8523
+       rst_skew_on_ns=0.0022
+       rst_skew_off_ns=0.0358
+       sample_t_rise_ns=0.74643
+       sample_t_fall_ns=0.73393
+       sample_b_rise_ns=0.60593
+       sample_b_fall_ns=0.67331
+       sample_skew_on_ns=0.0748
+       sample_skew_off_ns=0.0042
+       skew_ns=0.1625
+       drivers_supply_ua=2.2482
+     - driver_skew met: 0.1625 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1625 ns (at most 0.2) (binds at every corner)
+     - 15
    * - ff_1v62_hot
-     - amp_rst_t_rise_ns=1.6905
-       amp_rst_t_fall_ns=1.71
-       amp_rst_b_rise_ns=1.6924
-       amp_rst_b_fall_ns=1.7116
-       amp_rst_skew_on_ns=0.12785
-       amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.3771
-       sel_t_fall_ns=1.7484
-       sel_b_rise_ns=1.4839
-       sel_b_fall_ns=2.5322
-       sel_skew_on_ns=0.4278
-       sel_skew_off_ns=0.0923
-       rst_t_rise_ns=1.3138
-       rst_t_fall_ns=1.6456
-       rst_b_rise_ns=1.3741
-       rst_b_fall_ns=1.5239
-       rst_skew_on_ns=0.1129
-       rst_skew_off_ns=0.1763
-       sample_t_rise_ns=1.6893
-       sample_t_fall_ns=1.7952
-       sample_b_rise_ns=1.6926
-       sample_b_fall_ns=1.7961
-       sample_skew_on_ns=0.1821
-       sample_skew_off_ns=0.1714
-       skew_ns=0.4278
-       drivers_supply_ua=1.2916
-     - driver_skew missed: 0.4278 ns (at most 0.2) (binds at every corner)
-     - 32
+     - amp_rst_t_rise_ns=1.4612
+       amp_rst_t_fall_ns=1.3129
+       amp_rst_b_rise_ns=1.4266
+       amp_rst_b_fall_ns=1.475
+       amp_rst_skew_on_ns=0.04544
+       amp_rst_skew_off_ns=0.0181
+       sel_t_rise_ns=0.63085
+       sel_t_fall_ns=0.64498
+       sel_b_rise_ns=0.66566
+       sel_b_fall_ns=1.0567
+       sel_skew_on_ns=0.0177
+       sel_skew_off_ns=0.1678
+       rst_t_rise_ns=1.5995
+       rst_t_fall_ns=1.6967
+       rst_b_rise_ns=1.5895
+       rst_b_fall_ns=1.6955
+       rst_skew_on_ns=0.0109
+       rst_skew_off_ns=0.0224
+       sample_t_rise_ns=0.70762
+       sample_t_fall_ns=0.77476
+       sample_b_rise_ns=0.71333
+       sample_b_fall_ns=0.82185
+       sample_skew_on_ns=0.0541
+       sample_skew_off_ns=0.1688
+       skew_ns=0.1688
+       drivers_supply_ua=2.4366
+     - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
+     - 15
    * - fs_1v62_cold
-     - amp_rst_t_rise_ns=1.3601
-       amp_rst_t_fall_ns=1.4417
-       amp_rst_b_rise_ns=1.3632
-       amp_rst_b_fall_ns=1.4439
-       amp_rst_skew_on_ns=0.17746
-       amp_rst_skew_off_ns=0.263
-       sel_t_rise_ns=1.1147
-       sel_t_fall_ns=1.3388
-       sel_b_rise_ns=1.0419
-       sel_b_fall_ns=1.2498
-       sel_skew_on_ns=0.2168
-       sel_skew_off_ns=0.1296
-       rst_t_rise_ns=1.0662
-       rst_t_fall_ns=1.2766
-       rst_b_rise_ns=1.1118
-       rst_b_fall_ns=1.1883
-       rst_skew_on_ns=0.102
-       rst_skew_off_ns=0.2199
-       sample_t_rise_ns=1.3289
-       sample_t_fall_ns=1.4471
-       sample_b_rise_ns=1.3323
-       sample_b_fall_ns=1.4487
-       sample_skew_on_ns=0.1892
-       sample_skew_off_ns=0.2455
-       skew_ns=0.263
-       drivers_supply_ua=1.0585
-     - driver_skew missed: 0.263 ns (at most 0.2) (binds at every corner)
-     - 37
+     - amp_rst_t_rise_ns=1.0782
+       amp_rst_t_fall_ns=0.99335
+       amp_rst_b_rise_ns=1.036
+       amp_rst_b_fall_ns=1.027
+       amp_rst_skew_on_ns=0.0445
+       amp_rst_skew_off_ns=0.0225
+       sel_t_rise_ns=0.4212
+       sel_t_fall_ns=0.47494
+       sel_b_rise_ns=0.43598
+       sel_b_fall_ns=0.57798
+       sel_skew_on_ns=0.0712
+       sel_skew_off_ns=0.1446
+       rst_t_rise_ns=1.2456
+       rst_t_fall_ns=1.2979
+       rst_b_rise_ns=1.2403
+       rst_b_fall_ns=1.2989
+       rst_skew_on_ns=0.0133
+       rst_skew_off_ns=0.0195
+       sample_t_rise_ns=0.49001
+       sample_t_fall_ns=0.57195
+       sample_b_rise_ns=0.4859
+       sample_b_fall_ns=0.59956
+       sample_skew_on_ns=0.0906
+       sample_skew_off_ns=0.1461
+       skew_ns=0.1461
+       drivers_supply_ua=1.6939
+     - driver_skew met: 0.1461 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1461 ns (at most 0.2) (binds at every corner)
+     - 15
    * - fs_1v62_hot
-     - amp_rst_t_rise_ns=1.7142
-       amp_rst_t_fall_ns=2.1138
-       amp_rst_b_rise_ns=1.7181
-       amp_rst_b_fall_ns=2.1154
-       amp_rst_skew_on_ns=0.32719
-       amp_rst_skew_off_ns=0.3655
-       sel_t_rise_ns=1.4088
-       sel_t_fall_ns=2.2001
-       sel_b_rise_ns=1.5249
-       sel_b_fall_ns=3.0402
-       sel_skew_on_ns=0.688
-       sel_skew_off_ns=0.1224
-       rst_t_rise_ns=1.3428
-       rst_t_fall_ns=2.0654
-       rst_b_rise_ns=1.4075
-       rst_b_fall_ns=1.9145
-       rst_skew_on_ns=0.3255
-       rst_skew_off_ns=0.4269
-       sample_t_rise_ns=1.6861
-       sample_t_fall_ns=2.2514
-       sample_b_rise_ns=1.692
-       sample_b_fall_ns=2.2522
-       sample_skew_on_ns=0.4337
-       sample_skew_off_ns=0.4331
-       skew_ns=0.688
-       drivers_supply_ua=1.3534
-     - driver_skew missed: 0.688 ns (at most 0.2) (binds at every corner)
-     - 39
+     - amp_rst_t_rise_ns=1.4929
+       amp_rst_t_fall_ns=1.5392
+       amp_rst_b_rise_ns=1.4888
+       amp_rst_b_fall_ns=1.7813
+       amp_rst_skew_on_ns=0.045
+       amp_rst_skew_off_ns=0.0453
+       sel_t_rise_ns=0.65174
+       sel_t_fall_ns=0.71139
+       sel_b_rise_ns=0.72383
+       sel_b_fall_ns=1.219
+       sel_skew_on_ns=0.0251
+       sel_skew_off_ns=0.2408
+       rst_t_rise_ns=1.6936
+       rst_t_fall_ns=2.0959
+       rst_b_rise_ns=1.6891
+       rst_b_fall_ns=2.0996
+       rst_skew_on_ns=0.0409
+       rst_skew_off_ns=0.0503
+       sample_t_rise_ns=0.71597
+       sample_t_fall_ns=0.8869
+       sample_b_rise_ns=0.75964
+       sample_b_fall_ns=0.9811
+       sample_skew_on_ns=0.0896
+       sample_skew_off_ns=0.2332
+       skew_ns=0.2408
+       drivers_supply_ua=3.2305
+     - driver_skew missed: 0.2408 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings missed: 0.2408 ns (at most 0.2) (binds at every corner)
+     - 13
    * - sf_1v62_cold
-     - amp_rst_t_rise_ns=2.1015
-       amp_rst_t_fall_ns=1.2247
-       amp_rst_b_rise_ns=2.1011
-       amp_rst_b_fall_ns=1.2271
-       amp_rst_skew_on_ns=0.27834
-       amp_rst_skew_off_ns=0.3249
-       sel_t_rise_ns=1.7456
-       sel_t_fall_ns=1.1473
-       sel_b_rise_ns=1.5236
-       sel_b_fall_ns=1.0538
-       sel_skew_on_ns=0.1886
-       sel_skew_off_ns=0.1913
-       rst_t_rise_ns=1.6747
-       rst_t_fall_ns=1.1011
-       rst_b_rise_ns=1.7397
-       rst_b_fall_ns=1.0218
-       rst_skew_on_ns=0.3554
-       rst_skew_off_ns=0.4028
-       sample_t_rise_ns=2.1001
-       sample_t_fall_ns=1.2244
-       sample_b_rise_ns=2.0994
-       sample_b_fall_ns=1.2267
-       sample_skew_on_ns=0.3338
-       sample_skew_off_ns=0.4307
-       skew_ns=0.4307
-       drivers_supply_ua=1.0479
-     - driver_skew missed: 0.4307 ns (at most 0.2) (binds at every corner)
-     - 38
+     - amp_rst_t_rise_ns=1.5794
+       amp_rst_t_fall_ns=0.91762
+       amp_rst_b_rise_ns=1.4671
+       amp_rst_b_fall_ns=0.85472
+       amp_rst_skew_on_ns=0.03246
+       amp_rst_skew_off_ns=0.1336
+       sel_t_rise_ns=0.5476
+       sel_t_fall_ns=0.4528
+       sel_b_rise_ns=0.56569
+       sel_b_fall_ns=0.4646
+       sel_skew_on_ns=0.0858
+       sel_skew_off_ns=0.096
+       rst_t_rise_ns=1.839
+       rst_t_fall_ns=1.1733
+       rst_b_rise_ns=1.823
+       rst_b_fall_ns=1.1656
+       rst_skew_on_ns=0.0785
+       rst_skew_off_ns=0.0664
+       sample_t_rise_ns=0.65852
+       sample_t_fall_ns=0.4991
+       sample_b_rise_ns=0.64578
+       sample_b_fall_ns=0.4926
+       sample_skew_on_ns=0.0795
+       sample_skew_off_ns=0.0991
+       skew_ns=0.1336
+       drivers_supply_ua=1.5124
+     - driver_skew met: 0.1336 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1336 ns (at most 0.2) (binds at every corner)
+     - 15
    * - sf_1v62_hot
-     - amp_rst_t_rise_ns=2.281
-       amp_rst_t_fall_ns=1.816
-       amp_rst_b_rise_ns=2.2822
-       amp_rst_b_fall_ns=1.8171
-       amp_rst_skew_on_ns=0.12032
-       amp_rst_skew_off_ns=0.1686
-       sel_t_rise_ns=1.9698
-       sel_t_fall_ns=1.9007
-       sel_b_rise_ns=1.7737
-       sel_b_fall_ns=1.7708
-       sel_skew_on_ns=0.0694
-       sel_skew_off_ns=0.1859
-       rst_t_rise_ns=1.8823
-       rst_t_fall_ns=1.8062
-       rst_b_rise_ns=1.9651
-       rst_b_fall_ns=1.6666
-       rst_skew_on_ns=0.1881
-       rst_skew_off_ns=0.2089
-       sample_t_rise_ns=2.3347
-       sample_t_fall_ns=1.9327
-       sample_b_rise_ns=2.3364
-       sample_b_fall_ns=1.9336
-       sample_skew_on_ns=0.1227
-       sample_skew_off_ns=0.2207
-       skew_ns=0.2207
-       drivers_supply_ua=1.1008
-     - driver_skew missed: 0.2207 ns (at most 0.2) (binds at every corner)
-     - 36
+     - amp_rst_t_rise_ns=1.8841
+       amp_rst_t_fall_ns=1.4011
+       amp_rst_b_rise_ns=1.7443
+       amp_rst_b_fall_ns=1.3897
+       amp_rst_skew_on_ns=0.04474
+       amp_rst_skew_off_ns=0.0785
+       sel_t_rise_ns=0.71959
+       sel_t_fall_ns=0.67261
+       sel_b_rise_ns=0.68402
+       sel_b_fall_ns=0.76647
+       sel_skew_on_ns=0.0104
+       sel_skew_off_ns=0.0138
+       rst_t_rise_ns=2.1557
+       rst_t_fall_ns=1.8677
+       rst_b_rise_ns=2.1351
+       rst_b_fall_ns=1.8648
+       rst_skew_on_ns=0.0457
+       rst_skew_off_ns=0.0293
+       sample_t_rise_ns=0.83625
+       sample_t_fall_ns=0.75785
+       sample_b_rise_ns=0.76948
+       sample_b_fall_ns=0.73216
+       sample_skew_on_ns=0.0287
+       sample_skew_off_ns=0.0088
+       skew_ns=0.0785
+       drivers_supply_ua=1.7024
+     - driver_skew met: 0.0785 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.0785 ns (at most 0.2) (binds at every corner)
+     - 15
    * - ss_passives_low
-     - amp_rst_t_rise_ns=2.2545
-       amp_rst_t_fall_ns=2.2488
-       amp_rst_b_rise_ns=2.2569
-       amp_rst_b_fall_ns=2.2504
-       amp_rst_skew_on_ns=0.1061
-       amp_rst_skew_off_ns=0.0772
-       sel_t_rise_ns=1.9629
-       sel_t_fall_ns=2.4487
-       sel_b_rise_ns=1.7471
-       sel_b_fall_ns=2.825
-       sel_skew_on_ns=0.1603
-       sel_skew_off_ns=0.0938
-       rst_t_rise_ns=1.8745
-       rst_t_fall_ns=2.3167
-       rst_b_rise_ns=1.9601
-       rst_b_fall_ns=2.1391
-       rst_skew_on_ns=0.0892
-       rst_skew_off_ns=0.1191
-       sample_t_rise_ns=2.2634
-       sample_t_fall_ns=2.4404
-       sample_b_rise_ns=2.2667
-       sample_b_fall_ns=2.4413
-       sample_skew_on_ns=0.1713
-       sample_skew_off_ns=0.0905
-       skew_ns=0.1713
-       drivers_supply_ua=1.084
-     - driver_skew met: 0.1713 ns (at most 0.2) (binds at every corner)
-     - 31
+     - amp_rst_t_rise_ns=1.8478
+       amp_rst_t_fall_ns=1.6345
+       amp_rst_b_rise_ns=1.7443
+       amp_rst_b_fall_ns=1.6655
+       amp_rst_skew_on_ns=0.05837
+       amp_rst_skew_off_ns=0.0643
+       sel_t_rise_ns=0.70482
+       sel_t_fall_ns=0.73196
+       sel_b_rise_ns=0.70178
+       sel_b_fall_ns=1.0732
+       sel_skew_on_ns=0.0065
+       sel_skew_off_ns=0.0898
+       rst_t_rise_ns=2.1957
+       rst_t_fall_ns=2.3314
+       rst_b_rise_ns=2.1824
+       rst_b_fall_ns=2.3327
+       rst_skew_on_ns=0.0037
+       rst_skew_off_ns=0.0194
+       sample_t_rise_ns=0.81933
+       sample_t_fall_ns=0.85946
+       sample_b_rise_ns=0.77792
+       sample_b_fall_ns=0.85171
+       sample_skew_on_ns=0.0058
+       sample_skew_off_ns=0.0746
+       skew_ns=0.0898
+       drivers_supply_ua=1.7298
+     - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
+     - 16
    * - ff_passives_high
-     - amp_rst_t_rise_ns=1.6905
-       amp_rst_t_fall_ns=1.71
-       amp_rst_b_rise_ns=1.6924
-       amp_rst_b_fall_ns=1.7116
-       amp_rst_skew_on_ns=0.12785
-       amp_rst_skew_off_ns=0.1524
-       sel_t_rise_ns=1.3771
-       sel_t_fall_ns=1.7484
-       sel_b_rise_ns=1.4839
-       sel_b_fall_ns=2.5322
-       sel_skew_on_ns=0.4278
-       sel_skew_off_ns=0.0923
-       rst_t_rise_ns=1.3138
-       rst_t_fall_ns=1.6456
-       rst_b_rise_ns=1.3741
-       rst_b_fall_ns=1.5239
-       rst_skew_on_ns=0.1129
-       rst_skew_off_ns=0.1763
-       sample_t_rise_ns=1.6893
-       sample_t_fall_ns=1.7952
-       sample_b_rise_ns=1.6926
-       sample_b_fall_ns=1.7961
-       sample_skew_on_ns=0.1821
-       sample_skew_off_ns=0.1714
-       skew_ns=0.4278
-       drivers_supply_ua=1.2916
-     - driver_skew missed: 0.4278 ns (at most 0.2) (binds at every corner)
-     - 32
+     - amp_rst_t_rise_ns=1.4612
+       amp_rst_t_fall_ns=1.3129
+       amp_rst_b_rise_ns=1.4266
+       amp_rst_b_fall_ns=1.475
+       amp_rst_skew_on_ns=0.04544
+       amp_rst_skew_off_ns=0.0181
+       sel_t_rise_ns=0.63085
+       sel_t_fall_ns=0.64496
+       sel_b_rise_ns=0.66567
+       sel_b_fall_ns=1.0567
+       sel_skew_on_ns=0.0177
+       sel_skew_off_ns=0.1678
+       rst_t_rise_ns=1.5995
+       rst_t_fall_ns=1.6967
+       rst_b_rise_ns=1.5895
+       rst_b_fall_ns=1.6955
+       rst_skew_on_ns=0.0109
+       rst_skew_off_ns=0.0224
+       sample_t_rise_ns=0.70777
+       sample_t_fall_ns=0.77466
+       sample_b_rise_ns=0.71324
+       sample_b_fall_ns=0.82119
+       sample_skew_on_ns=0.0541
+       sample_skew_off_ns=0.1688
+       skew_ns=0.1688
+       drivers_supply_ua=2.4366
+     - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
+       driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
+     - 16
 
 pixel_transfer (pixel)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -644,103 +677,103 @@ pixel_transfer (pixel)
      - CPU (s)
    * - ss_1v62_cold
      - ron_kohm=18.162
-       pix_start_mv=1.043
-       tau_ns=7.6124
-       pix_settle_ns=48.493
-       pix_err_mv=-0.00022172
-       charge_fc=293.19
+       pix_start_mv=0.436
+       tau_ns=7.6209
+       pix_settle_ns=48.055
+       pix_err_mv=-0.002114
+       charge_fc=292.66
      - select_ron met: 18.1617 kOhm (at most 20) (binds at every corner)
-     - 5
+     - 10
    * - ss_1v62_hot
-     - ron_kohm=8.6896
-       pix_start_mv=1.412
-       tau_ns=4.9191
-       pix_settle_ns=33.649
-       pix_err_mv=3.966e-05
-       charge_fc=271.56
-     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=8.6895
+       pix_start_mv=0.559
+       tau_ns=4.8621
+       pix_settle_ns=32.512
+       pix_err_mv=2.8324e-05
+       charge_fc=271.12
+     - select_ron met: 8.68954 kOhm (at most 20) (binds at every corner)
+     - 9
    * - ss_1v98_cold
-     - ron_kohm=38.455
-       pix_start_mv=0.947
-       tau_ns=11.864
-       pix_settle_ns=72.449
-       pix_err_mv=-0.0013874
-       charge_fc=293.2
-     - select_ron missed: 38.4545 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=38.454
+       pix_start_mv=0.43
+       tau_ns=11.874
+       pix_settle_ns=72.37
+       pix_err_mv=0.00015579
+       charge_fc=292.84
+     - select_ron missed: 38.4543 kOhm (at most 20) (binds at every corner)
+     - 10
    * - ss_1v98_hot
      - ron_kohm=10.231
-       pix_start_mv=1.297
-       tau_ns=5.4517
-       pix_settle_ns=36.245
-       pix_err_mv=8.193e-05
-       charge_fc=275.4
-     - select_ron met: 10.2312 kOhm (at most 20) (binds at every corner)
-     - 7
+       pix_start_mv=0.546
+       tau_ns=5.4244
+       pix_settle_ns=35.572
+       pix_err_mv=8.2143e-05
+       charge_fc=275.05
+     - select_ron met: 10.2311 kOhm (at most 20) (binds at every corner)
+     - 8
    * - ff_1v62_hot
-     - ron_kohm=5.5595
-       pix_start_mv=1.475
-       tau_ns=3.6001
-       pix_settle_ns=24.824
-       pix_err_mv=4.6389e-05
-       charge_fc=250.93
-     - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=5.5583
+       pix_start_mv=0.64
+       tau_ns=3.5274
+       pix_settle_ns=23.918
+       pix_err_mv=0.00042051
+       charge_fc=250.9
+     - select_ron met: 5.55834 kOhm (at most 20) (binds at every corner)
+     - 9
    * - fs_1v62_cold
      - ron_kohm=5.1673
-       pix_start_mv=1.214
-       tau_ns=3.3505
-       pix_settle_ns=23.084
-       pix_err_mv=-1.0158e-05
-       charge_fc=270.35
-     - select_ron met: 5.16735 kOhm (at most 20) (binds at every corner)
-     - 7
+       pix_start_mv=0.561
+       tau_ns=3.3069
+       pix_settle_ns=22.135
+       pix_err_mv=-8.2557e-05
+       charge_fc=269.97
+     - select_ron met: 5.16734 kOhm (at most 20) (binds at every corner)
+     - 9
    * - fs_1v62_hot
-     - ron_kohm=5.33
-       pix_start_mv=1.548
-       tau_ns=3.5102
-       pix_settle_ns=24.726
-       pix_err_mv=6.4039e-05
-       charge_fc=243.21
-     - select_ron met: 5.33004 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=5.327
+       pix_start_mv=0.666
+       tau_ns=3.4214
+       pix_settle_ns=23.326
+       pix_err_mv=0.0013784
+       charge_fc=243.63
+     - select_ron met: 5.32701 kOhm (at most 20) (binds at every corner)
+     - 9
    * - sf_1v62_cold
      - ron_kohm=41.18
-       pix_start_mv=0.945
-       tau_ns=12.414
-       pix_settle_ns=75.917
-       pix_err_mv=-0.00047397
-       charge_fc=295.83
-     - select_ron missed: 41.1798 kOhm (at most 20) (binds at every corner)
-     - 7
+       pix_start_mv=0.387
+       tau_ns=12.422
+       pix_settle_ns=75.895
+       pix_err_mv=-0.004496
+       charge_fc=295.42
+     - select_ron missed: 41.1797 kOhm (at most 20) (binds at every corner)
+     - 9
    * - sf_1v62_hot
      - ron_kohm=9.9777
-       pix_start_mv=1.31
-       tau_ns=5.4043
-       pix_settle_ns=36.092
-       pix_err_mv=3.1441e-05
-       charge_fc=277.63
-     - select_ron met: 9.97771 kOhm (at most 20) (binds at every corner)
-     - 7
+       pix_start_mv=0.514
+       tau_ns=5.3736
+       pix_settle_ns=35.539
+       pix_err_mv=-7.7376e-05
+       charge_fc=277.16
+     - select_ron met: 9.97769 kOhm (at most 20) (binds at every corner)
+     - 8
    * - ss_passives_low
-     - ron_kohm=8.6896
-       pix_start_mv=1.412
-       tau_ns=4.9191
-       pix_settle_ns=33.649
-       pix_err_mv=3.966e-05
-       charge_fc=271.56
-     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=8.6895
+       pix_start_mv=0.559
+       tau_ns=4.8621
+       pix_settle_ns=32.512
+       pix_err_mv=2.8324e-05
+       charge_fc=271.12
+     - select_ron met: 8.68954 kOhm (at most 20) (binds at every corner)
+     - 8
    * - ff_passives_high
-     - ron_kohm=5.5595
-       pix_start_mv=1.475
-       tau_ns=3.6001
-       pix_settle_ns=24.824
-       pix_err_mv=4.6389e-05
-       charge_fc=250.93
-     - select_ron met: 5.55946 kOhm (at most 20) (binds at every corner)
-     - 7
+     - ron_kohm=5.5583
+       pix_start_mv=0.64
+       tau_ns=3.5274
+       pix_settle_ns=23.918
+       pix_err_mv=0.00042051
+       charge_fc=250.9
+     - select_ron met: 5.55834 kOhm (at most 20) (binds at every corner)
+     - 9
 
 bias_sweep (bias)
 ~~~~~~~~~~~~~~~~~
@@ -870,63 +903,63 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0046088
        ibuf_ua=201.83
      - buffer_follow met: 0.018988 mV (at most 0.3) (binds at every corner)
-     - 30
+     - 33
    * - ss_1v62_hot
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 28
+     - 29
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 37
+     - 43
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 43
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 35
+     - 37
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 35
+     - 38
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
        follow_err_10u_mv=0.0267
        ibuf_ua=196.8
      - buffer_follow met: 0.028497 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 42
    * - sf_1v62_cold
      - offset_mv=-0.018601
        follow_err_mv=0.052306
        follow_err_10u_mv=0.0043291
        ibuf_ua=200.26
      - buffer_follow met: 0.052306 mV (at most 0.3) (binds at every corner)
-     - 30
+     - 31
    * - sf_1v62_hot
      - offset_mv=-0.15511
        follow_err_mv=0.023595
        follow_err_10u_mv=0.019567
        ibuf_ua=188.24
      - buffer_follow met: 0.0235955 mV (at most 0.3) (binds at every corner)
-     - 25
+     - 29
    * - ss_passives_low
      - offset_mv=-0.14647
        follow_err_mv=0.017733
@@ -940,7 +973,7 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 35
+     - 39
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -954,114 +987,114 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.47599
-       cint_1v5_pf=0.51025
-       cint_pf=0.49959
-       pix_leak_pa=1.8351
-       itest_na=19.558
+     - cint_0v9_pf=0.48815
+       cint_1v5_pf=0.51324
+       cint_pf=0.50356
+       pix_leak_pa=3.4202
+       itest_na=19.541
        vtest_v=0.54878
-       det_v=0.3648
-     - cint met: 0.499588 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.36006
+     - cint met: 0.503556 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v62_hot
-     - cint_0v9_pf=0.47724
-       cint_1v5_pf=0.50694
-       cint_pf=0.4952
-       pix_leak_pa=46.458
-       itest_na=20.097
+     - cint_0v9_pf=0.48129
+       cint_1v5_pf=0.50997
+       cint_pf=0.49859
+       pix_leak_pa=47.448
+       itest_na=20.038
        vtest_v=0.43023
-       det_v=0.46328
-     - cint met: 0.495202 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+       det_v=0.45867
+     - cint met: 0.498588 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
    * - ss_1v98_cold
-     - cint_0v9_pf=0.41128
-       cint_1v5_pf=0.50743
-       cint_pf=0.49358
-       pix_leak_pa=-0.68498
-       itest_na=19.556
+     - cint_0v9_pf=0.4862
+       cint_1v5_pf=0.51043
+       cint_pf=0.5013
+       pix_leak_pa=0.18021
+       itest_na=19.537
        vtest_v=0.54878
-       det_v=0.3648
-     - cint met: 0.493585 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.36006
+     - cint met: 0.501297 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_hot
-     - cint_0v9_pf=0.47517
-       cint_1v5_pf=0.50353
-       cint_pf=0.49269
-       pix_leak_pa=1.1653
-       itest_na=20.051
+     - cint_0v9_pf=0.47932
+       cint_1v5_pf=0.50656
+       cint_pf=0.49613
+       pix_leak_pa=1.4103
+       itest_na=20.037
        vtest_v=0.43023
-       det_v=0.46328
-     - cint met: 0.492688 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.45867
+     - cint met: 0.496127 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.47826
-       cint_1v5_pf=0.50584
-       cint_pf=0.49452
-       pix_leak_pa=3614.3
-       itest_na=23.779
+     - cint_0v9_pf=0.48167
+       cint_1v5_pf=0.5083
+       cint_pf=0.49728
+       pix_leak_pa=3615.4
+       itest_na=19.985
        vtest_v=0.39815
-       det_v=0.49978
-     - cint met: 0.494522 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+       det_v=0.49541
+     - cint met: 0.497282 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
    * - fs_1v62_cold
-     - cint_0v9_pf=0.48132
-       cint_1v5_pf=0.50735
-       cint_pf=0.49765
-       pix_leak_pa=2.2014
-       itest_na=19.499
+     - cint_0v9_pf=0.486
+       cint_1v5_pf=0.51045
+       cint_pf=0.50121
+       pix_leak_pa=3.8104
+       itest_na=19.482
        vtest_v=0.56059
-       det_v=0.35317
-     - cint met: 0.497654 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.34858
+     - cint met: 0.501215 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47447
-       cint_1v5_pf=0.50492
-       cint_pf=0.49258
-       pix_leak_pa=13801
-       itest_na=33.812
+     - cint_0v9_pf=0.47856
+       cint_1v5_pf=0.50808
+       cint_pf=0.49604
+       pix_leak_pa=13802
+       itest_na=19.49
        vtest_v=0.44177
-       det_v=0.45141
-     - cint met: 0.492576 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.44747
+     - cint met: 0.496042 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.41728
-       cint_1v5_pf=0.51147
-       cint_pf=0.49753
-       pix_leak_pa=1.93
-       itest_na=19.778
+     - cint_0v9_pf=0.49012
+       cint_1v5_pf=0.51378
+       cint_pf=0.50433
+       pix_leak_pa=3.4209
+       itest_na=19.76
        vtest_v=0.50527
-       det_v=0.41347
-     - cint met: 0.497529 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.40872
+     - cint met: 0.504333 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48083
-       cint_1v5_pf=0.50821
-       cint_pf=0.49711
-       pix_leak_pa=18.518
-       itest_na=20.22
+     - cint_0v9_pf=0.48412
+       cint_1v5_pf=0.51055
+       cint_pf=0.49978
+       pix_leak_pa=19.622
+       itest_na=20.194
        vtest_v=0.38663
-       det_v=0.51174
-     - cint met: 0.497114 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.50708
+     - cint met: 0.499785 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.47724
-       cint_1v5_pf=0.50694
-       cint_pf=0.4952
-       pix_leak_pa=46.458
-       itest_na=20.097
+     - cint_0v9_pf=0.48129
+       cint_1v5_pf=0.50997
+       cint_pf=0.49859
+       pix_leak_pa=47.448
+       itest_na=20.038
        vtest_v=0.43023
-       det_v=0.46328
-     - cint met: 0.495202 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.45867
+     - cint met: 0.498588 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.47826
-       cint_1v5_pf=0.50584
-       cint_pf=0.49452
-       pix_leak_pa=3614.3
-       itest_na=23.779
+     - cint_0v9_pf=0.48167
+       cint_1v5_pf=0.5083
+       cint_pf=0.49728
+       pix_leak_pa=3615.4
+       itest_na=19.985
        vtest_v=0.39815
-       det_v=0.49978
-     - cint met: 0.494522 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.49541
+     - cint met: 0.497282 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
 
 ota_op (charge amplifier)
@@ -1076,136 +1109,169 @@ ota_op (charge amplifier)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - gm_us=1068.8
-       gm_id=26.048
-       cin_ff=40.507
-       itotal_ua=144.75
-       dcgain_018_db=59.292
-       dcgain_03_db=69.951
-       dcgain_06_db=72.705
-       dcgain_09_db=71.007
-     - ota_gm met: 1068.84 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin missed: 40.5068 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=964.5
+       gm_id=26.146
+       cin_ff=39.013
+       itotal_ua=133.56
+       dcgain_018_db=59.137
+       dcgain_02_db=62.695
+       dcgain_025_db=66.892
+       dcgain_03_db=68.35
+       dcgain_06_db=68.395
+       dcgain_09_db=63.692
+     - ota_gm met: 964.504 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 39.0125 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 39.0125 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - ss_1v62_hot
-     - gm_us=817.9
-       gm_id=19.1
-       cin_ff=37.288
-       itotal_ua=151.68
-       dcgain_018_db=45.862
-       dcgain_03_db=67.24
-       dcgain_06_db=72.267
-       dcgain_09_db=60.053
-     - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - gm_us=774.75
+       gm_id=20.19
+       cin_ff=35.629
+       itotal_ua=136.54
+       dcgain_018_db=49.115
+       dcgain_02_db=52.705
+       dcgain_025_db=62.194
+       dcgain_03_db=66.449
+       dcgain_06_db=66.35
+       dcgain_09_db=51.055
+     - ota_gm met: 774.75 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 35.6289 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 35.6289 fF (at most 40) (binds at ss_1v62_cold)
+     - 3
    * - ss_1v98_cold
-     - gm_us=1068.8
-       gm_id=26.035
-       cin_ff=40.423
-       itotal_ua=154.49
-       dcgain_018_db=55.737
-       dcgain_03_db=67.527
-       dcgain_06_db=71.539
-       dcgain_09_db=72.129
-     - ota_gm met: 1068.81 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin missed: 40.4232 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=967.94
+       gm_id=26.227
+       cin_ff=38.667
+       itotal_ua=142.64
+       dcgain_018_db=56.408
+       dcgain_02_db=60.352
+       dcgain_025_db=65.574
+       dcgain_03_db=67.772
+       dcgain_06_db=69.989
+       dcgain_09_db=68.77
+     - ota_gm met: 967.944 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 38.6673 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 38.6673 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - ss_1v98_hot
-     - gm_us=817.73
-       gm_id=19.092
-       cin_ff=37.242
-       itotal_ua=157.99
-       dcgain_018_db=43.014
-       dcgain_03_db=65.101
-       dcgain_06_db=72.04
-       dcgain_09_db=72.573
-     - ota_gm met: 817.728 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 37.2424 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - gm_us=774.97
+       gm_id=20.19
+       cin_ff=35.462
+       itotal_ua=142.32
+       dcgain_018_db=46.814
+       dcgain_02_db=50.741
+       dcgain_025_db=61.425
+       dcgain_03_db=67.186
+       dcgain_06_db=70.223
+       dcgain_09_db=68.223
+     - ota_gm met: 774.97 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 35.4623 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 35.4623 fF (at most 40) (binds at ss_1v62_cold)
+     - 3
    * - ff_1v62_hot
-     - gm_us=818.68
-       gm_id=18.958
-       cin_ff=35.483
-       itotal_ua=154.71
-       dcgain_018_db=45.277
-       dcgain_03_db=66.134
-       dcgain_06_db=70.984
-       dcgain_09_db=57.163
-     - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=762.25
+       gm_id=19.628
+       cin_ff=28.789
+       itotal_ua=139.02
+       dcgain_018_db=47.658
+       dcgain_02_db=51.116
+       dcgain_025_db=59.563
+       dcgain_03_db=62.766
+       dcgain_06_db=61.512
+       dcgain_09_db=46.417
+     - ota_gm met: 762.254 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 28.7892 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 28.7892 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - fs_1v62_cold
-     - gm_us=1060.3
-       gm_id=26.021
-       cin_ff=39.379
-       itotal_ua=146.47
-       dcgain_018_db=57.326
-       dcgain_03_db=68.254
-       dcgain_06_db=71.608
-       dcgain_09_db=68.512
-     - ota_gm met: 1060.34 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 39.3793 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=919.48
+       gm_id=24.97
+       cin_ff=34.418
+       itotal_ua=133.97
+       dcgain_018_db=58.026
+       dcgain_02_db=61.544
+       dcgain_025_db=65.716
+       dcgain_03_db=67.186
+       dcgain_06_db=67.283
+       dcgain_09_db=58.988
+     - ota_gm met: 919.477 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 34.4182 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 34.4182 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - fs_1v62_hot
-     - gm_us=809.07
-       gm_id=18.98
-       cin_ff=36.39
-       itotal_ua=153.53
-       dcgain_018_db=44.086
-       dcgain_03_db=65.484
-       dcgain_06_db=70.714
-       dcgain_09_db=54.775
-     - ota_gm met: 809.072 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 36.3896 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=782.55
+       gm_id=20.42
+       cin_ff=31.614
+       itotal_ua=137.87
+       dcgain_018_db=47.688
+       dcgain_02_db=51.315
+       dcgain_025_db=60.41
+       dcgain_03_db=64.226
+       dcgain_06_db=63.37
+       dcgain_09_db=48.063
+     - ota_gm met: 782.555 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 31.6139 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 31.6139 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - sf_1v62_cold
-     - gm_us=1091.3
-       gm_id=26.088
-       cin_ff=39.656
-       itotal_ua=146.75
-       dcgain_018_db=60.588
-       dcgain_03_db=70.58
-       dcgain_06_db=72.868
-       dcgain_09_db=71.296
-     - ota_gm met: 1091.35 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 39.6557 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=922.42
+       gm_id=24.508
+       cin_ff=36.08
+       itotal_ua=135.82
+       dcgain_018_db=59.168
+       dcgain_02_db=62.534
+       dcgain_025_db=66.346
+       dcgain_03_db=67.588
+       dcgain_06_db=67.126
+       dcgain_09_db=62.441
+     - ota_gm met: 922.419 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 36.0801 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 36.0801 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - sf_1v62_hot
-     - gm_us=828.83
-       gm_id=19.11
-       cin_ff=36.601
-       itotal_ua=152.73
-       dcgain_018_db=46.815
-       dcgain_03_db=67.635
-       dcgain_06_db=72.203
-       dcgain_09_db=61.794
-     - ota_gm met: 828.829 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 36.6012 fF (at most 40) (binds at tt, ss_hot)
-     - 2
+     - gm_us=790.45
+       gm_id=20.313
+       cin_ff=32.705
+       itotal_ua=137.58
+       dcgain_018_db=49.508
+       dcgain_02_db=52.966
+       dcgain_025_db=61.923
+       dcgain_03_db=65.611
+       dcgain_06_db=64.889
+       dcgain_09_db=50.312
+     - ota_gm met: 790.452 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 32.7054 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 32.7054 fF (at most 40) (binds at ss_1v62_cold)
+     - 3
    * - ss_passives_low
-     - gm_us=817.9
-       gm_id=19.1
-       cin_ff=37.288
-       itotal_ua=151.68
-       dcgain_018_db=45.862
-       dcgain_03_db=67.24
-       dcgain_06_db=72.267
-       dcgain_09_db=60.053
-     - ota_gm met: 817.9 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 37.2885 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=774.75
+       gm_id=20.19
+       cin_ff=35.629
+       itotal_ua=136.54
+       dcgain_018_db=49.115
+       dcgain_02_db=52.705
+       dcgain_025_db=62.194
+       dcgain_03_db=66.449
+       dcgain_06_db=66.35
+       dcgain_09_db=51.055
+     - ota_gm met: 774.75 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 35.6289 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 35.6289 fF (at most 40) (binds at ss_1v62_cold)
      - 3
    * - ff_passives_high
-     - gm_us=818.68
-       gm_id=18.958
-       cin_ff=35.483
-       itotal_ua=154.71
-       dcgain_018_db=45.277
-       dcgain_03_db=66.134
-       dcgain_06_db=70.984
-       dcgain_09_db=57.163
-     - ota_gm met: 818.678 uS (at least 750) (binds at tt, ss_hot)
-       ota_cin met: 35.4831 fF (at most 40) (binds at tt, ss_hot)
+     - gm_us=762.25
+       gm_id=19.628
+       cin_ff=28.789
+       itotal_ua=139.02
+       dcgain_018_db=47.658
+       dcgain_02_db=51.116
+       dcgain_025_db=59.563
+       dcgain_03_db=62.766
+       dcgain_06_db=61.512
+       dcgain_09_db=46.417
+     - ota_gm met: 762.254 uS (at least 750) (binds at tt, ss_hot)
+       ota_cin met: 28.7892 fF (at most 40) (binds at tt, ss_hot)
+       ota_cin_cold met: 28.7892 fF (at most 40) (binds at ss_1v62_cold)
      - 3
 
 rstsw_ron (reset switch)
@@ -1228,7 +1294,7 @@ rstsw_ron (reset switch)
      - ron_kohm=1.5468
        qinj_fc=1.0224
      - reset_switch_ron met: 1.54683 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - ss_1v98_cold
      - ron_kohm=0.36446
        qinj_fc=-3.4174
@@ -1238,12 +1304,12 @@ rstsw_ron (reset switch)
      - ron_kohm=0.36237
        qinj_fc=-1.1644
      - reset_switch_ron met: 0.362372 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - ff_1v62_hot
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - fs_1v62_cold
      - ron_kohm=1.0242
        qinj_fc=1.8708
@@ -1273,7 +1339,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
 
 bus_leak (bus)
 ~~~~~~~~~~~~~~
@@ -1297,7 +1363,7 @@ bus_leak (bus)
        bus_leak_device_na=0.035783
        bus_cap_pf=1.5359
      - bus_leak met: 0.035783 nA (at most 0.15) (binds at every corner)
-     - 2
+     - 3
    * - ss_1v98_cold
      - bus_leak_na=0.13716
        bus_leak_device_na=0.00013716
@@ -1368,63 +1434,33 @@ corners where the row binds in CI.
      - Row
      - Verdict
      - Row's corners
-   * - pixel_dark
+   * - settle
      - fs_1v62_hot
-     - pixel_dark_droop
-     - missed: 1.769 mV (at most 1)
-     - binds at ff_1v62_hot
-   * - drivers_edges
-     - ss_1v98_cold
-     - driver_skew
-     - missed: 0.2075 ns (at most 0.2)
+     - settle
+     - missed: 664.484 ns (at most 250)
      - binds at every corner
-   * - drivers_edges
-     - ff_1v62_hot
-     - driver_skew
-     - missed: 0.4278 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
-     - fs_1v62_cold
-     - driver_skew
-     - missed: 0.263 ns (at most 0.2)
+   * - settle
+     - fs_1v62_hot
+     - bus_leak_slope
+     - missed: 0.4523 mV/us (at most 0.3)
      - binds at every corner
    * - drivers_edges
      - fs_1v62_hot
      - driver_skew
-     - missed: 0.688 ns (at most 0.2)
+     - missed: 0.2408 ns (at most 0.2)
      - binds at every corner
    * - drivers_edges
-     - sf_1v62_cold
-     - driver_skew
-     - missed: 0.4307 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
-     - sf_1v62_hot
-     - driver_skew
-     - missed: 0.2207 ns (at most 0.2)
-     - binds at every corner
-   * - drivers_edges
-     - ff_passives_high
-     - driver_skew
-     - missed: 0.4278 ns (at most 0.2)
+     - fs_1v62_hot
+     - driver_skew_crossings
+     - missed: 0.2408 ns (at most 0.2)
      - binds at every corner
    * - pixel_transfer
      - ss_1v98_cold
      - select_ron
-     - missed: 38.4545 kOhm (at most 20)
+     - missed: 38.4543 kOhm (at most 20)
      - binds at every corner
    * - pixel_transfer
      - sf_1v62_cold
      - select_ron
-     - missed: 41.1798 kOhm (at most 20)
+     - missed: 41.1797 kOhm (at most 20)
      - binds at every corner
-   * - ota_op
-     - ss_1v62_cold
-     - ota_cin
-     - missed: 40.5068 fF (at most 40)
-     - binds at tt, ss_hot
-   * - ota_op
-     - ss_1v98_cold
-     - ota_cin
-     - missed: 40.4232 fF (at most 40)
-     - binds at tt, ss_hot

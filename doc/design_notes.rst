@@ -779,3 +779,15 @@ Settling near the bottom of the range
    so the time goes to the lower level, not to the device's charge. The
    locked 250 ns row holds at every corner; the 150 ns stretch row is
    missed at tt and ff_hot and listed.
+
+Pixel reset device leaking into a selected pixel
+   ``make crossings`` at commit a0e1343 found settling of 664 ns and an
+   output slope of 0.45 mV/us at fs, 85 C, 1.62 V. Mrst at 0.42/0.15 um,
+   off with its gate only 0.12 V above vr, leaked from vr into pix once the
+   select had pulled pix to vref. The old 0.6/0.35 um device gave 0.007
+   mV/us and 174 ns there, and neither removing the det restore nor the
+   compensation device changed the slope. Lengths between were tried against
+   the dark droop at the same corner (settle and pixel_dark benches at
+   fs_1v62_hot): L 0.25 gave 0.027 mV/us but 1.133 mV of droop, L 0.2 0.037
+   mV/us and 1.022 mV, and L 0.18 0.071 mV/us, 169 ns and 0.979 mV, which is
+   kept; both rows hold there, the droop with 0.02 mV to spare.

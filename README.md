@@ -11,6 +11,13 @@ readout with a reset pointer, and a production test mode measures the bus
 capacitance against Ca with no detector bonded, by stepping Vref in five
 points.
 
+The select's channel draws about 25 fC from the virtual ground as it closes.
+One compensation pfet on vg (`wascol_comp`), switched against every row's
+select from its own registered sequencer output, gives that charge back, so
+a dark row reads 0.3 V and the row equation holds at any Vr. The pixel's det
+node is set to Vr at every pixel reset and the sample closes with the
+amplifier reset, so an overloaded row leaves no trace on the next one.
+
 The charge amplifier, Ca, its reset switch and the sample-and-hold are drawn
 as one cell, `wascol_core`, and every column bench runs on its extracted
 netlist. The pixel, bus, drivers, buffer and bias are still schematics with
@@ -22,12 +29,14 @@ estimated wire loads.
  [Mtest]-det-[Minj]-pix-[Mrst]  [Mhold]                        +|\          S&H (T-switch)     buffer
               |     |           |                 vg ----------|  >-amp_out-[TG]-mid-[TG]-hold-[Miller]-- out
             Cint   [Mselp]-hi-[Mselm]-mid-[Mselb]-+           -|/      |          |      Cs             5 pF
-                                       |          |---- Ca ------------|        vref
+    [Mdet] det to vr in reset          |          |---- Ca ------------|        vref
         (pixel, row 0)            [Mclamp]-vref   |---- reset switch --|
-                                              bus: 127 unselected pixels, 8-section RC wire
+                                                  |---- [Mcomp] (comp, off while a row is selected)
+                                              bus: 127 unselected pixels, 8 sections of 16 with the wire
  wascol_core: amplifier, Ca, reset switch, S&H (drawn, layout/wascol_core.tcl)
  bias: MOS-only beta multiplier with start-up, feeds amplifier and buffer
- wascol_seq (Icarus in ngspice through d_cosim) -> drivers -> switch gates
+ wascol_seq (Icarus in ngspice through d_cosim) -> each control and its complement
+   -> drivers (two mirror-image inverter paths per control) -> switch gates
 ```
 
 ![wascol_core layout](doc/wascol_core.png)
@@ -107,11 +116,11 @@ Other targets run outside CI:
 | Target | What it does |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges (about 10 minutes on two cores), into `doc/crossings.rst` |
-| `make model-records` | the model bench at the four corners, then the model's long records (every Tint code, a Vr sweep, the test mode over the bus capacitance), into `doc/model_records.rst` |
+| `make model-records` | the model bench at the four corners, then the model's long records (every Tint code, a Vr sweep against the transistors' zero-current rows, the test mode over the bus capacitance), into `doc/model_records.rst` |
 | `make plots` | the datasheet's plots in `doc/`, from one run of each bench that they show |
 | `make datasheet RUN=... LABEL=...` | the datasheet's tables, its plots and the model's records from the folder of one finished run of the column's configuration, named by LABEL |
 | `make flow` | the sequencer through the stock OpenROAD flow, into `build/flow` |
-| `make flow-sim` | the routed netlist of the sequencer under its testbench with the model |
+| `make flow-sim` | the routed netlist of the sequencer under its testbench with the model, through the logic bench's script |
 | `make layout-png` | the layout picture in `doc/` |
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below
@@ -123,7 +132,7 @@ are present, and runs `make check`.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench |
-| Icarus Verilog 13 | the sequencer in the benches, its testbench with the model, the model bench's sweep |
+| Icarus Verilog 13 | the sequencer in the benches, its testbench with the model, the model's sweep and records |
 | Yosys with read_slang | a synthesis check of the sequencer in `make` |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the sequencer's place and route on sky130hd |
 | Magic 8.3 with the kit's device generators | the core's layout, from `layout/*.tcl` |
@@ -135,10 +144,10 @@ are present, and runs `make check`.
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one subcircuit a block, `wascol_core.spice` for the drawn core, and `wascol_column.spice` that connects them |
+| `circuit/` | one subcircuit a block (`wascol_comp.spice` is the select-charge compensation), `wascol_core.spice` for the drawn core, and `wascol_column.spice` that connects them |
 | `layout/` | one Magic script a drawn cell; `wascol_core.tcl` places the other four |
-| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` |
-| `rtl/`, `tb/` | the sequencer, its self-checking testbench with the model, and the testbenches of the model bench and the model's records |
+| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` and the settle decks' row in `settle.inc` |
+| `rtl/`, `tb/` | the sequencer, its self-checking testbench with the model, and the testbench that the model bench and the model's records share |
 | `model/` | the real-number model of the column |
 | `flow/` | the sequencer's OpenROAD configuration and constraints |
 | `scripts/` | `fit.py` (Cbus/Ca fit, nonlinearity, noise estimate), `model_bench.py`, `coupling.py` (capacitance between two nets of the extracted core), `flow.sh`, `plots.py`, `datasheet.py`, `model_records.py`, `crossings.py`, `layout_png.py` and the logic bench |
