@@ -106,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-21 08:59 UTC on commit a0e1343, 110 runs, 18.6 min of CPU and 12.5 min of wall time with at most 2 runs at once.
+Started 2026-12-21 09:24 UTC on commit cd135ed, 110 runs, 18.7 min of CPU and 12.0 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -123,125 +123,125 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-531.25
-       settle_ns=127.34
-       pix_vg_err_mv=0.0002
-       slope_mv_per_us=0.0473
-     - settle met: 127.341 ns (at most 250) (binds at every corner)
-       settle_fast met: 127.341 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0473 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - step_mv=-531.3
+       settle_ns=127.33
+       pix_vg_err_mv=0.0003
+       slope_mv_per_us=0.048
+     - settle met: 127.333 ns (at most 250) (binds at every corner)
+       settle_fast met: 127.333 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.048 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0003 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
      - 25
    * - ss_1v62_hot
-     - step_mv=-537
-       settle_ns=151.04
-       pix_vg_err_mv=0.0008
-       slope_mv_per_us=0.0019
-     - settle met: 151.038 ns (at most 250) (binds at every corner)
-       settle_fast missed: 151.038 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0008 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0019 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0008 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 24
+     - step_mv=-537.05
+       settle_ns=150.72
+       pix_vg_err_mv=0.0007
+       slope_mv_per_us=0.0223
+     - settle met: 150.722 ns (at most 250) (binds at every corner)
+       settle_fast missed: 150.722 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0223 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 26
    * - ss_1v98_cold
-     - step_mv=-528.74
-       settle_ns=107.73
+     - step_mv=-528.8
+       settle_ns=107.98
        pix_vg_err_mv=0
-       slope_mv_per_us=0.0529
-     - settle met: 107.728 ns (at most 250) (binds at every corner)
-       settle_fast met: 107.728 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0261
+     - settle met: 107.976 ns (at most 250) (binds at every corner)
+       settle_fast met: 107.976 ns (at most 150) (stretch)
        pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0529 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0261 mV/us (at most 0.3) (binds at every corner)
        pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 25
+     - 27
    * - ss_1v98_hot
-     - step_mv=-531.82
-       settle_ns=118.73
+     - step_mv=-531.87
+       settle_ns=118.64
        pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0685
-     - settle met: 118.731 ns (at most 250) (binds at every corner)
-       settle_fast met: 118.731 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0563
+     - settle met: 118.642 ns (at most 250) (binds at every corner)
+       settle_fast met: 118.642 ns (at most 150) (stretch)
        pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0685 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0563 mV/us (at most 0.3) (binds at every corner)
        pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
      - 28
    * - ff_1v62_hot
-     - step_mv=-693.26
-       settle_ns=185.62
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.0336
-     - settle met: 185.622 ns (at most 250) (binds at every corner)
-       settle_fast missed: 185.622 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0336 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 25
-   * - fs_1v62_cold
-     - step_mv=-606.52
-       settle_ns=140.21
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0189
-     - settle met: 140.206 ns (at most 250) (binds at every corner)
-       settle_fast met: 140.206 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0189 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 26
-   * - fs_1v62_hot
-     - step_mv=-618.38
-       settle_ns=664.48
-       pix_vg_err_mv=0.0011
-       slope_mv_per_us=0.4523
-     - settle missed: 664.484 ns (at most 250) (binds at every corner)
-       settle_fast missed: 664.484 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0011 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope missed: 0.4523 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0011 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - step_mv=-693.1
+       settle_ns=195.09
+       pix_vg_err_mv=0.0009
+       slope_mv_per_us=0.0836
+     - settle met: 195.087 ns (at most 250) (binds at every corner)
+       settle_fast missed: 195.087 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0836 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0009 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
      - 24
+   * - fs_1v62_cold
+     - step_mv=-606.57
+       settle_ns=140.23
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0195
+     - settle met: 140.232 ns (at most 250) (binds at every corner)
+       settle_fast met: 140.232 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0195 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 25
+   * - fs_1v62_hot
+     - step_mv=-617.68
+       settle_ns=168.94
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0712
+     - settle met: 168.94 ns (at most 250) (binds at every corner)
+       settle_fast missed: 168.94 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0712 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 21
    * - sf_1v62_cold
-     - step_mv=-597.19
-       settle_ns=161.16
-       pix_vg_err_mv=0.002
-       slope_mv_per_us=0.0664
-     - settle met: 161.161 ns (at most 250) (binds at every corner)
-       settle_fast missed: 161.161 ns (at most 150) (stretch)
-       pixel_transfer met: 0.002 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0664 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - step_mv=-597.26
+       settle_ns=161.6
+       pix_vg_err_mv=0.0021
+       slope_mv_per_us=0.057
+     - settle met: 161.604 ns (at most 250) (binds at every corner)
+       settle_fast missed: 161.604 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0021 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.057 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0021 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
      - 24
    * - sf_1v62_hot
-     - step_mv=-600.76
-       settle_ns=182.86
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.0264
-     - settle met: 182.86 ns (at most 250) (binds at every corner)
-       settle_fast missed: 182.86 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0264 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 24
+     - step_mv=-600.93
+       settle_ns=185.15
+       pix_vg_err_mv=0.0008
+       slope_mv_per_us=0.0548
+     - settle met: 185.148 ns (at most 250) (binds at every corner)
+       settle_fast missed: 185.148 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0008 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0548 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0008 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 27
    * - ss_passives_low
-     - step_mv=-680.21
-       settle_ns=156.85
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0007
-     - settle met: 156.851 ns (at most 250) (binds at every corner)
-       settle_fast missed: 156.851 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0007 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 26
+     - step_mv=-680.29
+       settle_ns=156.91
+       pix_vg_err_mv=0.0001
+       slope_mv_per_us=0.0005
+     - settle met: 156.905 ns (at most 250) (binds at every corner)
+       settle_fast missed: 156.905 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0005 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 27
    * - ff_passives_high
-     - step_mv=-547.35
-       settle_ns=167.37
-       pix_vg_err_mv=0.0011
-       slope_mv_per_us=0.011
-     - settle met: 167.372 ns (at most 250) (binds at every corner)
-       settle_fast missed: 167.372 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0011 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.011 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0011 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - step_mv=-547.22
+       settle_ns=182.88
+       pix_vg_err_mv=0.0015
+       slope_mv_per_us=0.0792
+     - settle met: 182.879 ns (at most 250) (binds at every corner)
+       settle_fast missed: 182.879 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0015 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0792 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0015 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
      - 25
 
 pixel_dark (pixel)
@@ -256,22 +256,22 @@ pixel_dark (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - dark_droop_mv=0.001
-       dark_leak_na=4e-05
-     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
-   * - ss_1v62_hot
-     - dark_droop_mv=0.001
-       dark_leak_na=4e-05
-     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
-   * - ss_1v98_cold
      - dark_droop_mv=0
        dark_leak_na=0
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
+   * - ss_1v62_hot
+     - dark_droop_mv=0
+       dark_leak_na=0
+     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
+   * - ss_1v98_cold
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ss_1v98_hot
      - dark_droop_mv=0.007
@@ -280,11 +280,11 @@ pixel_dark (pixel)
        pixel_dark_droop_fs met: 0.007 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ff_1v62_hot
-     - dark_droop_mv=0.361
-       dark_leak_na=0.01444
-     - pixel_dark_droop met: 0.361 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.361 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
+     - dark_droop_mv=0.387
+       dark_leak_na=0.01548
+     - pixel_dark_droop met: 0.387 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.387 mV (at most 1) (binds at fs_1v62_hot)
+     - 3
    * - fs_1v62_cold
      - dark_droop_mv=0
        dark_leak_na=0
@@ -292,10 +292,10 @@ pixel_dark (pixel)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - fs_1v62_hot
-     - dark_droop_mv=0.907
-       dark_leak_na=0.03628
-     - pixel_dark_droop met: 0.907 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.907 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.979
+       dark_leak_na=0.03916
+     - pixel_dark_droop met: 0.979 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.979 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - sf_1v62_cold
      - dark_droop_mv=0
@@ -304,22 +304,22 @@ pixel_dark (pixel)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - sf_1v62_hot
-     - dark_droop_mv=0.005
-       dark_leak_na=0.0002
-     - pixel_dark_droop met: 0.005 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.005 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.004
+       dark_leak_na=0.00016
+     - pixel_dark_droop met: 0.004 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.004 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ss_passives_low
-     - dark_droop_mv=0.001
-       dark_leak_na=4e-05
-     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0
+       dark_leak_na=0
+     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ff_passives_high
-     - dark_droop_mv=0.361
-       dark_leak_na=0.01444
-     - pixel_dark_droop met: 0.361 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.361 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.387
+       dark_leak_na=0.01548
+     - pixel_dark_droop met: 0.387 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.387 mV (at most 1) (binds at fs_1v62_hot)
      - 4
 
 drivers_edges (drivers)
@@ -348,10 +348,10 @@ drivers_edges (drivers)
        sel_skew_off_ns=0.0196
        rst_t_rise_ns=1.7796
        rst_t_fall_ns=1.427
-       rst_b_rise_ns=1.7679
-       rst_b_fall_ns=1.4215
-       rst_skew_on_ns=0.0433
-       rst_skew_off_ns=0.0338
+       rst_b_rise_ns=1.7709
+       rst_b_fall_ns=1.4244
+       rst_skew_on_ns=0.0424
+       rst_skew_off_ns=0.0366
        sample_t_rise_ns=0.61665
        sample_t_fall_ns=0.55826
        sample_b_rise_ns=0.60194
@@ -359,7 +359,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0227
        sample_skew_off_ns=0.0245
        skew_ns=0.1183
-       drivers_supply_ua=1.5041
+       drivers_supply_ua=1.5042
      - driver_skew met: 0.1183 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1183 ns (at most 0.2) (binds at every corner)
      - 17
@@ -373,23 +373,23 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.70482
        sel_t_fall_ns=0.73196
        sel_b_rise_ns=0.70178
-       sel_b_fall_ns=1.0732
-       sel_skew_on_ns=0.0065
+       sel_b_fall_ns=1.073
+       sel_skew_on_ns=0.0066
        sel_skew_off_ns=0.0898
        rst_t_rise_ns=2.1957
        rst_t_fall_ns=2.3314
-       rst_b_rise_ns=2.1824
-       rst_b_fall_ns=2.3327
-       rst_skew_on_ns=0.0037
-       rst_skew_off_ns=0.0194
-       sample_t_rise_ns=0.81947
+       rst_b_rise_ns=2.1867
+       rst_b_fall_ns=2.3381
+       rst_skew_on_ns=0.0053
+       rst_skew_off_ns=0.0156
+       sample_t_rise_ns=0.81948
        sample_t_fall_ns=0.85939
        sample_b_rise_ns=0.77786
        sample_b_fall_ns=0.85158
        sample_skew_on_ns=0.0058
        sample_skew_off_ns=0.0746
        skew_ns=0.0898
-       drivers_supply_ua=1.7298
+       drivers_supply_ua=1.7299
      - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
      - 16
@@ -408,10 +408,10 @@ drivers_edges (drivers)
        sel_skew_off_ns=0.0385
        rst_t_rise_ns=1.372
        rst_t_fall_ns=1.1074
-       rst_b_rise_ns=1.3417
-       rst_b_fall_ns=1.0999
-       rst_skew_on_ns=0.0273
-       rst_skew_off_ns=0.0038
+       rst_b_rise_ns=1.3433
+       rst_b_fall_ns=1.1014
+       rst_skew_on_ns=0.0266
+       rst_skew_off_ns=0.0053
        sample_t_rise_ns=0.58124
        sample_t_fall_ns=0.47856
        sample_b_rise_ns=0.51089
@@ -419,10 +419,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0354
        sample_skew_off_ns=0.0466
        skew_ns=0.167
-       drivers_supply_ua=2.0355
+       drivers_supply_ua=2.0356
      - driver_skew met: 0.167 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.167 ns (at most 0.2) (binds at every corner)
-     - 16
+     - 17
    * - ss_1v98_hot
      - amp_rst_t_rise_ns=1.5684
        amp_rst_t_fall_ns=1.327
@@ -433,15 +433,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.66282
        sel_t_fall_ns=0.6657
        sel_b_rise_ns=0.51657
-       sel_b_fall_ns=0.62063
+       sel_b_fall_ns=0.62067
        sel_skew_on_ns=0.1304
        sel_skew_off_ns=0.0145
        rst_t_rise_ns=1.7496
        rst_t_fall_ns=1.8659
-       rst_b_rise_ns=1.7087
-       rst_b_fall_ns=1.8523
-       rst_skew_on_ns=0.0022
-       rst_skew_off_ns=0.0358
+       rst_b_rise_ns=1.7111
+       rst_b_fall_ns=1.856
+       rst_skew_on_ns=0.0013
+       rst_skew_off_ns=0.0334
        sample_t_rise_ns=0.74643
        sample_t_fall_ns=0.73393
        sample_b_rise_ns=0.60593
@@ -449,7 +449,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0748
        sample_skew_off_ns=0.0042
        skew_ns=0.1625
-       drivers_supply_ua=2.2482
+       drivers_supply_ua=2.2484
      - driver_skew met: 0.1625 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1625 ns (at most 0.2) (binds at every corner)
      - 15
@@ -461,17 +461,17 @@ drivers_edges (drivers)
        amp_rst_skew_on_ns=0.04544
        amp_rst_skew_off_ns=0.0181
        sel_t_rise_ns=0.63085
-       sel_t_fall_ns=0.64498
-       sel_b_rise_ns=0.66566
+       sel_t_fall_ns=0.64496
+       sel_b_rise_ns=0.66567
        sel_b_fall_ns=1.0567
        sel_skew_on_ns=0.0177
        sel_skew_off_ns=0.1678
        rst_t_rise_ns=1.5995
        rst_t_fall_ns=1.6967
-       rst_b_rise_ns=1.5895
-       rst_b_fall_ns=1.6955
-       rst_skew_on_ns=0.0109
-       rst_skew_off_ns=0.0224
+       rst_b_rise_ns=1.5921
+       rst_b_fall_ns=1.6993
+       rst_skew_on_ns=0.012
+       rst_skew_off_ns=0.0199
        sample_t_rise_ns=0.70762
        sample_t_fall_ns=0.77476
        sample_b_rise_ns=0.71333
@@ -479,10 +479,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0541
        sample_skew_off_ns=0.1688
        skew_ns=0.1688
-       drivers_supply_ua=2.4366
+       drivers_supply_ua=2.4367
      - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
-     - 15
+     - 16
    * - fs_1v62_cold
      - amp_rst_t_rise_ns=1.0782
        amp_rst_t_fall_ns=0.99335
@@ -493,15 +493,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.4212
        sel_t_fall_ns=0.47494
        sel_b_rise_ns=0.43598
-       sel_b_fall_ns=0.57798
-       sel_skew_on_ns=0.0712
+       sel_b_fall_ns=0.57755
+       sel_skew_on_ns=0.0713
        sel_skew_off_ns=0.1446
        rst_t_rise_ns=1.2456
        rst_t_fall_ns=1.2979
-       rst_b_rise_ns=1.2403
-       rst_b_fall_ns=1.2989
-       rst_skew_on_ns=0.0133
-       rst_skew_off_ns=0.0195
+       rst_b_rise_ns=1.2422
+       rst_b_fall_ns=1.3012
+       rst_skew_on_ns=0.014
+       rst_skew_off_ns=0.0175
        sample_t_rise_ns=0.49001
        sample_t_fall_ns=0.57195
        sample_b_rise_ns=0.4859
@@ -509,10 +509,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0906
        sample_skew_off_ns=0.1461
        skew_ns=0.1461
-       drivers_supply_ua=1.6939
+       drivers_supply_ua=1.694
      - driver_skew met: 0.1461 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1461 ns (at most 0.2) (binds at every corner)
-     - 15
+     - 16
    * - fs_1v62_hot
      - amp_rst_t_rise_ns=1.4929
        amp_rst_t_fall_ns=1.5392
@@ -528,10 +528,10 @@ drivers_edges (drivers)
        sel_skew_off_ns=0.2408
        rst_t_rise_ns=1.6936
        rst_t_fall_ns=2.0959
-       rst_b_rise_ns=1.6891
-       rst_b_fall_ns=2.0996
-       rst_skew_on_ns=0.0409
-       rst_skew_off_ns=0.0503
+       rst_b_rise_ns=1.6918
+       rst_b_fall_ns=2.1042
+       rst_skew_on_ns=0.0423
+       rst_skew_off_ns=0.0475
        sample_t_rise_ns=0.71597
        sample_t_fall_ns=0.8869
        sample_b_rise_ns=0.75964
@@ -539,10 +539,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0896
        sample_skew_off_ns=0.2332
        skew_ns=0.2408
-       drivers_supply_ua=3.2305
+       drivers_supply_ua=3.2306
      - driver_skew missed: 0.2408 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings missed: 0.2408 ns (at most 0.2) (binds at every corner)
-     - 13
+     - 17
    * - sf_1v62_cold
      - amp_rst_t_rise_ns=1.5794
        amp_rst_t_fall_ns=0.91762
@@ -558,10 +558,10 @@ drivers_edges (drivers)
        sel_skew_off_ns=0.096
        rst_t_rise_ns=1.839
        rst_t_fall_ns=1.1733
-       rst_b_rise_ns=1.823
-       rst_b_fall_ns=1.1656
-       rst_skew_on_ns=0.0785
-       rst_skew_off_ns=0.0664
+       rst_b_rise_ns=1.826
+       rst_b_fall_ns=1.1674
+       rst_skew_on_ns=0.0777
+       rst_skew_off_ns=0.0692
        sample_t_rise_ns=0.65852
        sample_t_fall_ns=0.4991
        sample_b_rise_ns=0.64578
@@ -569,10 +569,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0795
        sample_skew_off_ns=0.0991
        skew_ns=0.1336
-       drivers_supply_ua=1.5124
+       drivers_supply_ua=1.5125
      - driver_skew met: 0.1336 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1336 ns (at most 0.2) (binds at every corner)
-     - 15
+     - 17
    * - sf_1v62_hot
      - amp_rst_t_rise_ns=1.8841
        amp_rst_t_fall_ns=1.4011
@@ -580,18 +580,18 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.3897
        amp_rst_skew_on_ns=0.04474
        amp_rst_skew_off_ns=0.0785
-       sel_t_rise_ns=0.71959
+       sel_t_rise_ns=0.7196
        sel_t_fall_ns=0.67261
        sel_b_rise_ns=0.68402
-       sel_b_fall_ns=0.76647
+       sel_b_fall_ns=0.7612
        sel_skew_on_ns=0.0104
        sel_skew_off_ns=0.0138
        rst_t_rise_ns=2.1557
        rst_t_fall_ns=1.8677
-       rst_b_rise_ns=2.1351
-       rst_b_fall_ns=1.8648
-       rst_skew_on_ns=0.0457
-       rst_skew_off_ns=0.0293
+       rst_b_rise_ns=2.1393
+       rst_b_fall_ns=1.8691
+       rst_skew_on_ns=0.0445
+       rst_skew_off_ns=0.033
        sample_t_rise_ns=0.83625
        sample_t_fall_ns=0.75785
        sample_b_rise_ns=0.76948
@@ -613,15 +613,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.70482
        sel_t_fall_ns=0.73196
        sel_b_rise_ns=0.70178
-       sel_b_fall_ns=1.0732
-       sel_skew_on_ns=0.0065
+       sel_b_fall_ns=1.073
+       sel_skew_on_ns=0.0066
        sel_skew_off_ns=0.0898
        rst_t_rise_ns=2.1957
        rst_t_fall_ns=2.3314
-       rst_b_rise_ns=2.1824
-       rst_b_fall_ns=2.3327
-       rst_skew_on_ns=0.0037
-       rst_skew_off_ns=0.0194
+       rst_b_rise_ns=2.1867
+       rst_b_fall_ns=2.3381
+       rst_skew_on_ns=0.0053
+       rst_skew_off_ns=0.0156
        sample_t_rise_ns=0.81933
        sample_t_fall_ns=0.85946
        sample_b_rise_ns=0.77792
@@ -629,7 +629,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0058
        sample_skew_off_ns=0.0746
        skew_ns=0.0898
-       drivers_supply_ua=1.7298
+       drivers_supply_ua=1.7299
      - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
      - 16
@@ -648,10 +648,10 @@ drivers_edges (drivers)
        sel_skew_off_ns=0.1678
        rst_t_rise_ns=1.5995
        rst_t_fall_ns=1.6967
-       rst_b_rise_ns=1.5895
-       rst_b_fall_ns=1.6955
-       rst_skew_on_ns=0.0109
-       rst_skew_off_ns=0.0224
+       rst_b_rise_ns=1.5921
+       rst_b_fall_ns=1.6993
+       rst_skew_on_ns=0.012
+       rst_skew_off_ns=0.0199
        sample_t_rise_ns=0.70777
        sample_t_fall_ns=0.77466
        sample_b_rise_ns=0.71324
@@ -659,7 +659,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0541
        sample_skew_off_ns=0.1688
        skew_ns=0.1688
-       drivers_supply_ua=2.4366
+       drivers_supply_ua=2.4367
      - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
      - 16
@@ -677,103 +677,103 @@ pixel_transfer (pixel)
      - CPU (s)
    * - ss_1v62_cold
      - ron_kohm=18.162
-       pix_start_mv=0.436
+       pix_start_mv=0.489
        tau_ns=7.6209
        pix_settle_ns=48.055
-       pix_err_mv=-0.002114
-       charge_fc=292.66
+       pix_err_mv=-0.0021141
+       charge_fc=292.69
      - select_ron met: 18.1617 kOhm (at most 20) (binds at every corner)
      - 10
    * - ss_1v62_hot
-     - ron_kohm=8.6895
-       pix_start_mv=0.559
+     - ron_kohm=8.6896
+       pix_start_mv=0.635
        tau_ns=4.8621
-       pix_settle_ns=32.512
-       pix_err_mv=2.8324e-05
-       charge_fc=271.12
-     - select_ron met: 8.68954 kOhm (at most 20) (binds at every corner)
-     - 9
+       pix_settle_ns=32.513
+       pix_err_mv=1.331e-05
+       charge_fc=271.15
+     - select_ron met: 8.68955 kOhm (at most 20) (binds at every corner)
+     - 10
    * - ss_1v98_cold
      - ron_kohm=38.454
-       pix_start_mv=0.43
+       pix_start_mv=0.473
        tau_ns=11.874
        pix_settle_ns=72.37
-       pix_err_mv=0.00015579
-       charge_fc=292.84
+       pix_err_mv=0.0001558
+       charge_fc=292.86
      - select_ron missed: 38.4543 kOhm (at most 20) (binds at every corner)
-     - 10
+     - 9
    * - ss_1v98_hot
      - ron_kohm=10.231
-       pix_start_mv=0.546
+       pix_start_mv=0.611
        tau_ns=5.4244
        pix_settle_ns=35.572
-       pix_err_mv=8.2143e-05
-       charge_fc=275.05
+       pix_err_mv=8.2125e-05
+       charge_fc=275.08
      - select_ron met: 10.2311 kOhm (at most 20) (binds at every corner)
      - 8
    * - ff_1v62_hot
-     - ron_kohm=5.5583
-       pix_start_mv=0.64
-       tau_ns=3.5274
-       pix_settle_ns=23.918
-       pix_err_mv=0.00042051
-       charge_fc=250.9
-     - select_ron met: 5.55834 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.5587
+       pix_start_mv=0.703
+       tau_ns=3.5273
+       pix_settle_ns=23.916
+       pix_err_mv=5.0315e-05
+       charge_fc=250.92
+     - select_ron met: 5.55866 kOhm (at most 20) (binds at every corner)
      - 9
    * - fs_1v62_cold
      - ron_kohm=5.1673
-       pix_start_mv=0.561
-       tau_ns=3.3069
+       pix_start_mv=0.609
+       tau_ns=3.307
        pix_settle_ns=22.135
-       pix_err_mv=-8.2557e-05
-       charge_fc=269.97
+       pix_err_mv=-8.2613e-05
+       charge_fc=269.99
      - select_ron met: 5.16734 kOhm (at most 20) (binds at every corner)
-     - 9
+     - 10
    * - fs_1v62_hot
-     - ron_kohm=5.327
-       pix_start_mv=0.666
-       tau_ns=3.4214
-       pix_settle_ns=23.326
-       pix_err_mv=0.0013784
+     - ron_kohm=5.328
+       pix_start_mv=0.739
+       tau_ns=3.4211
+       pix_settle_ns=23.319
+       pix_err_mv=0.0001869
        charge_fc=243.63
-     - select_ron met: 5.32701 kOhm (at most 20) (binds at every corner)
-     - 9
+     - select_ron met: 5.32796 kOhm (at most 20) (binds at every corner)
+     - 10
    * - sf_1v62_cold
      - ron_kohm=41.18
-       pix_start_mv=0.387
+       pix_start_mv=0.431
        tau_ns=12.422
        pix_settle_ns=75.895
-       pix_err_mv=-0.004496
-       charge_fc=295.42
+       pix_err_mv=-0.004497
+       charge_fc=295.44
      - select_ron missed: 41.1797 kOhm (at most 20) (binds at every corner)
      - 9
    * - sf_1v62_hot
      - ron_kohm=9.9777
-       pix_start_mv=0.514
+       pix_start_mv=0.581
        tau_ns=5.3736
-       pix_settle_ns=35.539
-       pix_err_mv=-7.7376e-05
-       charge_fc=277.16
+       pix_settle_ns=35.54
+       pix_err_mv=-7.9525e-05
+       charge_fc=277.19
      - select_ron met: 9.97769 kOhm (at most 20) (binds at every corner)
      - 8
    * - ss_passives_low
-     - ron_kohm=8.6895
-       pix_start_mv=0.559
+     - ron_kohm=8.6896
+       pix_start_mv=0.635
        tau_ns=4.8621
-       pix_settle_ns=32.512
-       pix_err_mv=2.8324e-05
-       charge_fc=271.12
-     - select_ron met: 8.68954 kOhm (at most 20) (binds at every corner)
+       pix_settle_ns=32.513
+       pix_err_mv=1.331e-05
+       charge_fc=271.15
+     - select_ron met: 8.68955 kOhm (at most 20) (binds at every corner)
      - 8
    * - ff_passives_high
-     - ron_kohm=5.5583
-       pix_start_mv=0.64
-       tau_ns=3.5274
-       pix_settle_ns=23.918
-       pix_err_mv=0.00042051
-       charge_fc=250.9
-     - select_ron met: 5.55834 kOhm (at most 20) (binds at every corner)
-     - 9
+     - ron_kohm=5.5587
+       pix_start_mv=0.703
+       tau_ns=3.5273
+       pix_settle_ns=23.916
+       pix_err_mv=5.0315e-05
+       charge_fc=250.92
+     - select_ron met: 5.55866 kOhm (at most 20) (binds at every corner)
+     - 8
 
 bias_sweep (bias)
 ~~~~~~~~~~~~~~~~~
@@ -812,7 +812,7 @@ bias_sweep (bias)
        swept_from_ua=3.5506e-06
        swept_to_ua=89.237
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 3
+     - 4
    * - ss_1v98_hot
      - crossings=1
        ibias_ua=11.383
@@ -903,42 +903,42 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0046088
        ibuf_ua=201.83
      - buffer_follow met: 0.018988 mV (at most 0.3) (binds at every corner)
-     - 33
+     - 30
    * - ss_1v62_hot
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 29
+     - 28
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 43
+     - 39
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 43
+     - 38
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 37
+     - 36
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 38
+     - 36
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
@@ -952,7 +952,7 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.0043291
        ibuf_ua=200.26
      - buffer_follow met: 0.052306 mV (at most 0.3) (binds at every corner)
-     - 31
+     - 33
    * - sf_1v62_hot
      - offset_mv=-0.15511
        follow_err_mv=0.023595
@@ -973,7 +973,7 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 39
+     - 38
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -987,115 +987,115 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.48815
-       cint_1v5_pf=0.51324
-       cint_pf=0.50356
+     - cint_0v9_pf=0.48808
+       cint_1v5_pf=0.51337
+       cint_pf=0.50364
        pix_leak_pa=3.4202
        itest_na=19.541
        vtest_v=0.54878
        det_v=0.36006
-     - cint met: 0.503556 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.503643 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v62_hot
-     - cint_0v9_pf=0.48129
-       cint_1v5_pf=0.50997
-       cint_pf=0.49859
+     - cint_0v9_pf=0.48136
+       cint_1v5_pf=0.51009
+       cint_pf=0.4987
        pix_leak_pa=47.448
        itest_na=20.038
        vtest_v=0.43023
        det_v=0.45867
-     - cint met: 0.498588 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.4987 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_cold
-     - cint_0v9_pf=0.4862
-       cint_1v5_pf=0.51043
-       cint_pf=0.5013
-       pix_leak_pa=0.18021
+     - cint_0v9_pf=0.48579
+       cint_1v5_pf=0.51055
+       cint_pf=0.50135
+       pix_leak_pa=0.1802
        itest_na=19.537
        vtest_v=0.54878
        det_v=0.36006
-     - cint met: 0.501297 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.501348 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_hot
-     - cint_0v9_pf=0.47932
-       cint_1v5_pf=0.50656
-       cint_pf=0.49613
+     - cint_0v9_pf=0.47937
+       cint_1v5_pf=0.50669
+       cint_pf=0.49623
        pix_leak_pa=1.4103
        itest_na=20.037
        vtest_v=0.43023
        det_v=0.45867
-     - cint met: 0.496127 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.49623 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.48167
-       cint_1v5_pf=0.5083
-       cint_pf=0.49728
+     - cint_0v9_pf=0.48174
+       cint_1v5_pf=0.50843
+       cint_pf=0.4974
        pix_leak_pa=3615.4
-       itest_na=19.985
+       itest_na=20.041
        vtest_v=0.39815
        det_v=0.49541
-     - cint met: 0.497282 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.4974 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_cold
-     - cint_0v9_pf=0.486
-       cint_1v5_pf=0.51045
-       cint_pf=0.50121
+     - cint_0v9_pf=0.48605
+       cint_1v5_pf=0.51058
+       cint_pf=0.50133
        pix_leak_pa=3.8104
        itest_na=19.482
        vtest_v=0.56059
        det_v=0.34858
-     - cint met: 0.501215 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.501326 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47856
-       cint_1v5_pf=0.50808
-       cint_pf=0.49604
+     - cint_0v9_pf=0.47866
+       cint_1v5_pf=0.50821
+       cint_pf=0.49616
        pix_leak_pa=13802
-       itest_na=19.49
+       itest_na=19.665
        vtest_v=0.44177
        det_v=0.44747
-     - cint met: 0.496042 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.496163 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.49012
-       cint_1v5_pf=0.51378
-       cint_pf=0.50433
+     - cint_0v9_pf=0.48831
+       cint_1v5_pf=0.51391
+       cint_pf=0.5043
        pix_leak_pa=3.4209
        itest_na=19.76
        vtest_v=0.50527
        det_v=0.40872
-     - cint met: 0.504333 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.504302 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48412
-       cint_1v5_pf=0.51055
-       cint_pf=0.49978
+     - cint_0v9_pf=0.48417
+       cint_1v5_pf=0.51069
+       cint_pf=0.49989
        pix_leak_pa=19.622
        itest_na=20.194
        vtest_v=0.38663
        det_v=0.50708
-     - cint met: 0.499785 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.499893 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.48129
-       cint_1v5_pf=0.50997
-       cint_pf=0.49859
+     - cint_0v9_pf=0.48136
+       cint_1v5_pf=0.51009
+       cint_pf=0.4987
        pix_leak_pa=47.448
        itest_na=20.038
        vtest_v=0.43023
        det_v=0.45867
-     - cint met: 0.498588 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.4987 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.48167
-       cint_1v5_pf=0.5083
-       cint_pf=0.49728
+     - cint_0v9_pf=0.48174
+       cint_1v5_pf=0.50843
+       cint_pf=0.4974
        pix_leak_pa=3615.4
-       itest_na=19.985
+       itest_na=20.041
        vtest_v=0.39815
        det_v=0.49541
-     - cint met: 0.497282 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 2
+     - cint met: 0.4974 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 3
 
 ota_op (charge amplifier)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1182,7 +1182,7 @@ ota_op (charge amplifier)
      - ota_gm met: 762.254 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 28.7892 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 28.7892 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - fs_1v62_cold
      - gm_us=919.48
        gm_id=24.97
@@ -1197,7 +1197,7 @@ ota_op (charge amplifier)
      - ota_gm met: 919.477 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 34.4182 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 34.4182 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - fs_1v62_hot
      - gm_us=782.55
        gm_id=20.42
@@ -1227,7 +1227,7 @@ ota_op (charge amplifier)
      - ota_gm met: 922.419 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 36.0801 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 36.0801 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - sf_1v62_hot
      - gm_us=790.45
        gm_id=20.313
@@ -1294,7 +1294,7 @@ rstsw_ron (reset switch)
      - ron_kohm=1.5468
        qinj_fc=1.0224
      - reset_switch_ron met: 1.54683 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - ss_1v98_cold
      - ron_kohm=0.36446
        qinj_fc=-3.4174
@@ -1304,12 +1304,12 @@ rstsw_ron (reset switch)
      - ron_kohm=0.36237
        qinj_fc=-1.1644
      - reset_switch_ron met: 0.362372 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - ff_1v62_hot
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - fs_1v62_cold
      - ron_kohm=1.0242
        qinj_fc=1.8708
@@ -1324,7 +1324,7 @@ rstsw_ron (reset switch)
      - ron_kohm=3.0913
        qinj_fc=-2.1186
      - reset_switch_ron met: 3.09133 kOhm (at most 5) (binds at every corner)
-     - 2
+     - 3
    * - sf_1v62_hot
      - ron_kohm=1.2978
        qinj_fc=0.1702
@@ -1339,7 +1339,7 @@ rstsw_ron (reset switch)
      - ron_kohm=0.91885
        qinj_fc=3.6642
      - reset_switch_ron met: 0.918851 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
 
 bus_leak (bus)
 ~~~~~~~~~~~~~~
@@ -1363,7 +1363,7 @@ bus_leak (bus)
        bus_leak_device_na=0.035783
        bus_cap_pf=1.5359
      - bus_leak met: 0.035783 nA (at most 0.15) (binds at every corner)
-     - 3
+     - 2
    * - ss_1v98_cold
      - bus_leak_na=0.13716
        bus_leak_device_na=0.00013716
@@ -1399,7 +1399,7 @@ bus_leak (bus)
        bus_leak_device_na=9.1442e-05
        bus_cap_pf=1.5308
      - bus_leak met: 9.14416e-05 nA (at most 0.15) (binds at every corner)
-     - 2
+     - 3
    * - sf_1v62_hot
      - bus_leak_na=0.12713
        bus_leak_device_na=0.035783
@@ -1411,7 +1411,7 @@ bus_leak (bus)
        bus_leak_device_na=0.035783
        bus_cap_pf=1.5359
      - bus_leak met: 0.035783 nA (at most 0.15) (binds at every corner)
-     - 2
+     - 3
    * - ff_passives_high
      - bus_leak_na=0.12713
        bus_leak_device_na=0.035783
@@ -1434,16 +1434,6 @@ corners where the row binds in CI.
      - Row
      - Verdict
      - Row's corners
-   * - settle
-     - fs_1v62_hot
-     - settle
-     - missed: 664.484 ns (at most 250)
-     - binds at every corner
-   * - settle
-     - fs_1v62_hot
-     - bus_leak_slope
-     - missed: 0.4523 mV/us (at most 0.3)
-     - binds at every corner
    * - drivers_edges
      - fs_1v62_hot
      - driver_skew
