@@ -45,8 +45,8 @@ op
 let pix_leak_pa = -i(vvr)*1e12
 echo "pix_leak_pa = $&pix_leak_pa"
 
-* Test current through the closed select with the reset open. In reset, det
-* is held at vr and the test device runs at another drain voltage.
+* Test current through the closed select with the reset open, as the
+* column's own pixel carries it during a transfer.
 let supply = v(vdd)
 alter vvr dc = 1.5
 alter itest_ref dc = 20n

@@ -27,8 +27,8 @@ xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp c
 cload out 0 5p
 
 * The test current is read from the bus of a second pixel, same devices and
-* same vdi and vtest, selected beside the column with its bus held at vref. A
-* pixel in reset no longer carries it, because det is then set to vr.
+* same vdi and vtest, selected beside the column with its bus held at vref, so
+* that its det sits where the column's own pixel's does during a transfer.
 xpix_meter bus_meter vdd vdd 0 vr_meter vref vdi vtest det_meter vdd 0 wascol_pixel
 vvr_meter vr_meter 0 {vr}
 vbus_meter bus_meter 0 {vref}

@@ -7,11 +7,7 @@ XMinj pix vdi det vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XMtest det vtest vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 um2 against flicker, weak inversion at 20 nA
 
 * reset
-XMrst pix rst_b vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its turn-off step bleeds back to vr in the dark; at L 0.15 it leaked into a selected pix at fs and 85 C
-* det is set to vr at every reset. After an overload it sits near vss, and
-* Minj alone would bring it back only through its subthreshold current. The
-* detector's current in reset stays on vr, never on the reference vref.
-XMdet det rst_b vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, det's capacitance costs signal at full scale; full-Vt, off with its gate only 0.12 V over vr
+XMrst pix rst_b vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its turn-off step bleeds back to vr in the dark; at L 0.15 it leaked into a selected pix at fs and 85 C
 
 * select
 * Three lvt pfets in series. While the row is unselected, hi is held at vr and

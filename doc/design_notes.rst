@@ -789,5 +789,26 @@ Pixel reset device leaking into a selected pixel
    compensation device changed the slope. Lengths between were tried against
    the dark droop at the same corner (settle and pixel_dark benches at
    fs_1v62_hot): L 0.25 gave 0.027 mV/us but 1.133 mV of droop, L 0.2 0.037
-   mV/us and 1.022 mV, and L 0.18 0.071 mV/us, 169 ns and 0.979 mV, which is
-   kept; both rows hold there, the droop with 0.02 mV to spare.
+   mV/us and 1.022 mV, and L 0.18 0.071 mV/us, 169 ns and 0.979 mV. Once det
+   was no longer set at each reset (next entry) the droop there rose to
+   1.011 mV at L 0.18; L 0.17 gives 0.988 mV, 0.107 mV/us and 166.5 ns, and
+   L 0.16 0.964 mV and 0.226 mV/us (same benches and corner, working copies
+   of commit cd135ed). L 0.17 is kept; both rows hold there with little to
+   spare.
+
+det set to vr at each reset cost every lit row its charge
+   The column's sign-off at commit cd135ed read the model 9.5 to 12.3 mV off
+   the transistors over the Tint sweep at the four corners, against 3 mV,
+   with the zero-current rows still within 1 mV. With det taken to vr at
+   each reset, a lit row's detector current first pulls det from vr down to
+   where Minj conducts, and that charge never leaves Cint, so every lit row
+   reads a fixed amount low that no zero-current row shows (full scale 786
+   against 811 mV at tt). A copy of Minj fed from vr in place of the pfet,
+   which takes det to its own operating point, still read 3.82 mV at tt
+   (model bench at tt, working copy of commit cd135ed). With no det set at
+   all the model reads 0.52 mV at tt, and the overload row holds anyway,
+   because its miss came from the S&H, which now closes with the amplifier
+   reset: 0.14 mV at ff_hot and 0.21 mV at ss_cold (overload bench, same
+   copy). During a reset pix sits at vr and Minj recharges det from vr, not
+   from Cint, so det comes back from an overload before the next
+   integration in these runs. The det device is gone.
