@@ -583,8 +583,9 @@ Overload memory on det
    came back only through Minj's subthreshold current, so the next
    integration began from a det level set by the last row (0.565 V after
    the overload against 0.704 V after a zero row at tt, 0.645 against
-   0.762 V at ff_hot). XMdet, a full-Vt pfet from det to vr on rst_b, now
-   sets det at every pixel reset: both rows start within 0.5 mV of each
+   0.762 V at ff_hot). XMdet, a full-Vt pfet from det to vr on rst_b, then
+   set det at every pixel reset (it was later removed, see "det set to vr
+   at each reset cost every lit row its charge"): both rows start within 0.5 mV of each
    other at every corner (1.573 V at tt), and pix just before the select
    reads the same after either row. We tie it to vr and not to vref, so
    that the detector's current in reset (20 nA a pixel, 15 uA under
@@ -614,7 +615,7 @@ Overload recovery at ff_hot
    overloaded row" below.
 
 Full scale and the shortest Tint with det reset
-   det now starts each integration at vr, about 1.1 V above its level at
+   With XMdet, det started each integration at vr, about 1.1 V above its level at
    20 nA, so the test current first discharges det's 4 fF (about 4.3 fC,
    210 ns at tt) before pix moves. Full scale at tt went from 847.4 to
    838.9 mV (``signoff sim signoff/wascol.toml readout --corner tt``,
@@ -652,7 +653,8 @@ Test current with det reset
    pixel is still held in reset, so its gain reads 1.786 mV/fC at tt; a
    copy of that bench with the meter read through the select gives 1.967,
    1.749, 1.740 and 2.242 mV/fC at tt, ss_hot, ss_cold and ff_hot (commit
-   95872d2).
+   95872d2). The meter and pixel_cint keep reading the current through the
+   select after XMdet was removed.
 
 Dark droop at fs, 85 C, 1.62 V
    The pixel reset's turn-off left pix about 1.5 mV above vr at that

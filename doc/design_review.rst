@@ -285,7 +285,11 @@ those runs and that reading.
        Minj's subthreshold current, so the next zero row reads 1.66 mV low
        at ff_hot.
      - medium
-     - det is restored at every pixel reset.
+     - The S&H, not det, kept the overload: the held 1.85 V met the next
+       row's transfer near the bottom of the range. The sample now closes
+       with the amplifier reset, and out is valid from clock 15 to 19. det
+       set at each reset was tried and dropped, because it cost every lit
+       row a fixed charge (design notes).
      - Row ``overload_recovery`` at every corner.
    * - 25
      - pm_reset is 60.5 deg at ss_hot on the extracted core against 60; the
@@ -347,14 +351,19 @@ pixel's side of case 31 come with the drawn pixel.
      - The dark droop at ff, 85 C, 1.62 V is 0.887 mV against 1 mV, and a
        row line past pix adds about 2.2 mV for each fF.
      - medium
-     - Both droop rows are kept on the schematic pixel; the coupling budget
-       comes with the drawn pixel.
+     - Both droop rows are kept on the schematic pixel, with the reset
+       device at 0.42/0.17 um; the coupling budget comes with the drawn
+       pixel.
      - ``pixel_dark_droop`` and ``pixel_dark_droop_fs`` in
        ``signoff/wascol_crossings.toml``.
    * - 32
      - A clamp on pix leaves det collapsed under overload; a det clamp that
        passes under 0.4 nA at full scale cannot sit above 0.15 V.
      - high
-     - det held at a set level while the pixel reset is on.
+     - det set to vr while the pixel reset is on was built and measured: it
+       cost every lit row C_det (Vr - Vdet) of charge and put the model 9.5
+       to 12.3 mV off. During a reset pix sits at vr and Minj recharges det
+       from vr, and the S&H that kept the overload now closes with the
+       amplifier reset, so no det device is kept.
      - ``overload_recovery`` at every corner; full scale, the shortest Tint
        and both droop rows kept.

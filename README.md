@@ -14,9 +14,9 @@ points.
 The select's channel draws about 25 fC from the virtual ground as it closes.
 One compensation pfet on vg (`wascol_comp`), switched against every row's
 select from its own registered sequencer output, gives that charge back, so
-a dark row reads 0.3 V and the row equation holds at any Vr. The pixel's det
-node is set to Vr at every pixel reset and the sample closes with the
-amplifier reset, so an overloaded row leaves no trace on the next one.
+a dark row reads 0.3 V and the row equation holds at any Vr. The sample
+closes with the amplifier reset, so an overloaded row leaves nothing on the
+hold capacitor for the next one.
 
 The charge amplifier, Ca, its reset switch and the sample-and-hold are drawn
 as one cell, `wascol_core`, and every column bench runs on its extracted
@@ -29,7 +29,7 @@ estimated wire loads.
  [Mtest]-det-[Minj]-pix-[Mrst]  [Mhold]                        +|\          S&H (T-switch)     buffer
               |     |           |                 vg ----------|  >-amp_out-[TG]-mid-[TG]-hold-[Miller]-- out
             Cint   [Mselp]-hi-[Mselm]-mid-[Mselb]-+           -|/      |          |      Cs             5 pF
-    [Mdet] det to vr in reset          |          |---- Ca ------------|        vref
+                                       |          |---- Ca ------------|        vref
         (pixel, row 0)            [Mclamp]-vref   |---- reset switch --|
                                                   |---- [Mcomp] (comp, off while a row is selected)
                                               bus: 127 unselected pixels, 8 sections of 16 with the wire
