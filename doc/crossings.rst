@@ -106,7 +106,7 @@ lvt pfet switch and fs the leakiest, whatever the corner names suggest.
 Run
 ---
 
-Started 2026-12-21 09:24 UTC on commit cd135ed, 110 runs, 18.7 min of CPU and 12.0 min of wall time with at most 2 runs at once.
+Started 2026-12-21 10:05 UTC on commit c9dc279, 110 runs, 17.8 min of CPU and 12.1 min of wall time with at most 2 runs at once.
 
 Results
 -------
@@ -123,126 +123,126 @@ settle (column)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - step_mv=-531.3
-       settle_ns=127.33
+     - step_mv=-531.28
+       settle_ns=127.27
        pix_vg_err_mv=0.0003
-       slope_mv_per_us=0.048
-     - settle met: 127.333 ns (at most 250) (binds at every corner)
-       settle_fast met: 127.333 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0509
+     - settle met: 127.274 ns (at most 250) (binds at every corner)
+       settle_fast met: 127.274 ns (at most 150) (stretch)
        pixel_transfer met: 0.0003 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.048 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0509 mV/us (at most 0.3) (binds at every corner)
        pixel_transfer_cold met: 0.0003 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 25
+     - 20
    * - ss_1v62_hot
-     - step_mv=-537.05
-       settle_ns=150.72
-       pix_vg_err_mv=0.0007
-       slope_mv_per_us=0.0223
-     - settle met: 150.722 ns (at most 250) (binds at every corner)
-       settle_fast missed: 150.722 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0007 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0223 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0007 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 26
-   * - ss_1v98_cold
-     - step_mv=-528.8
-       settle_ns=107.98
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0261
-     - settle met: 107.976 ns (at most 250) (binds at every corner)
-       settle_fast met: 107.976 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0261 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 27
-   * - ss_1v98_hot
-     - step_mv=-531.87
-       settle_ns=118.64
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0563
-     - settle met: 118.642 ns (at most 250) (binds at every corner)
-       settle_fast met: 118.642 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0563 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 28
-   * - ff_1v62_hot
-     - step_mv=-693.1
-       settle_ns=195.09
-       pix_vg_err_mv=0.0009
-       slope_mv_per_us=0.0836
-     - settle met: 195.087 ns (at most 250) (binds at every corner)
-       settle_fast missed: 195.087 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0009 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0836 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0009 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 24
-   * - fs_1v62_cold
-     - step_mv=-606.57
-       settle_ns=140.23
-       pix_vg_err_mv=0
-       slope_mv_per_us=0.0195
-     - settle met: 140.232 ns (at most 250) (binds at every corner)
-       settle_fast met: 140.232 ns (at most 150) (stretch)
-       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0195 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 25
-   * - fs_1v62_hot
-     - step_mv=-617.68
-       settle_ns=168.94
-       pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0712
-     - settle met: 168.94 ns (at most 250) (binds at every corner)
-       settle_fast missed: 168.94 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0712 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 21
-   * - sf_1v62_cold
-     - step_mv=-597.26
-       settle_ns=161.6
-       pix_vg_err_mv=0.0021
-       slope_mv_per_us=0.057
-     - settle met: 161.604 ns (at most 250) (binds at every corner)
-       settle_fast missed: 161.604 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0021 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.057 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0021 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 24
-   * - sf_1v62_hot
-     - step_mv=-600.93
-       settle_ns=185.15
+     - step_mv=-537.03
+       settle_ns=150.85
        pix_vg_err_mv=0.0008
-       slope_mv_per_us=0.0548
-     - settle met: 185.148 ns (at most 250) (binds at every corner)
-       settle_fast missed: 185.148 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0054
+     - settle met: 150.846 ns (at most 250) (binds at every corner)
+       settle_fast missed: 150.846 ns (at most 150) (stretch)
        pixel_transfer met: 0.0008 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0548 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0054 mV/us (at most 0.3) (binds at every corner)
        pixel_transfer_cold met: 0.0008 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 27
+     - 23
+   * - ss_1v98_cold
+     - step_mv=-528.77
+       settle_ns=107.74
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.0519
+     - settle met: 107.739 ns (at most 250) (binds at every corner)
+       settle_fast met: 107.739 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0519 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 31
+   * - ss_1v98_hot
+     - step_mv=-531.84
+       settle_ns=118.65
+       pix_vg_err_mv=0.0002
+       slope_mv_per_us=0.0624
+     - settle met: 118.653 ns (at most 250) (binds at every corner)
+       settle_fast met: 118.653 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0624 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 32
+   * - ff_1v62_hot
+     - step_mv=-693.08
+       settle_ns=193.65
+       pix_vg_err_mv=0.001
+       slope_mv_per_us=0.0709
+     - settle met: 193.654 ns (at most 250) (binds at every corner)
+       settle_fast missed: 193.654 ns (at most 150) (stretch)
+       pixel_transfer met: 0.001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0709 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 21
+   * - fs_1v62_cold
+     - step_mv=-606.55
+       settle_ns=140.34
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.019
+     - settle met: 140.345 ns (at most 250) (binds at every corner)
+       settle_fast met: 140.345 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.019 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 22
+   * - fs_1v62_hot
+     - step_mv=-617.75
+       settle_ns=166.5
+       pix_vg_err_mv=0
+       slope_mv_per_us=0.1072
+     - settle met: 166.499 ns (at most 250) (binds at every corner)
+       settle_fast missed: 166.499 ns (at most 150) (stretch)
+       pixel_transfer met: 0 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.1072 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 26
+   * - sf_1v62_cold
+     - step_mv=-597.23
+       settle_ns=161.28
+       pix_vg_err_mv=0.002
+       slope_mv_per_us=0.0644
+     - settle met: 161.28 ns (at most 250) (binds at every corner)
+       settle_fast missed: 161.28 ns (at most 150) (stretch)
+       pixel_transfer met: 0.002 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0644 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.002 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 26
+   * - sf_1v62_hot
+     - step_mv=-600.7
+       settle_ns=181.49
+       pix_vg_err_mv=0.0018
+       slope_mv_per_us=0.0128
+     - settle met: 181.494 ns (at most 250) (binds at every corner)
+       settle_fast missed: 181.494 ns (at most 150) (stretch)
+       pixel_transfer met: 0.0018 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0128 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.0018 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 24
    * - ss_passives_low
-     - step_mv=-680.29
-       settle_ns=156.91
+     - step_mv=-680.24
+       settle_ns=156.64
        pix_vg_err_mv=0.0001
-       slope_mv_per_us=0.0005
-     - settle met: 156.905 ns (at most 250) (binds at every corner)
-       settle_fast missed: 156.905 ns (at most 150) (stretch)
+       slope_mv_per_us=0.0077
+     - settle met: 156.643 ns (at most 250) (binds at every corner)
+       settle_fast missed: 156.643 ns (at most 150) (stretch)
        pixel_transfer met: 0.0001 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0005 mV/us (at most 0.3) (binds at every corner)
+       bus_leak_slope met: 0.0077 mV/us (at most 0.3) (binds at every corner)
        pixel_transfer_cold met: 0.0001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 27
+     - 23
    * - ff_passives_high
-     - step_mv=-547.22
-       settle_ns=182.88
-       pix_vg_err_mv=0.0015
-       slope_mv_per_us=0.0792
-     - settle met: 182.879 ns (at most 250) (binds at every corner)
-       settle_fast missed: 182.879 ns (at most 150) (stretch)
-       pixel_transfer met: 0.0015 mV (at most 0.6) (binds at every corner)
-       bus_leak_slope met: 0.0792 mV/us (at most 0.3) (binds at every corner)
-       pixel_transfer_cold met: 0.0015 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
-     - 25
+     - step_mv=-547.45
+       settle_ns=134.62
+       pix_vg_err_mv=0.001
+       slope_mv_per_us=0.0285
+     - settle met: 134.622 ns (at most 250) (binds at every corner)
+       settle_fast met: 134.622 ns (at most 150) (stretch)
+       pixel_transfer met: 0.001 mV (at most 0.6) (binds at every corner)
+       bus_leak_slope met: 0.0285 mV/us (at most 0.3) (binds at every corner)
+       pixel_transfer_cold met: 0.001 mV (at most 0.6) (binds at ss_1v98_cold, sf_1v62_cold)
+     - 21
 
 pixel_dark (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -260,31 +260,31 @@ pixel_dark (pixel)
        dark_leak_na=0
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
+     - 3
    * - ss_1v62_hot
+     - dark_droop_mv=0.103
+       dark_leak_na=0.00412
+     - pixel_dark_droop met: 0.103 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.103 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
+   * - ss_1v98_cold
      - dark_droop_mv=0
        dark_leak_na=0
      - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
      - 4
-   * - ss_1v98_cold
-     - dark_droop_mv=0.001
-       dark_leak_na=4e-05
-     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
    * - ss_1v98_hot
-     - dark_droop_mv=0.007
-       dark_leak_na=0.00028
-     - pixel_dark_droop met: 0.007 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.007 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.097
+       dark_leak_na=0.00388
+     - pixel_dark_droop met: 0.097 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.097 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ff_1v62_hot
-     - dark_droop_mv=0.387
-       dark_leak_na=0.01548
-     - pixel_dark_droop met: 0.387 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.387 mV (at most 1) (binds at fs_1v62_hot)
-     - 3
+     - dark_droop_mv=0.485
+       dark_leak_na=0.0194
+     - pixel_dark_droop met: 0.485 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.485 mV (at most 1) (binds at fs_1v62_hot)
+     - 4
    * - fs_1v62_cold
      - dark_droop_mv=0
        dark_leak_na=0
@@ -292,35 +292,35 @@ pixel_dark (pixel)
        pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - fs_1v62_hot
-     - dark_droop_mv=0.979
-       dark_leak_na=0.03916
-     - pixel_dark_droop met: 0.979 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.979 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.988
+       dark_leak_na=0.03952
+     - pixel_dark_droop met: 0.988 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.988 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - sf_1v62_cold
-     - dark_droop_mv=0
-       dark_leak_na=0
-     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.001
+       dark_leak_na=4e-05
+     - pixel_dark_droop met: 0.001 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.001 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - sf_1v62_hot
-     - dark_droop_mv=0.004
-       dark_leak_na=0.00016
-     - pixel_dark_droop met: 0.004 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.004 mV (at most 1) (binds at fs_1v62_hot)
+     - dark_droop_mv=0.174
+       dark_leak_na=0.00696
+     - pixel_dark_droop met: 0.174 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.174 mV (at most 1) (binds at fs_1v62_hot)
      - 4
    * - ss_passives_low
-     - dark_droop_mv=0
-       dark_leak_na=0
-     - pixel_dark_droop met: 0 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
+     - dark_droop_mv=0.103
+       dark_leak_na=0.00412
+     - pixel_dark_droop met: 0.103 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.103 mV (at most 1) (binds at fs_1v62_hot)
+     - 3
    * - ff_passives_high
-     - dark_droop_mv=0.387
-       dark_leak_na=0.01548
-     - pixel_dark_droop met: 0.387 mV (at most 1) (binds at ff_1v62_hot)
-       pixel_dark_droop_fs met: 0.387 mV (at most 1) (binds at fs_1v62_hot)
-     - 4
+     - dark_droop_mv=0.485
+       dark_leak_na=0.0194
+     - pixel_dark_droop met: 0.485 mV (at most 1) (binds at ff_1v62_hot)
+       pixel_dark_droop_fs met: 0.485 mV (at most 1) (binds at fs_1v62_hot)
+     - 3
 
 drivers_edges (drivers)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -343,15 +343,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.51077
        sel_t_fall_ns=0.48922
        sel_b_rise_ns=0.53628
-       sel_b_fall_ns=0.50292
+       sel_b_fall_ns=0.50036
        sel_skew_on_ns=0.0276
        sel_skew_off_ns=0.0196
        rst_t_rise_ns=1.7796
        rst_t_fall_ns=1.427
-       rst_b_rise_ns=1.7709
-       rst_b_fall_ns=1.4244
-       rst_skew_on_ns=0.0424
-       rst_skew_off_ns=0.0366
+       rst_b_rise_ns=1.7464
+       rst_b_fall_ns=1.4022
+       rst_skew_on_ns=0.0501
+       rst_skew_off_ns=0.0169
        sample_t_rise_ns=0.61665
        sample_t_fall_ns=0.55826
        sample_b_rise_ns=0.60194
@@ -359,10 +359,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0227
        sample_skew_off_ns=0.0245
        skew_ns=0.1183
-       drivers_supply_ua=1.5042
+       drivers_supply_ua=1.5024
      - driver_skew met: 0.1183 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1183 ns (at most 0.2) (binds at every corner)
-     - 17
+     - 16
    * - ss_1v62_hot
      - amp_rst_t_rise_ns=1.8478
        amp_rst_t_fall_ns=1.6345
@@ -373,26 +373,26 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.70482
        sel_t_fall_ns=0.73196
        sel_b_rise_ns=0.70178
-       sel_b_fall_ns=1.073
-       sel_skew_on_ns=0.0066
+       sel_b_fall_ns=1.0697
+       sel_skew_on_ns=0.0078
        sel_skew_off_ns=0.0898
-       rst_t_rise_ns=2.1957
+       rst_t_rise_ns=2.1956
        rst_t_fall_ns=2.3314
-       rst_b_rise_ns=2.1867
-       rst_b_fall_ns=2.3381
-       rst_skew_on_ns=0.0053
-       rst_skew_off_ns=0.0156
-       sample_t_rise_ns=0.81948
+       rst_b_rise_ns=2.155
+       rst_b_fall_ns=2.2941
+       rst_skew_on_ns=0.0084
+       rst_skew_off_ns=0.0396
+       sample_t_rise_ns=0.81947
        sample_t_fall_ns=0.85939
        sample_b_rise_ns=0.77786
        sample_b_fall_ns=0.85158
        sample_skew_on_ns=0.0058
        sample_skew_off_ns=0.0746
        skew_ns=0.0898
-       drivers_supply_ua=1.7299
+       drivers_supply_ua=1.7293
      - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
-     - 16
+     - 15
    * - ss_1v98_cold
      - amp_rst_t_rise_ns=1.2256
        amp_rst_t_fall_ns=0.83643
@@ -400,18 +400,18 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=0.76073
        amp_rst_skew_on_ns=0.037
        amp_rst_skew_off_ns=0.167
-       sel_t_rise_ns=0.49919
+       sel_t_rise_ns=0.49925
        sel_t_fall_ns=0.43542
        sel_b_rise_ns=0.43305
-       sel_b_fall_ns=0.44906
+       sel_b_fall_ns=0.42291
        sel_skew_on_ns=0.0579
        sel_skew_off_ns=0.0385
        rst_t_rise_ns=1.372
        rst_t_fall_ns=1.1074
-       rst_b_rise_ns=1.3433
-       rst_b_fall_ns=1.1014
-       rst_skew_on_ns=0.0266
-       rst_skew_off_ns=0.0053
+       rst_b_rise_ns=1.3285
+       rst_b_fall_ns=1.089
+       rst_skew_on_ns=0.0322
+       rst_skew_off_ns=0.0069
        sample_t_rise_ns=0.58124
        sample_t_fall_ns=0.47856
        sample_b_rise_ns=0.51089
@@ -419,10 +419,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0354
        sample_skew_off_ns=0.0466
        skew_ns=0.167
-       drivers_supply_ua=2.0356
+       drivers_supply_ua=2.0333
      - driver_skew met: 0.167 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.167 ns (at most 0.2) (binds at every corner)
-     - 17
+     - 16
    * - ss_1v98_hot
      - amp_rst_t_rise_ns=1.5684
        amp_rst_t_fall_ns=1.327
@@ -430,18 +430,18 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.2456
        amp_rst_skew_on_ns=0.03431
        amp_rst_skew_off_ns=0.1625
-       sel_t_rise_ns=0.66282
+       sel_t_rise_ns=0.66283
        sel_t_fall_ns=0.6657
        sel_b_rise_ns=0.51657
-       sel_b_fall_ns=0.62067
+       sel_b_fall_ns=0.62017
        sel_skew_on_ns=0.1304
        sel_skew_off_ns=0.0145
        rst_t_rise_ns=1.7496
        rst_t_fall_ns=1.8659
-       rst_b_rise_ns=1.7111
-       rst_b_fall_ns=1.856
-       rst_skew_on_ns=0.0013
-       rst_skew_off_ns=0.0334
+       rst_b_rise_ns=1.6896
+       rst_b_fall_ns=1.8254
+       rst_skew_on_ns=0.0102
+       rst_skew_off_ns=0.05
        sample_t_rise_ns=0.74643
        sample_t_fall_ns=0.73393
        sample_b_rise_ns=0.60593
@@ -449,10 +449,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0748
        sample_skew_off_ns=0.0042
        skew_ns=0.1625
-       drivers_supply_ua=2.2484
+       drivers_supply_ua=2.2472
      - driver_skew met: 0.1625 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1625 ns (at most 0.2) (binds at every corner)
-     - 15
+     - 14
    * - ff_1v62_hot
      - amp_rst_t_rise_ns=1.4612
        amp_rst_t_fall_ns=1.3129
@@ -463,15 +463,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.63085
        sel_t_fall_ns=0.64496
        sel_b_rise_ns=0.66567
-       sel_b_fall_ns=1.0567
-       sel_skew_on_ns=0.0177
+       sel_b_fall_ns=1.0566
+       sel_skew_on_ns=0.0178
        sel_skew_off_ns=0.1678
        rst_t_rise_ns=1.5995
        rst_t_fall_ns=1.6967
-       rst_b_rise_ns=1.5921
-       rst_b_fall_ns=1.6993
-       rst_skew_on_ns=0.012
-       rst_skew_off_ns=0.0199
+       rst_b_rise_ns=1.5662
+       rst_b_fall_ns=1.6663
+       rst_skew_on_ns=0.0001
+       rst_skew_off_ns=0.0369
        sample_t_rise_ns=0.70762
        sample_t_fall_ns=0.77476
        sample_b_rise_ns=0.71333
@@ -479,7 +479,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0541
        sample_skew_off_ns=0.1688
        skew_ns=0.1688
-       drivers_supply_ua=2.4367
+       drivers_supply_ua=2.4359
      - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
      - 16
@@ -490,18 +490,18 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.027
        amp_rst_skew_on_ns=0.0445
        amp_rst_skew_off_ns=0.0225
-       sel_t_rise_ns=0.4212
+       sel_t_rise_ns=0.42122
        sel_t_fall_ns=0.47494
        sel_b_rise_ns=0.43598
-       sel_b_fall_ns=0.57755
-       sel_skew_on_ns=0.0713
+       sel_b_fall_ns=0.50803
+       sel_skew_on_ns=0.0715
        sel_skew_off_ns=0.1446
-       rst_t_rise_ns=1.2456
+       rst_t_rise_ns=1.2455
        rst_t_fall_ns=1.2979
-       rst_b_rise_ns=1.2422
-       rst_b_fall_ns=1.3012
-       rst_skew_on_ns=0.014
-       rst_skew_off_ns=0.0175
+       rst_b_rise_ns=1.2236
+       rst_b_fall_ns=1.2769
+       rst_skew_on_ns=0.0059
+       rst_skew_off_ns=0.0313
        sample_t_rise_ns=0.49001
        sample_t_fall_ns=0.57195
        sample_b_rise_ns=0.4859
@@ -509,7 +509,7 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0906
        sample_skew_off_ns=0.1461
        skew_ns=0.1461
-       drivers_supply_ua=1.694
+       drivers_supply_ua=1.6923
      - driver_skew met: 0.1461 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1461 ns (at most 0.2) (binds at every corner)
      - 16
@@ -524,14 +524,14 @@ drivers_edges (drivers)
        sel_t_fall_ns=0.71139
        sel_b_rise_ns=0.72383
        sel_b_fall_ns=1.219
-       sel_skew_on_ns=0.0251
+       sel_skew_on_ns=0.0252
        sel_skew_off_ns=0.2408
        rst_t_rise_ns=1.6936
        rst_t_fall_ns=2.0959
-       rst_b_rise_ns=1.6918
-       rst_b_fall_ns=2.1042
-       rst_skew_on_ns=0.0423
-       rst_skew_off_ns=0.0475
+       rst_b_rise_ns=1.6651
+       rst_b_fall_ns=2.0611
+       rst_skew_on_ns=0.0264
+       rst_skew_off_ns=0.0657
        sample_t_rise_ns=0.71597
        sample_t_fall_ns=0.8869
        sample_b_rise_ns=0.75964
@@ -539,10 +539,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0896
        sample_skew_off_ns=0.2332
        skew_ns=0.2408
-       drivers_supply_ua=3.2306
+       drivers_supply_ua=3.2298
      - driver_skew missed: 0.2408 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings missed: 0.2408 ns (at most 0.2) (binds at every corner)
-     - 17
+     - 16
    * - sf_1v62_cold
      - amp_rst_t_rise_ns=1.5794
        amp_rst_t_fall_ns=0.91762
@@ -553,15 +553,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.5476
        sel_t_fall_ns=0.4528
        sel_b_rise_ns=0.56569
-       sel_b_fall_ns=0.4646
-       sel_skew_on_ns=0.0858
+       sel_b_fall_ns=0.46373
+       sel_skew_on_ns=0.0857
        sel_skew_off_ns=0.096
        rst_t_rise_ns=1.839
        rst_t_fall_ns=1.1733
-       rst_b_rise_ns=1.826
-       rst_b_fall_ns=1.1674
-       rst_skew_on_ns=0.0777
-       rst_skew_off_ns=0.0692
+       rst_b_rise_ns=1.8009
+       rst_b_fall_ns=1.1531
+       rst_skew_on_ns=0.0843
+       rst_skew_off_ns=0.0496
        sample_t_rise_ns=0.65852
        sample_t_fall_ns=0.4991
        sample_b_rise_ns=0.64578
@@ -569,10 +569,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0795
        sample_skew_off_ns=0.0991
        skew_ns=0.1336
-       drivers_supply_ua=1.5125
+       drivers_supply_ua=1.5108
      - driver_skew met: 0.1336 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1336 ns (at most 0.2) (binds at every corner)
-     - 17
+     - 16
    * - sf_1v62_hot
      - amp_rst_t_rise_ns=1.8841
        amp_rst_t_fall_ns=1.4011
@@ -580,18 +580,18 @@ drivers_edges (drivers)
        amp_rst_b_fall_ns=1.3897
        amp_rst_skew_on_ns=0.04474
        amp_rst_skew_off_ns=0.0785
-       sel_t_rise_ns=0.7196
+       sel_t_rise_ns=0.71962
        sel_t_fall_ns=0.67261
        sel_b_rise_ns=0.68402
-       sel_b_fall_ns=0.7612
-       sel_skew_on_ns=0.0104
+       sel_b_fall_ns=0.72097
+       sel_skew_on_ns=0.0102
        sel_skew_off_ns=0.0138
        rst_t_rise_ns=2.1557
        rst_t_fall_ns=1.8677
-       rst_b_rise_ns=2.1393
-       rst_b_fall_ns=1.8691
-       rst_skew_on_ns=0.0445
-       rst_skew_off_ns=0.033
+       rst_b_rise_ns=2.1077
+       rst_b_fall_ns=1.8358
+       rst_skew_on_ns=0.0551
+       rst_skew_off_ns=0.0093
        sample_t_rise_ns=0.83625
        sample_t_fall_ns=0.75785
        sample_b_rise_ns=0.76948
@@ -599,10 +599,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0287
        sample_skew_off_ns=0.0088
        skew_ns=0.0785
-       drivers_supply_ua=1.7024
+       drivers_supply_ua=1.7014
      - driver_skew met: 0.0785 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.0785 ns (at most 0.2) (binds at every corner)
-     - 15
+     - 16
    * - ss_passives_low
      - amp_rst_t_rise_ns=1.8478
        amp_rst_t_fall_ns=1.6345
@@ -613,15 +613,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.70482
        sel_t_fall_ns=0.73196
        sel_b_rise_ns=0.70178
-       sel_b_fall_ns=1.073
-       sel_skew_on_ns=0.0066
+       sel_b_fall_ns=1.0697
+       sel_skew_on_ns=0.0078
        sel_skew_off_ns=0.0898
-       rst_t_rise_ns=2.1957
+       rst_t_rise_ns=2.1956
        rst_t_fall_ns=2.3314
-       rst_b_rise_ns=2.1867
-       rst_b_fall_ns=2.3381
-       rst_skew_on_ns=0.0053
-       rst_skew_off_ns=0.0156
+       rst_b_rise_ns=2.155
+       rst_b_fall_ns=2.2941
+       rst_skew_on_ns=0.0084
+       rst_skew_off_ns=0.0396
        sample_t_rise_ns=0.81933
        sample_t_fall_ns=0.85946
        sample_b_rise_ns=0.77792
@@ -629,10 +629,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0058
        sample_skew_off_ns=0.0746
        skew_ns=0.0898
-       drivers_supply_ua=1.7299
+       drivers_supply_ua=1.7293
      - driver_skew met: 0.0898 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.0898 ns (at most 0.2) (binds at every corner)
-     - 16
+     - 15
    * - ff_passives_high
      - amp_rst_t_rise_ns=1.4612
        amp_rst_t_fall_ns=1.3129
@@ -643,15 +643,15 @@ drivers_edges (drivers)
        sel_t_rise_ns=0.63085
        sel_t_fall_ns=0.64496
        sel_b_rise_ns=0.66567
-       sel_b_fall_ns=1.0567
-       sel_skew_on_ns=0.0177
+       sel_b_fall_ns=1.0566
+       sel_skew_on_ns=0.0178
        sel_skew_off_ns=0.1678
        rst_t_rise_ns=1.5995
        rst_t_fall_ns=1.6967
-       rst_b_rise_ns=1.5921
-       rst_b_fall_ns=1.6993
-       rst_skew_on_ns=0.012
-       rst_skew_off_ns=0.0199
+       rst_b_rise_ns=1.5662
+       rst_b_fall_ns=1.6663
+       rst_skew_on_ns=0.0001
+       rst_skew_off_ns=0.0369
        sample_t_rise_ns=0.70777
        sample_t_fall_ns=0.77466
        sample_b_rise_ns=0.71324
@@ -659,10 +659,10 @@ drivers_edges (drivers)
        sample_skew_on_ns=0.0541
        sample_skew_off_ns=0.1688
        skew_ns=0.1688
-       drivers_supply_ua=2.4367
+       drivers_supply_ua=2.4359
      - driver_skew met: 0.1688 ns (at most 0.2) (binds at every corner)
        driver_skew_crossings met: 0.1688 ns (at most 0.2) (binds at every corner)
-     - 16
+     - 15
 
 pixel_transfer (pixel)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -677,102 +677,102 @@ pixel_transfer (pixel)
      - CPU (s)
    * - ss_1v62_cold
      - ron_kohm=18.162
-       pix_start_mv=0.489
-       tau_ns=7.6209
+       pix_start_mv=0.474
+       tau_ns=7.6208
        pix_settle_ns=48.055
-       pix_err_mv=-0.0021141
-       charge_fc=292.69
+       pix_err_mv=-0.0021297
+       charge_fc=292.68
      - select_ron met: 18.1617 kOhm (at most 20) (binds at every corner)
      - 10
    * - ss_1v62_hot
      - ron_kohm=8.6896
-       pix_start_mv=0.635
-       tau_ns=4.8621
-       pix_settle_ns=32.513
-       pix_err_mv=1.331e-05
-       charge_fc=271.15
-     - select_ron met: 8.68955 kOhm (at most 20) (binds at every corner)
-     - 10
+       pix_start_mv=0.611
+       tau_ns=4.8618
+       pix_settle_ns=32.51
+       pix_err_mv=-2.6406e-05
+       charge_fc=271.13
+     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
+     - 9
    * - ss_1v98_cold
-     - ron_kohm=38.454
-       pix_start_mv=0.473
+     - ron_kohm=38.455
+       pix_start_mv=0.459
        tau_ns=11.874
-       pix_settle_ns=72.37
-       pix_err_mv=0.0001558
-       charge_fc=292.86
-     - select_ron missed: 38.4543 kOhm (at most 20) (binds at every corner)
+       pix_settle_ns=72.369
+       pix_err_mv=0.00012731
+       charge_fc=292.85
+     - select_ron missed: 38.4545 kOhm (at most 20) (binds at every corner)
      - 9
    * - ss_1v98_hot
      - ron_kohm=10.231
-       pix_start_mv=0.611
-       tau_ns=5.4244
+       pix_start_mv=0.589
+       tau_ns=5.4242
        pix_settle_ns=35.572
-       pix_err_mv=8.2125e-05
-       charge_fc=275.08
-     - select_ron met: 10.2311 kOhm (at most 20) (binds at every corner)
-     - 8
+       pix_err_mv=5.2381e-05
+       charge_fc=275.12
+     - select_ron met: 10.2312 kOhm (at most 20) (binds at every corner)
+     - 9
    * - ff_1v62_hot
-     - ron_kohm=5.5587
-       pix_start_mv=0.703
-       tau_ns=3.5273
-       pix_settle_ns=23.916
-       pix_err_mv=5.0315e-05
-       charge_fc=250.92
-     - select_ron met: 5.55866 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.5594
+       pix_start_mv=0.68
+       tau_ns=3.527
+       pix_settle_ns=23.914
+       pix_err_mv=5.7761e-05
+       charge_fc=250.9
+     - select_ron met: 5.55938 kOhm (at most 20) (binds at every corner)
      - 9
    * - fs_1v62_cold
      - ron_kohm=5.1673
-       pix_start_mv=0.609
-       tau_ns=3.307
+       pix_start_mv=0.593
+       tau_ns=3.3069
        pix_settle_ns=22.135
-       pix_err_mv=-8.2613e-05
+       pix_err_mv=-8.8462e-05
        charge_fc=269.99
-     - select_ron met: 5.16734 kOhm (at most 20) (binds at every corner)
-     - 10
+     - select_ron met: 5.16735 kOhm (at most 20) (binds at every corner)
+     - 9
    * - fs_1v62_hot
-     - ron_kohm=5.328
-       pix_start_mv=0.739
-       tau_ns=3.4211
+     - ron_kohm=5.3297
+       pix_start_mv=0.714
+       tau_ns=3.421
        pix_settle_ns=23.319
-       pix_err_mv=0.0001869
-       charge_fc=243.63
-     - select_ron met: 5.32796 kOhm (at most 20) (binds at every corner)
-     - 10
+       pix_err_mv=0.00031404
+       charge_fc=243.62
+     - select_ron met: 5.32975 kOhm (at most 20) (binds at every corner)
+     - 6
    * - sf_1v62_cold
      - ron_kohm=41.18
-       pix_start_mv=0.431
+       pix_start_mv=0.416
        tau_ns=12.422
        pix_settle_ns=75.895
-       pix_err_mv=-0.004497
-       charge_fc=295.44
-     - select_ron missed: 41.1797 kOhm (at most 20) (binds at every corner)
+       pix_err_mv=-0.004392
+       charge_fc=295.43
+     - select_ron missed: 41.1798 kOhm (at most 20) (binds at every corner)
      - 9
    * - sf_1v62_hot
      - ron_kohm=9.9777
-       pix_start_mv=0.581
-       tau_ns=5.3736
-       pix_settle_ns=35.54
-       pix_err_mv=-7.9525e-05
-       charge_fc=277.19
-     - select_ron met: 9.97769 kOhm (at most 20) (binds at every corner)
-     - 8
+       pix_start_mv=0.558
+       tau_ns=5.3731
+       pix_settle_ns=35.536
+       pix_err_mv=-0.00013825
+       charge_fc=277.17
+     - select_ron met: 9.97771 kOhm (at most 20) (binds at every corner)
+     - 9
    * - ss_passives_low
      - ron_kohm=8.6896
-       pix_start_mv=0.635
-       tau_ns=4.8621
-       pix_settle_ns=32.513
-       pix_err_mv=1.331e-05
-       charge_fc=271.15
-     - select_ron met: 8.68955 kOhm (at most 20) (binds at every corner)
+       pix_start_mv=0.611
+       tau_ns=4.8618
+       pix_settle_ns=32.51
+       pix_err_mv=-2.6406e-05
+       charge_fc=271.13
+     - select_ron met: 8.68957 kOhm (at most 20) (binds at every corner)
      - 8
    * - ff_passives_high
-     - ron_kohm=5.5587
-       pix_start_mv=0.703
-       tau_ns=3.5273
-       pix_settle_ns=23.916
-       pix_err_mv=5.0315e-05
-       charge_fc=250.92
-     - select_ron met: 5.55866 kOhm (at most 20) (binds at every corner)
+     - ron_kohm=5.5594
+       pix_start_mv=0.68
+       tau_ns=3.527
+       pix_settle_ns=23.914
+       pix_err_mv=5.7761e-05
+       charge_fc=250.9
+     - select_ron met: 5.55938 kOhm (at most 20) (binds at every corner)
      - 8
 
 bias_sweep (bias)
@@ -803,7 +803,7 @@ bias_sweep (bias)
        swept_from_ua=0.0001017
        swept_to_ua=88.954
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 3
+     - 4
    * - ss_1v98_cold
      - crossings=1
        ibias_ua=12.44
@@ -812,7 +812,7 @@ bias_sweep (bias)
        swept_from_ua=3.5506e-06
        swept_to_ua=89.237
      - bias_one_crossing met: 1 (at least 1, at most 1) (binds at every corner)
-     - 4
+     - 3
    * - ss_1v98_hot
      - crossings=1
        ibias_ua=11.383
@@ -910,70 +910,70 @@ buffer_dc (buffer)
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 28
+     - 31
    * - ss_1v98_cold
      - offset_mv=-0.15677
        follow_err_mv=0.019161
        follow_err_10u_mv=0.01305
        ibuf_ua=214.48
      - buffer_follow met: 0.0191609 mV (at most 0.3) (binds at every corner)
-     - 39
+     - 37
    * - ss_1v98_hot
      - offset_mv=-0.24518
        follow_err_mv=0.01515
        follow_err_10u_mv=0.010682
        ibuf_ua=197.9
      - buffer_follow met: 0.0151499 mV (at most 0.3) (binds at every corner)
-     - 38
+     - 37
    * - ff_1v62_hot
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 38
    * - fs_1v62_cold
      - offset_mv=-0.10516
        follow_err_mv=0.017392
        follow_err_10u_mv=0.012439
        ibuf_ua=212.68
      - buffer_follow met: 0.0173919 mV (at most 0.3) (binds at every corner)
-     - 36
+     - 38
    * - fs_1v62_hot
      - offset_mv=-0.56628
        follow_err_mv=0.028497
        follow_err_10u_mv=0.0267
        ibuf_ua=196.8
      - buffer_follow met: 0.028497 mV (at most 0.3) (binds at every corner)
-     - 42
+     - 37
    * - sf_1v62_cold
      - offset_mv=-0.018601
        follow_err_mv=0.052306
        follow_err_10u_mv=0.0043291
        ibuf_ua=200.26
      - buffer_follow met: 0.052306 mV (at most 0.3) (binds at every corner)
-     - 33
+     - 28
    * - sf_1v62_hot
      - offset_mv=-0.15511
        follow_err_mv=0.023595
        follow_err_10u_mv=0.019567
        ibuf_ua=188.24
      - buffer_follow met: 0.0235955 mV (at most 0.3) (binds at every corner)
-     - 29
+     - 24
    * - ss_passives_low
      - offset_mv=-0.14647
        follow_err_mv=0.017733
        follow_err_10u_mv=0.013958
        ibuf_ua=189.23
      - buffer_follow met: 0.0177325 mV (at most 0.3) (binds at every corner)
-     - 31
+     - 25
    * - ff_passives_high
      - offset_mv=-0.34118
        follow_err_mv=0.024368
        follow_err_10u_mv=0.020133
        ibuf_ua=196.15
      - buffer_follow met: 0.0243675 mV (at most 0.3) (binds at every corner)
-     - 38
+     - 33
 
 pixel_cint (pixel)
 ~~~~~~~~~~~~~~~~~~
@@ -987,115 +987,115 @@ pixel_cint (pixel)
      - Rows
      - CPU (s)
    * - ss_1v62_cold
-     - cint_0v9_pf=0.48808
-       cint_1v5_pf=0.51337
-       cint_pf=0.50364
-       pix_leak_pa=3.4202
-       itest_na=19.541
+     - cint_0v9_pf=0.48363
+       cint_1v5_pf=0.50871
+       cint_pf=0.499
+       pix_leak_pa=1.8351
+       itest_na=19.542
        vtest_v=0.54878
        det_v=0.36006
-     - cint met: 0.503643 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.499 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v62_hot
-     - cint_0v9_pf=0.48136
-       cint_1v5_pf=0.51009
-       cint_pf=0.4987
-       pix_leak_pa=47.448
-       itest_na=20.038
+     - cint_0v9_pf=0.4765
+       cint_1v5_pf=0.50536
+       cint_pf=0.49392
+       pix_leak_pa=46.55
+       itest_na=20.041
        vtest_v=0.43023
-       det_v=0.45867
-     - cint met: 0.4987 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.45866
+     - cint met: 0.493916 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_cold
-     - cint_0v9_pf=0.48579
-       cint_1v5_pf=0.51055
-       cint_pf=0.50135
-       pix_leak_pa=0.1802
-       itest_na=19.537
+     - cint_0v9_pf=0.48161
+       cint_1v5_pf=0.506
+       cint_pf=0.49681
+       pix_leak_pa=-0.685
+       itest_na=19.539
        vtest_v=0.54878
        det_v=0.36006
-     - cint met: 0.501348 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.496807 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_1v98_hot
-     - cint_0v9_pf=0.47937
-       cint_1v5_pf=0.50669
-       cint_pf=0.49623
-       pix_leak_pa=1.4103
-       itest_na=20.037
+     - cint_0v9_pf=0.4746
+       cint_1v5_pf=0.50207
+       cint_pf=0.49154
+       pix_leak_pa=1.263
+       itest_na=20.039
        vtest_v=0.43023
-       det_v=0.45867
-     - cint met: 0.49623 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.45866
+     - cint met: 0.491537 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_1v62_hot
-     - cint_0v9_pf=0.48174
-       cint_1v5_pf=0.50843
-       cint_pf=0.4974
-       pix_leak_pa=3615.4
-       itest_na=20.041
+     - cint_0v9_pf=0.47748
+       cint_1v5_pf=0.5043
+       cint_pf=0.49323
+       pix_leak_pa=3614.4
+       itest_na=20.143
        vtest_v=0.39815
-       det_v=0.49541
-     - cint met: 0.4974 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.49521
+     - cint met: 0.493232 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_cold
-     - cint_0v9_pf=0.48605
-       cint_1v5_pf=0.51058
-       cint_pf=0.50133
-       pix_leak_pa=3.8104
-       itest_na=19.482
+     - cint_0v9_pf=0.48116
+       cint_1v5_pf=0.50583
+       cint_pf=0.4965
+       pix_leak_pa=2.2014
+       itest_na=19.483
        vtest_v=0.56059
-       det_v=0.34858
-     - cint met: 0.501326 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.34857
+     - cint met: 0.496503 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - fs_1v62_hot
-     - cint_0v9_pf=0.47866
-       cint_1v5_pf=0.50821
-       cint_pf=0.49616
-       pix_leak_pa=13802
-       itest_na=19.665
+     - cint_0v9_pf=0.47358
+       cint_1v5_pf=0.50339
+       cint_pf=0.49124
+       pix_leak_pa=13801
+       itest_na=19.949
        vtest_v=0.44177
-       det_v=0.44747
-     - cint met: 0.496163 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.44689
+     - cint met: 0.491244 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_cold
-     - cint_0v9_pf=0.48831
-       cint_1v5_pf=0.51391
-       cint_pf=0.5043
-       pix_leak_pa=3.4209
-       itest_na=19.76
+     - cint_0v9_pf=0.48582
+       cint_1v5_pf=0.50994
+       cint_pf=0.50052
+       pix_leak_pa=1.93
+       itest_na=19.762
        vtest_v=0.50527
        det_v=0.40872
-     - cint met: 0.504302 pF (at least 0.475, at most 0.525) (binds at tt)
+     - cint met: 0.500517 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - sf_1v62_hot
-     - cint_0v9_pf=0.48417
-       cint_1v5_pf=0.51069
-       cint_pf=0.49989
-       pix_leak_pa=19.622
-       itest_na=20.194
+     - cint_0v9_pf=0.48016
+       cint_1v5_pf=0.50665
+       cint_pf=0.49587
+       pix_leak_pa=18.61
+       itest_na=20.196
        vtest_v=0.38663
-       det_v=0.50708
-     - cint met: 0.499893 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.50707
+     - cint met: 0.495874 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ss_passives_low
-     - cint_0v9_pf=0.48136
-       cint_1v5_pf=0.51009
-       cint_pf=0.4987
-       pix_leak_pa=47.448
-       itest_na=20.038
+     - cint_0v9_pf=0.4765
+       cint_1v5_pf=0.50536
+       cint_pf=0.49392
+       pix_leak_pa=46.55
+       itest_na=20.041
        vtest_v=0.43023
-       det_v=0.45867
-     - cint met: 0.4987 pF (at least 0.475, at most 0.525) (binds at tt)
+       det_v=0.45866
+     - cint met: 0.493916 pF (at least 0.475, at most 0.525) (binds at tt)
      - 2
    * - ff_passives_high
-     - cint_0v9_pf=0.48174
-       cint_1v5_pf=0.50843
-       cint_pf=0.4974
-       pix_leak_pa=3615.4
-       itest_na=20.041
+     - cint_0v9_pf=0.47748
+       cint_1v5_pf=0.5043
+       cint_pf=0.49323
+       pix_leak_pa=3614.4
+       itest_na=20.143
        vtest_v=0.39815
-       det_v=0.49541
-     - cint met: 0.4974 pF (at least 0.475, at most 0.525) (binds at tt)
-     - 3
+       det_v=0.49521
+     - cint met: 0.493232 pF (at least 0.475, at most 0.525) (binds at tt)
+     - 2
 
 ota_op (charge amplifier)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1167,7 +1167,7 @@ ota_op (charge amplifier)
      - ota_gm met: 774.97 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 35.4623 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 35.4623 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - ff_1v62_hot
      - gm_us=762.25
        gm_id=19.628
@@ -1212,7 +1212,7 @@ ota_op (charge amplifier)
      - ota_gm met: 782.555 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 31.6139 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 31.6139 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - sf_1v62_cold
      - gm_us=922.42
        gm_id=24.508
@@ -1242,7 +1242,7 @@ ota_op (charge amplifier)
      - ota_gm met: 790.452 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 32.7054 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 32.7054 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
    * - ss_passives_low
      - gm_us=774.75
        gm_id=20.19
@@ -1272,7 +1272,7 @@ ota_op (charge amplifier)
      - ota_gm met: 762.254 uS (at least 750) (binds at tt, ss_hot)
        ota_cin met: 28.7892 fF (at most 40) (binds at tt, ss_hot)
        ota_cin_cold met: 28.7892 fF (at most 40) (binds at ss_1v62_cold)
-     - 3
+     - 2
 
 rstsw_ron (reset switch)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1324,7 +1324,7 @@ rstsw_ron (reset switch)
      - ron_kohm=3.0913
        qinj_fc=-2.1186
      - reset_switch_ron met: 3.09133 kOhm (at most 5) (binds at every corner)
-     - 3
+     - 2
    * - sf_1v62_hot
      - ron_kohm=1.2978
        qinj_fc=0.1702
@@ -1447,10 +1447,10 @@ corners where the row binds in CI.
    * - pixel_transfer
      - ss_1v98_cold
      - select_ron
-     - missed: 38.4543 kOhm (at most 20)
+     - missed: 38.4545 kOhm (at most 20)
      - binds at every corner
    * - pixel_transfer
      - sf_1v62_cold
      - select_ron
-     - missed: 41.1797 kOhm (at most 20)
+     - missed: 41.1798 kOhm (at most 20)
      - binds at every corner

@@ -814,3 +814,16 @@ det set to vr at each reset cost every lit row its charge
    copy). During a reset pix sits at vr and Minj recharges det from vr, not
    from Cint, so det comes back from an overload before the next
    integration in these runs. The det device is gone.
+
+Model at ff_hot with the zero level near the floor
+   With the compensation device at 38 um the select's charge was
+   overcompensated by 14 fC at ff_hot, the zero level there fell to 0.207 V,
+   and the model read 3.76 mV off the transistors over the Tint sweep and
+   3.70 mV at Vr 1.30 and 1.40 V (the column's CI run at commit f75b4ae,
+   stopped during its mismatch samples). The parameters' Vr point at 1.55 V
+   put that corner's zero-current row below the chain's floor, so Cint now
+   comes from 1.45 and 1.50 V alone: model_vr 1.20 mV, but the sweep still
+   3.26 mV (model bench at ff_hot on that change). At 30 um the model reads
+   2.33 mV at ff_hot with 1.5 fC left over, and the zero level 309 mV at tt;
+   at 34 um 2.60 mV and 303.6 mV, which is kept (model bench at ff_hot and
+   readout at tt, working copies of commit f75b4ae with the new Vr points).

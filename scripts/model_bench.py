@@ -25,7 +25,7 @@ SWEEP_CODES = [7, 31, 56, 80, 104, 128, 153, 177, 201, 226, 250]
 # Vr of the column's zero-current rows: three give Cint and the select's
 # charge, and two others check the model
 COLUMN_VR = [1.30, 1.40, 1.45, 1.50, 1.55]
-CHARGE_VR = [1.45, 1.50, 1.55]
+CHARGE_VR = [1.45, 1.50]
 CHECK_VR = [1.30, 1.40]
 VR_MATCH_V = 0.005
 

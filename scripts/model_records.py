@@ -24,8 +24,8 @@ VR_STEPS = [1.30, 1.40, 1.45, 1.50, 1.55, 1.60]
 VR_CODES = [7, 128, 250]
 
 # Zero-current rows of the transistors that the model bench wrote; those at
-# 1.45, 1.50 and 1.55 V set Cint and the select's charge.
-PARAMETER_VR = [1.45, 1.50, 1.55]
+# 1.45 and 1.50 V set Cint and the select's charge.
+PARAMETER_VR = [1.45, 1.50]
 VR_LIMIT_MV = 3.0
 CX_STEPS_PF = [1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6]
 RATIO_LIMIT_PCT = 5.0
