@@ -269,11 +269,13 @@ Output levels at each corner:
    :start-after: .. _levels:
    :end-before: .. _model-parameters:
 
-The zero level sits above the 0.3 V aim at every corner, because the
-select's channel charge and its hi node lift it, and full scale passes
-0.8 V. The span from zero to full scale is 0.43 to 0.57 V over the corners,
-so the integrator can trim the zero level or shorten tint. The output range
-is listed as open in the project.
+With the select's charge given back by the compensation device, the zero
+level is 303.6 mV and full scale 800.5 mV at tt. Over the corners the zero
+level moves with Cint against Ca, a MOS capacitor against a MIM, from 218.3 mV
+at ff_hot to 372.7 mV at ss_cold, and stays inside the chain's linear range
+from 0.18 to 0.85 V. It drifts by -71 uV/K over -40 to 85 C at tt. An
+overloaded row (the test gate at 1.0 V, about 15 uA) leaves the next zero row
+within 0.172 mV of one after a dark row at every corner.
 
 Model
 -----
@@ -318,10 +320,11 @@ Sequencer implementation
 straight from a flip-flop so that no decode glitch reaches a switch. The
 stock OpenROAD flow places and routes it on the sky130hd library at 20 MHz,
 with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
-corners and a 5% derate: 520 cells and 129 tap cells on a 107 um square die,
-with the violations and slack given in the characteristics table. The routed
-netlist passes the sequencer's testbench with the model, 97065 checks with
-no failure and no unknown output (``make flow-sim`` at commit 7e6104b).
+corners and a 5% derate: 557 cells and 133 tap cells on a 109.4 um square die, with the violations and
+slack given in the characteristics table (flow in the CI run at commit
+82659c7). The routed netlist of commit 2ec4eb3 passed the sequencer's
+testbench with the model, 143067 checks with no failure and no unknown output
+(``make flow-sim``); it was not run again after the sample moved to clock 0.
 
 Plots
 -----
@@ -351,7 +354,7 @@ Plots
    and from 10 kHz.
 
 The plots, the tables above and the model records come from the run folders
-of ``signoff run signoff/wascol.toml`` at commit e9d7bdc, by ``make
+of the column's sign-off in the CI run at commit 82659c7, by ``make
 datasheet``. ``make plots`` draws the same plots from separate runs of the
 four benches.
 
@@ -361,6 +364,6 @@ Layout
 .. image:: wascol_core.png
    :width: 480
 
-The core covers 5207 um2, with 493.9 fF of extracted wiring capacitance and
-0.0032 fF from amp_out to hold (sign-off of the drawn core at commit df65b24).
+The core covers 5664 um2, with 0.0032 fF from amp_out to hold (sign-off
+of the drawn core in the CI run at commit 82659c7).
 It has no DRC error in KLayout or Magic and matches its netlist in LVS.
