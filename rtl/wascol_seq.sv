@@ -5,12 +5,13 @@
 // reset open at 4, select from clock 5, sample edge at clock 11, select off at
 // 12 and the row's pixel reset from 13. The sample closes with the amplifier
 // reset, so the reset takes up whatever the hold capacitor kept from the last
-// row, and the held output is valid from clock 15 to the end of the slot. A release pointer runs exactly tint clocks ahead of the
-// read pointer and frees each row's reset as it passes clock 11 of that row, so
-// every read row has integrated for exactly tint clocks. In test mode no row is
-// selected and five slots ask the bench for the five Vref steps in turn. Each
-// switch control also leaves as a complement from a flip-flop of its own, so the
-// column's drivers start both phases on the same clock edge.
+// row, and the held output is valid from clock 15 to the end of the slot. A
+// release pointer runs exactly tint clocks ahead of the read pointer and frees
+// each row's reset as it passes clock 11 of that row, so every read row has
+// integrated for exactly tint clocks. In test mode no row is selected and five
+// slots ask the bench for the five Vref steps in turn. Each switch control also
+// leaves as a complement from a flip-flop of its own, so the column's drivers
+// start both phases on the same clock edge.
 module wascol_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -178,7 +179,7 @@ module wascol_seq (
   // state, so that a decode glitch never reaches a switch or the tester.
   logic       reading_next, releasing_next;
   logic       amp_rst_next, sample_next, sel_next, valid_next, rst_release_next;
-  logic       comp_next;
+  logic       comp_next, select_slot_next;
   logic [6:0] row_next, rst_row_next;
   logic [2:0] vref_step_next;
 
@@ -187,12 +188,11 @@ module wascol_seq (
     releasing_next   = (state_next == PREAMBLE || state_next == RUN) && !test_next;
     amp_rst_next     = !reading_next || (pos_next < 5'd4);
     sample_next      = reading_next && (pos_next <= 5'd10);
-    sel_next         = reading_next && !test_next && (read_row_next == 7'd0) &&
-                       (pos_next >= 5'd5) && (pos_next <= 5'd11);
+    select_slot_next = reading_next && !test_next && (pos_next >= 5'd5) && (pos_next <= 5'd11);
+    sel_next         = select_slot_next && (read_row_next == 7'd0);
     // The select-charge compensation device is off while any row is selected,
     // and held off through a test run so that it stays part of Cx.
-    comp_next        = (state_next != IDLE && test_next) ||
-                       (reading_next && !test_next && (pos_next >= 5'd5) && (pos_next <= 5'd11));
+    comp_next        = select_slot_next || (state_next != IDLE && test_next);
     row_next         = reading_next ? read_row_next : 7'd0;
     rst_row_next     = releasing_next ? release_row_next : 7'd0;
     rst_release_next = releasing_next && (release_pos_next == 5'(SAMPLE_EDGE));
