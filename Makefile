@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records plots datasheet flow flow-sim clean
+.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records lag plots datasheet flow flow-sim clean
 
 all: rtl
 
@@ -37,15 +37,14 @@ readout: rtl layout
 # The column's configuration runs in the foreground; the drawn core's and the
 # crossings' run beside it on the cores that it leaves idle. signoff starts its
 # own jobs, so it gets none of this make's job-server flags. Each log ends with
-# the configuration's time.
+# the configuration's wall and CPU time.
 COLUMN := signoff/wascol.toml
-SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL sh -c 'start=$$(date +%s); signoff run $$1; status=$$?; \
-  echo "time $$1: $$(( $$(date +%s) - start )) s"; exit $$status' run
+SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PYTHON) scripts/timed.py
 signoff: rtl layout
 	@pids=""; for config in $(filter-out $(COLUMN),$(RUNS)); do \
-	  $(SIGNOFF_RUN) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF_RUN) $$config signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF_RUN) $(COLUMN) 2>&1 | tee build/$$(basename $(COLUMN) .toml).signoff.log; \
+	$(SIGNOFF_RUN) $(COLUMN) signoff run $(COLUMN) 2>&1 | tee build/$$(basename $(COLUMN) .toml).signoff.log; \
 	for pid in $$pids; do wait $$pid; done; \
 	status=0; for config in $(RUNS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
@@ -57,7 +56,7 @@ test: pytest signoff
 
 # The unit tests run beside the sign-off, on a core that it leaves idle
 check: setup
-	$(MAKE) -j2 test
+	$(PYTHON) scripts/timed.py "make test" $(MAKE) -j2 test
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := wascol_ota wascol_ca wascol_rstsw wascol_sh wascol_core
@@ -92,6 +91,13 @@ model-records: rtl layout
 	signoff sim signoff/wascol.toml model --samples 0 --out build/records
 	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst \
 	  "signoff sim signoff/wascol.toml model at commit $$(git describe --always --dirty)"
+
+# Zero-current lag at the four corners, outside CI; writes doc/lag.rst, the datasheet's lag line
+lag: rtl layout
+	rm -rf build/lag
+	signoff sim signoff/wascol.toml lag_dark lag_overload --corner tt,ss_hot,ss_cold,ff_hot --samples 0 --out build/lag
+	$(PYTHON) scripts/lag.py build/lag doc/lag.rst \
+	  "signoff sim signoff/wascol.toml lag_dark lag_overload at commit $$(git describe --always --dirty)"
 
 # Datasheet plots in doc/, from one run of each bench at the corner its plot shows
 plots: rtl layout

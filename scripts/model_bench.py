@@ -16,8 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 TINT_MATCH_S = 1e-9
 CLOCK_S = 50e-9
 
-# Tint codes of the step points, across the transistor sweep's 7 to 250
-STEP_CODES = [7, 68, 128, 189, 250]
+# Held output levels that the known-MIM steps aim at, from below the lowest
+# zero level of the corners to near the reset level
+STEP_LEVELS_V = [0.17, 0.20, 0.24, 0.30, 0.40, 0.55, 0.70, 0.85]
+
+# Effective Ca over the lone MIM, for aiming the steps only
+CA_AIM_RATIO = 1.05
+
+# Slots of the core bench: MIM steps, the dark pixel, the five test points
+STEP_SLOTS = range(0, 8)
+PIXEL_SLOT = 8
+TEST_SLOTS = range(9, 14)
 
 # Tint codes of the transistor sweep
 SWEEP_CODES = [7, 31, 56, 80, 104, 128, 153, 177, 201, 226, 250]
@@ -117,11 +126,55 @@ def charge_line(vr_points, charges, vref):
     return slope, intercept
 
 
-def row_charges(outputs, out_zero, ca_eff):
-    """Charge into vg of each row, from out = out_zero - Q/Ca as the known steps gave it."""
+def row_charges(outputs, out_zero, ca_eff, table=None, load=0.0):
+    """Charge into vg of each row, from out = out_zero - Q/Ca + (Vin(out) - Vin(out_zero)) load.
+
+    load is the capacitance at vg over Ca, Ca included, and Vin the amplifier's
+    input against the held output level from the table; with no table the
+    gain is taken as infinite.
+    """
     if ca_eff <= 0:
         raise BenchError(f"Ca of {ca_eff:.4g} F")
-    return [ca_eff * (out_zero - output) for output in outputs]
+    if not table:
+        return [ca_eff * (out_zero - output) for output in outputs]
+    zero = table_input(table, out_zero)
+    return [ca_eff * (out_zero - output + (table_input(table, output) - zero) * load)
+            for output in outputs]
+
+
+def input_table(levels, inputs):
+    """(level, input) pairs of the amplifier, rising in level; equal levels or a
+    value that is not finite fail."""
+    if len(levels) != len(inputs) or len(levels) < 2:
+        raise BenchError(f"need two or more table points, got {len(levels)} and {len(inputs)}")
+    table = sorted(zip(levels, inputs))
+    for level, value in table:
+        if not (math.isfinite(level) and math.isfinite(value)):
+            raise BenchError("table point not finite")
+    for (low, _), (high, _) in zip(table, table[1:]):
+        if not high > low:
+            raise BenchError(f"two table points at {low:.4f} V")
+    return table
+
+
+def table_input(table, level):
+    """The amplifier's input at a held output level, by straight lines through
+    the table and its end segments beyond it, as the model reads it."""
+    k = 0
+    while k < len(table) - 2 and level > table[k + 1][0]:
+        k += 1
+    (low, v_low), (high, v_high) = table[k], table[k + 1]
+    return v_low + (v_high - v_low) * (level - low) / (high - low)
+
+
+def gain_corrected_line(charges, outputs, inputs, load, table, rounds=4):
+    """Effective Ca and the output at zero charge from known steps, with the
+    amplifier's input taken out: out - Vin load = out_zero - Vin(out_zero) load - Q/Ca."""
+    ca_eff, intercept = charge_gain(charges, [v - vin * load for v, vin in zip(outputs, inputs)])
+    out_zero = intercept
+    for _ in range(rounds):
+        out_zero = intercept + table_input(table, out_zero) * load
+    return ca_eff, out_zero
 
 
 def check_points(found, expected, source, match=VR_MATCH_V):
@@ -133,9 +186,11 @@ def check_points(found, expected, source, match=VR_MATCH_V):
             raise BenchError(f"{source}: Vr read {level:.4f} V where {nominal:.2f} V was set")
 
 
-def sweep_charges(q_zero, current, codes, clock=CLOCK_S):
-    """Charge into vg at each Tint code, as the pixel line gives it."""
-    return [q_zero - current * code * clock for code in codes]
+def step_volts(levels, vref, ca_mim, c_step, ratio=CA_AIM_RATIO):
+    """Step of the known MIM's bottom plate that takes the held output from Vref to each level."""
+    if c_step <= 0 or ca_mim <= 0:
+        raise BenchError(f"capacitors of {ca_mim:.4g} F and {c_step:.4g} F")
+    return [(vref - level) * ratio * ca_mim / c_step for level in levels]
 
 
 def settling_tau(times, volts, start, span=SETTLE_SPAN_S, high=SETTLE_HIGH_V, low=SETTLE_LOW_V):
@@ -332,23 +387,34 @@ def run():
         "model_pixel")
     q_zero, i_model = pixel_line((t_short, q_short), (t_long, q_long))
 
-    # Core in the column: charge gain and offset over the sweep's charges,
-    # settling and test mode
-    charges = sweep_charges(q_zero, i_model, STEP_CODES)
-    steps = {f"step{k + 1}": charge / c_step for k, charge in enumerate(charges)}
+    # Core in the column: known-MIM steps from near the reset level down past
+    # the zero level, with the amplifier's input read at each, then settling
+    # and the test mode
+    steps = {f"step{k + 1}": step
+             for k, step in enumerate(step_volts(STEP_LEVELS_V, vref, ca_mim, c_step))}
     text = ngspice(bench / "model_core.sp", header, netlist, folder, steps)
     vg_offset, t_select = need(read_values(text), ["vg_offset_v", "select_time_s"], "model_core")
-    points = read_columns(folder / "model_core_points.txt", ["slot", "step_v", "vref_v", "vout_v"])
-    if [int(p["slot"]) for p in points] != list(range(11)):
-        raise BenchError("model_core_points.txt is not slots 0 to 10")
-    ca_eff, out_zero = charge_gain([c_step * p["step_v"] for p in points[0:5]],
-                                   [p["vout_v"] for p in points[0:5]])
+    points = read_columns(folder / "model_core_points.txt",
+                          ["slot", "step_v", "vref_v", "vout_v", "amp_out_v", "vin_v"])
+    if [int(p["slot"]) for p in points] != list(range(len(STEP_SLOTS) + 1 + len(TEST_SLOTS))):
+        raise BenchError("model_core_points.txt does not hold every slot")
+    test = fit.cbus_ratio([points[k]["vref_v"] for k in TEST_SLOTS],
+                          [points[k]["vout_v"] for k in TEST_SLOTS])
+    # Everything at vg over Ca in the step slots, the step MIM included
+    step_load = 1.0 + test["ratio"]
+    steps = [points[k] for k in STEP_SLOTS]
+    table = input_table([p["vout_v"] for p in steps], [p["vin_v"] for p in steps])
+    ca_eff, out_zero = gain_corrected_line([c_step * p["step_v"] for p in steps],
+                                           [p["vout_v"] for p in steps],
+                                           [p["vin_v"] for p in steps], step_load, table)
     offset = out_zero - vref
-    test = fit.cbus_ratio([p["vref_v"] for p in points[6:11]], [p["vout_v"] for p in points[6:11]])
     # The step MIM hangs on vg through the test points, so it is taken off.
     cx = test["ratio"] * ca_eff - c_step
     settle = read_settle(folder / "model_core_settle.txt")
     tau = settling_tau([t for t, _ in settle], [v for _, v in settle], t_select)
+    with open(folder / "model_input.txt", "w") as handle:
+        for level, value in table:
+            handle.write(f"{level:.6f} {value:.6e}\n")
 
     # Transistor sweep, the linearity bench with the test current probed
     text = ngspice(bench / "model_sweep.sp", header, netlist, folder)
@@ -364,9 +430,17 @@ def run():
     column = [(p["vr_v"], p["vout_v"])
               for p in read_columns(folder / "model_vr_points.txt", ["vr_v", "vout_v"])]
     check_points([level for level, _ in column], COLUMN_VR, "model_vr")
+    # Cint sits in the row's load at vg, so it is taken again from its own line.
     own = [column[COLUMN_VR.index(level)] for level in CHARGE_VR]
-    cint, q_select = charge_line([level for level, _ in own],
-                                 row_charges([v for _, v in own], out_zero, ca_eff), vref)
+    cint = q_select = 0.0
+    for _ in range(3):
+        row_load = 1.0 + (cx + cint) / ca_eff
+        cint, q_select = charge_line([level for level, _ in own],
+                                     row_charges([v for _, v in own], out_zero, ca_eff, table, row_load),
+                                     vref)
+    row_load = 1.0 + (cx + cint) / ca_eff
+    zero_row = column[COLUMN_VR.index(vr)][1] if vr in COLUMN_VR else own[-1][1]
+    gain_share = (table_input(table, zero_row) - table_input(table, out_zero)) * row_load
 
     # Model in Icarus through the records testbench: the sweep, then each Vr
     # row at zero current
@@ -374,6 +448,7 @@ def run():
                   "TAU": tau, "I_PIX": i_model, "VREF": vref}
     icarus(folder, "-s", "wascol_model_records", "-o", "model_records.vvp",
            *[f"-Pwascol_model_records.{name}={value!r}" for name, value in parameters.items()],
+           '-Pwascol_model_records.INPUT_TABLE="model_input.txt"',
            str(ROOT / "rtl/wascol_seq.sv"), str(ROOT / "model/wascol_model.sv"),
            str(ROOT / "tb/wascol_model_records.sv"))
     (folder / "model_records.log").write_text("")
@@ -416,6 +491,8 @@ def run():
         ("offset_mv", 1e3 * offset),
         ("row_offset_mv", 1e3 * (offset - q_select / ca_eff)),
         ("vg_offset_mv", 1e3 * vg_offset),
+        ("gain_share_zero_mv", 1e3 * gain_share),
+        ("vin_floor_mv", 1e3 * (table[0][1] - table_input(table, out_zero))),
         ("tau_ns", 1e9 * tau),
         ("cx_ff", 1e15 * cx),
         ("i_model_na", 1e9 * i_model),

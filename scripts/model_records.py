@@ -55,12 +55,21 @@ def read_parameters(path):
     return {name: values[name] for name in PARAMETERS}
 
 
+def input_table(folder):
+    """The amplifier's input table that the model bench wrote beside its parameters."""
+    path = os.path.abspath(os.path.join(folder, "model_input.txt"))
+    if not os.path.isfile(path):
+        raise RecordError(f"no amplifier input table {path}")
+    return path
+
+
 def simulate(parameters, work, arguments):
     """Compile the records testbench with these parameters and run it."""
     image = os.path.join(work, "records.vvp")
     command = ["iverilog", "-g2012", "-o", image]
     for name, value in parameters.items():
-        command += ["-P", f"wascol_model_records.{name}={value!r}"]
+        text = f'"{value}"' if isinstance(value, str) else repr(value)
+        command += ["-P", f"wascol_model_records.{name}={text}"]
     command += [os.path.join(ROOT, source) for source in SOURCES]
     subprocess.run(command, check=True)
     result = subprocess.run(["vvp", "-n", image] + arguments, check=True,
@@ -195,7 +204,7 @@ def corner_section(corner, parameters, work, transistor_path):
         outside = "Every code reads inside the 0.3 to 0.8 V signal span."
     lines += [f"Every Tint code from 7 to 250 at Vr 1.5 V: output {1e3 * tint['zero']:.2f} mV at code 7, "
               f"{1e3 * tint['full']:.2f} mV at code 250, slope {1e-3 * tint['slope']:.3f} mV/us, "
-              f"nonlinearity {1e3 * tint['inl']:.4f} mV, largest difference from the equation "
+              f"nonlinearity {1e3 * tint['inl']:.4f} mV, largest difference from the equation with infinite gain "
               f"{1e3 * tint['equation_error']:.4f} mV. {outside}", ""]
     misses = [row for row in vr["compared"] if row[4] != "pass"]
     verdict = (f"FAIL: {len(misses)} of {len(vr['compared'])} points miss by more than {VR_LIMIT_MV:g} mV."
@@ -254,8 +263,9 @@ def main(argv):
         with tempfile.TemporaryDirectory() as work:
             for corner in CORNERS:
                 folder = os.path.join(runs, "spec", "model", corner)
-                text += corner_section(corner, read_parameters(os.path.join(folder, "model_params.txt")),
-                                       work, os.path.join(folder, "model_vr.txt"))
+                parameters = read_parameters(os.path.join(folder, "model_params.txt"))
+                parameters["INPUT_TABLE"] = input_table(folder)
+                text += corner_section(corner, parameters, work, os.path.join(folder, "model_vr.txt"))
     except (OSError, RecordError, fit.FitError, subprocess.CalledProcessError) as error:
         print(f"model_records.py: {error}", file=sys.stderr)
         return 1

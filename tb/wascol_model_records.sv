@@ -8,7 +8,8 @@ module wascol_model_records #(
   parameter real Q_SELECT = 0.0,
   parameter real TAU      = 20e-9,
   parameter real I_PIX    = 20e-9,
-  parameter real VREF     = 0.9
+  parameter real VREF     = 0.9,
+  parameter INPUT_TABLE = ""
 );
 
   localparam int ROW_TIMEOUT_NS = 50_000;
@@ -35,7 +36,7 @@ module wascol_model_records #(
   assign vref = (vref_step == 3'd0) ? VREF : VREF - 0.025 - 0.03125 * (vref_step - 1);
 
   wascol_model #(.CINT(CINT), .CA(CA), .CX(CX), .OFFSET(OFFSET), .Q_SELECT(Q_SELECT),
-                 .TAU(TAU)) model (
+                 .TAU(TAU), .INPUT_TABLE(INPUT_TABLE)) model (
     .vr(vr), .vref(vref), .i_pix(i_pix), .amp_rst(amp_rst), .sel(sel), .rst(rst),
     .sample(sample), .amp_out(amp_out), .out(out)
   );

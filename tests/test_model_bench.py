@@ -231,9 +231,77 @@ def test_pixel_line_refuses_swapped_rows_and_rising_charge():
         model_bench.pixel_line((0.35e-6, 50e-15), (12.5e-6, 293e-15))
 
 
-def test_sweep_charges_known_answer():
-    charges = model_bench.sweep_charges(300e-15, 20e-9, [7, 250])
-    assert charges == pytest.approx([293e-15, 50e-15], rel=1e-12)
+def test_step_volts_known_answer():
+    # Ca 5% over a 0.5 pF MIM and a 0.4 pF step MIM: 0.6 V down needs 0.7875 V
+    steps = model_bench.step_volts([0.3, 0.85], 0.9, 0.5e-12, 0.4e-12)
+    assert steps == pytest.approx([0.7875, 0.065625], rel=1e-12)
+    assert model_bench.step_volts([0.3], 0.9, 0.5e-12, 0.8e-12) == pytest.approx([0.39375], rel=1e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.step_volts([0.3], 0.9, 0.5e-12, 0.0)
+
+
+# Amplifier input against output level
+
+def test_input_table_interpolates_and_extends():
+    table = model_bench.input_table([0.2, 0.4, 0.8], [1.0e-3, 0.2e-3, -0.2e-3])
+    assert model_bench.table_input(table, 0.3) == pytest.approx(0.6e-3, rel=1e-12)
+    assert model_bench.table_input(table, 0.6) == pytest.approx(0.0, abs=1e-15)
+    # beyond the ends along the end segments
+    assert model_bench.table_input(table, 0.1) == pytest.approx(1.4e-3, rel=1e-12)
+    assert model_bench.table_input(table, 0.9) == pytest.approx(-0.3e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_table_either_order(order):
+    levels, inputs = [0.2, 0.4, 0.8], [1.0e-3, 0.2e-3, -0.2e-3]
+    table = model_bench.input_table(levels[::order], inputs[::order])
+    assert [level for level, _ in table] == [0.2, 0.4, 0.8]
+    assert model_bench.table_input(table, 0.3) == pytest.approx(0.6e-3, rel=1e-12)
+
+
+def test_input_table_garbled_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.input_table([0.2, 0.2, 0.8], [1e-3, 2e-3, 0.0])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.input_table([0.2, 0.4], [1e-3, math.nan])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.input_table([0.2], [1e-3])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.input_table([0.2, 0.4], [1e-3])
+
+
+def finite_gain_steps(ca, out_zero, load, gain, charges):
+    """Settled outputs of known steps with an amplifier of constant gain from out_zero."""
+    outputs, inputs = [], []
+    for charge in charges:
+        # out = out_zero - Q/Ca + vin load with vin = (out_zero - out)/gain
+        output = out_zero - (charge / ca) / (1 + load / gain)
+        outputs.append(output)
+        inputs.append((out_zero - output) / gain)
+    return outputs, inputs
+
+
+@pytest.mark.parametrize("gain", [300.0, 3000.0])
+def test_gain_corrected_line_known_answer(gain):
+    charges = [50e-15 * k for k in range(1, 9)]
+    outputs, inputs = finite_gain_steps(0.44e-12, 0.899, 5.5, gain, charges)
+    table = model_bench.input_table(outputs, inputs)
+    ca, out_zero = model_bench.gain_corrected_line(charges, outputs, inputs, 5.5, table)
+    assert ca == pytest.approx(0.44e-12, rel=1e-9, abs=0)
+    assert out_zero == pytest.approx(0.899, abs=1e-9)
+    # without the correction the gain error reads as a larger Ca
+    plain, _ = model_bench.charge_gain(charges, outputs)
+    assert plain / 0.44e-12 - 1 == pytest.approx(5.5 / gain, rel=1e-6)
+
+
+def test_row_charges_through_the_table():
+    # 0.3 pC on 0.5 pF with gain 300 and load 6 settles 0.6/1.02 V under the zero level
+    table = model_bench.input_table([0.2, 0.9], [(0.9 - 0.2) / 300, 0.0])
+    output = 0.9 - 0.6 / 1.02
+    charges = model_bench.row_charges([output], 0.9, 0.5e-12, table, 6.0)
+    assert charges == pytest.approx([0.3e-12], rel=1e-9, abs=0)
+    assert model_bench.row_charges([output], 0.9, 0.5e-12) == pytest.approx([0.3e-12 / 1.02],
+                                                                             rel=1e-9, abs=0)
 
 
 # Cint and the select's charge over Vr

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -65,6 +66,43 @@ def test_model_follows_the_equation_with_the_select_charge(tmp_path):
     assert rows[0][3] == pytest.approx(model_records.row_level(expected, 1.3, rows[0][1]), abs=1e-6)
     # no current, 510 fF against 500 fF from 1.3 V, and 50 mV up from the select
     assert rows[0][3] == pytest.approx(0.9 - 1.02 * 0.4 + 0.004 + 0.05, abs=1e-6)
+
+
+def gain_table(path, gain):
+    """The input of an amplifier of constant gain from 0.9 V, as the model bench writes it."""
+    path.write_text("".join(f"{level:.6f} {(0.9 - level) / gain:.9e}\n" for level in (0.1, 0.5, 1.0)))
+    return str(path)
+
+
+@pytest.mark.parametrize("gain", [100.0, 1000.0])
+def test_model_carries_the_amplifier_gain(tmp_path, gain):
+    values = dict(parameters(), OFFSET=0.0, Q_SELECT=0.0, TAU=1e-12)
+    with_gain = dict(values, INPUT_TABLE=gain_table(tmp_path / "input.txt", gain))
+    rows = model_records.parse_rows(
+        model_records.simulate(with_gain, str(tmp_path), ["+record=tint", "+codes=7,250"]))
+    load = (values["CA"] + values["CX"] + values["CINT"]) / values["CA"]
+    for code, tint, vr, out in rows:
+        # V0' = V0 - (V0' - Vref)/(A beta) with 1/beta the load
+        ideal = model_records.row_level(values, vr, tint)
+        assert out == pytest.approx((ideal + 0.9 * load / gain) / (1 + load / gain), abs=1e-6)
+        assert out - ideal > 0.5 * (0.9 - ideal) * load / gain
+
+
+@pytest.mark.parametrize("text", ["0.1 1e-3\n0.1 2e-3\n", "0.1 1e-3\n0.5 x\n", "0.1 1e-3\n"])
+def test_garbled_gain_table_fails(tmp_path, text):
+    path = tmp_path / "input.txt"
+    path.write_text(text)
+    values = dict(parameters(), INPUT_TABLE=str(path))
+    with pytest.raises(subprocess.CalledProcessError):
+        model_records.simulate(values, str(tmp_path), ["+record=tint", "+codes=7"])
+    with pytest.raises(subprocess.CalledProcessError):
+        model_records.simulate(dict(values, INPUT_TABLE=str(tmp_path / "absent.txt")), str(tmp_path),
+                               ["+record=tint", "+codes=7"])
+
+
+def test_input_table_must_be_there(tmp_path):
+    with pytest.raises(model_records.RecordError):
+        model_records.input_table(str(tmp_path))
 
 
 def test_garbled_codes_fail(tmp_path):
