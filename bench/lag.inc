@@ -29,12 +29,17 @@ cload_b out_b 0 5p
 save v(out_a) v(out_b) v(sel) v(rst) v(xcol_a.det) v(xcol_b.det)
 tran 1n 27.7u 0 10n
 
-* row 0 of frame 1 at clock 19, det 10 ns after that row's release
+* row 0 of frames 0 and 1 at clock 19, det 10 ns after frame 1's release
 let failed = 0
+let sel_first = -1
 let sel_fall = -1
 let release = -1
+meas tran sel_first when v(sel)=0.5 fall=1
 meas tran sel_fall when v(sel)=0.5 fall=2
 meas tran release when v(rst)=0.5 fall=2
+if sel_first < 0
+  let failed = 1
+end
 if sel_fall < 0
   let failed = 1
 end
@@ -45,8 +50,11 @@ if failed > 0
   echo "lag: a row edge was not found"
   quit 1
 end
+let t_first = sel_first + 375n
 let t_read = sel_fall + 375n
 let t_det = release + 10n
+meas tran first_a find v(out_a) at=t_first
+meas tran first_b find v(out_b) at=t_first
 meas tran vout_a find v(out_a) at=t_read
 meas tran vout_b find v(out_b) at=t_read
 meas tran det_a find v(xcol_a.det) at=t_det
@@ -54,6 +62,10 @@ meas tran det_b find v(xcol_b.det) at=t_det
 let lag = 1e3*(vout_a - vout_b)
 let vout_a_mv = 1e3*vout_a
 let vout_b_mv = 1e3*vout_b
+let first_a_mv = 1e3*first_a
+let first_b_mv = 1e3*first_b
+echo "first_a_mv = $&first_a_mv"
+echo "first_b_mv = $&first_b_mv"
 echo "vout_a_mv = $&vout_a_mv"
 echo "vout_b_mv = $&vout_b_mv"
 echo "det_start_a_v = $&det_a"

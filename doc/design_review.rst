@@ -179,8 +179,9 @@ reading it.
      - medium
      - The operating conditions state the order (vdd first, or Vr and Vref
        at most vdd + 0.3 V).
-     - ``supply_order`` bench: Vr current before vdd and the first zero row
-       after it, against a column powered in order.
+     - ``supply_order_shift`` at every corner: the first zero row after
+       it against a column powered in order, with the Vr current before vdd
+       printed.
    * - 16
      - The noise estimate started at 10 kHz, but the row reset takes slow
        noise back only from the part of the amplifier's noise that the
@@ -359,11 +360,93 @@ pixel's side of case 31 come with the drawn pixel.
    * - 32
      - A clamp on pix leaves det collapsed under overload; a det clamp that
        passes under 0.4 nA at full scale cannot sit above 0.15 V.
-     - high
-     - det set to vr while the pixel reset is on was built and measured: it
+     - withdrawn
+     - The fix is withdrawn. det set to vr while the pixel reset is on was built and measured: it
        cost every lit row C_det (Vr - Vdet) of charge and put the model 9.5
        to 12.3 mV off. During a reset pix sits at vr and Minj recharges det
        from vr, and the S&H that kept the overload now closes with the
        amplifier reset, so no det device is kept.
      - ``overload_recovery`` at every corner; full scale, the shortest Tint
        and both droop rows kept.
+
+Review of the release-grade column and of the plan for CI's budget
+-------------------------------------------------------------------
+
+The release-grade column was run again on a clean clone, with other
+mismatch draws and in the sequencer's own 13-row frame, and the plan for
+CI's budget and the margins was then read against the netlists and the
+last sign-off logs. Cases 37 and 40 belong to the drawn column strip and
+come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - CI spent 223 CPU-minutes (29.8 minutes on 8 cores, 95 minutes pinned
+       to 2 cores against CI's 120), most of it in the linearity sweep's 30
+       mismatch samples, the test mode and the model bench.
+     - high
+     - The sweep benches replay the sequencer's outputs as PWL edges from
+       its own Icarus run at build time; no row, corner, sample or sweep
+       point is dropped.
+     - Each configuration's wall and CPU time, printed by CI.
+   * - 34
+     - The amplifier's and the buffer's offset rows held on CI's draw only
+       (pooled 1.88 and 1.82 mV over four draws of 30 against 2 mV).
+     - high
+     - Both designed to 1.7 mV pooled over four draws; see the design notes
+       for the devices that carry each offset.
+     - ``ota_offset_sigma`` and ``buffer_offset_sigma`` over 120 samples;
+       four draws of 30 recorded in the design notes.
+   * - 35
+     - The model read 2.60 mV at ff_hot against 3 mV, so a drawn block
+       could push it over.
+     - medium
+     - See case 41.
+     - ``model_margin`` at 1.5 mV, every corner.
+   * - 36
+     - At zero current det's level at the release depends on the last
+       frame, so a dark row after a lit frame reads 0.6 to 0.9 mV above one
+       after a dark frame. One-row frames do not show it.
+     - low
+     - None in the circuit: any current settles det within the row, and a
+       det reset costs every lit row. The datasheet states the lag.
+     - ``make lag`` at the four corners, written into the datasheet's lag
+       line.
+   * - 38
+     - A 30-sample sigma scatters by 13%, so a true 1.70 mV reads over 2 mV
+       on 8% of draws.
+     - medium
+     - Offset rows judged over 120 samples.
+     - ``ota_offset_sigma`` and ``buffer_offset_sigma``, 120 samples.
+   * - 39
+     - Tolerances and idle time cannot bring the sweeps inside the budget:
+       about 20 time points a clock period come from the clock source's
+       corners.
+     - high
+     - As case 33; the readout keeps the live sequencer through d_cosim.
+     - CI's printed CPU time; each bench's figures against the column at
+       commit b108a31 in the design notes.
+   * - 41
+     - The model's charge gain is constant while the transistors' falls
+       toward the output floor, so the model's error grows as the ff_hot
+       zero level falls.
+     - high
+     - The model carries the amplifier's finite gain, from the amplifier's
+       input read at eight known-MIM steps from 0.17 to 0.85 V at the same
+       corner.
+     - ``model_margin`` at 1.5 mV, every corner; unit tests of the
+       gain-corrected fit and of the model against a table of known gain.
+   * - 42
+     - The ``supply_order`` bench was named as case 15's cover, but no row
+       used it, so signoff never ran it.
+     - low
+     - A row on its zero-row shift, with the current from Vr before vdd
+       printed beside it.
+     - ``supply_order_shift`` at every corner.

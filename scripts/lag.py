@@ -22,8 +22,8 @@ def lag_figures(run):
 
 
 def lag_text(figures, label):
-    def listed(bench, index, scale=1.0):
-        return ", ".join(f"{datasheet.number(scale * figures[bench, corner][index])} ({corner})"
+    def listed(bench, index, unit, form):
+        return ", ".join(f"{figures[bench, corner][index]:{form}} {unit} ({corner})"
                          for corner in datasheet.CORNERS)
 
     return [
@@ -31,13 +31,13 @@ def lag_text(figures, label):
         "",
         "At zero current the level that det starts from at a pixel's release depends",
         "on the frame before. In the sequencer's 13-row frame with tint 250, a dark",
-        "row after a frame at full scale reads",
-        f"{listed('lag_dark', 0)} mV against one after a dark frame,",
-        f"with det at {listed('lag_dark', 1)} V at the release after the lit frame",
-        f"and {listed('lag_dark', 2)} V after the dark one.",
-        "With any current det finds its level within the row: a 10 nA row after a frame",
-        "with the test gate at 1.0 V (far past full scale) reads",
-        f"{listed('lag_overload', 0)} mV against one after a 10 nA frame.",
+        "row after a frame at full scale reads, against one after a dark frame,",
+        f"{listed('lag_dark', 0, 'mV', '+.3f')}.",
+        f"det starts at {listed('lag_dark', 1, 'V', '.3f')} after the lit frame",
+        f"and at {listed('lag_dark', 2, 'V', '.3f')} after the dark one.",
+        "With any current det finds its level within the row, so a 10 nA row after a",
+        "frame with the test gate at 1.0 V (far past full scale) reads, against one",
+        f"after a 10 nA frame, {listed('lag_overload', 0, 'mV', '+.3f')}.",
         f"Both from {label} (extracted core, other blocks schematic).",
         "",
     ]
