@@ -289,13 +289,29 @@ reset's opening, the select and each Vref step. In the test mode it gives
 V0 = Vref' - (Cx/Ca)(Vref0 - Vref'). Its ports follow the column's, with real
 voltages for vr, vref and out and the pixel's current as a real input.
 
-The model bench takes each parameter from block runs at the same corner. The
-effective Ca and the offset come from five steps of a known MIM into vg of the
-extracted core with its reset open, and read every row's charge into vg.
-Cint is the slope of the column's zero-current charge over Vr from 1.45 to
-1.55 V and Qsel its intercept at Vr = Vref, so a charge that does not scale
-with Vr never lands in Cint. tau comes from a fit of the settling, Cx from the
-test mode and the current from the lit pixel. The bench then runs the
+The amplifier's gain is finite, so vg settles a little off Vref, by the
+amplifier's input at its output level, and every capacitor on vg carries
+that offset too. The model adds
+
+    V0' = V0 + (Vin(V0') - Vin(Vzero)) (Ca + Cx + Cint) / Ca
+
+which is V0 - (V0 - Vzero)/(A beta) with A the amplifier's gain from its
+zero-charge level Vzero. Vin is a table of the amplifier's input against the
+held output, which the model reads from a file (parameter ``INPUT_TABLE``);
+without one the gain is infinite. The model parameters table gives the
+input's move from the reset level down to 0.17 V and the share of the zero
+level that the finite gain takes.
+
+The model bench takes each parameter from block runs at the same corner. It
+steps a known MIM into vg of the extracted core with its reset open, in
+eight steps that take the held output from 0.85 V down to 0.17 V, below the
+lowest zero level, and reads the amplifier's input vg - Vref at each sample
+edge. Those points are the table, and the steps with their input taken out
+give the effective Ca and the offset, which read every row's charge into
+vg. Cint is the slope of the column's zero-current charge over Vr from 1.45
+to 1.50 V and Qsel its intercept at Vr = Vref, so a charge that does not
+scale with Vr never lands in Cint. tau comes from a fit of the settling, Cx
+from the test mode and the current from the lit pixel. The bench then runs the
 sequencer and the model in Icarus over the same Tint sweep as the
 transistors and prints the largest difference of settled output (the model
 row), and compares the model with zero-current rows at Vr of 1.30 and 1.40 V,

@@ -31,6 +31,8 @@ PARAMETERS = [
     ("q_select_fc", "Select's fixed charge into vg (charge at Vr = Vref)", "fC"),
     ("offset_mv", "Offset of the amplifier and sample-and-hold", "mV"),
     ("row_offset_mv", "Offset of a row, select's charge included", "mV"),
+    ("vin_floor_mv", "Amplifier input at the lowest step (near 0.17 V), from the zero level", "mV"),
+    ("gain_share_zero_mv", "Finite gain's share of the zero level", "mV"),
     ("tau_ns", "Settling time constant", "ns"),
     ("i_model_na", "Test current, model", "nA"),
     ("i_transistor_na", "Test current, transistors", "nA"),
