@@ -827,3 +827,58 @@ Model at ff_hot with the zero level near the floor
    2.33 mV at ff_hot with 1.5 fC left over, and the zero level 309 mV at tt;
    at 34 um 2.60 mV and 303.6 mV, which is kept (model bench at ff_hot and
    readout at tt, working copies of commit f75b4ae with the new Vr points).
+
+CI's budget, the margins and the lag
+------------------------------------
+
+These entries were met while bringing CI inside its CPU budget, designing
+both offsets to 1.7 mV and holding the model to half its limit.
+
+Model's charge gain near the output floor
+   The model read 2.60 mV at ff_hot (the column's CI run at commit
+   b108a31): its charge gain is one constant from five known-MIM steps
+   between 0.33 and 0.89 V, and its zero level comes from zero-current rows
+   at 0.22 V, where the transistors' charge gain is lower. The core bench
+   now steps the known MIM eight times, from 0.85 V down to 0.17 V, and
+   reads the amplifier's input vg - Vref at each sample edge. At ff_hot it
+   moves from -0.12 mV at 0.85 V to 0.42 mV at 0.17 V, and with the load on
+   vg (about 5.7 times Ca) that is 2.2 mV of the zero level. With that table
+   the eight steps lie on one line of amp_out against charge within 0.16
+   mV, against 0.73 mV without it. The model now carries the table and
+   adds the finite gain's share to each settled level, and the fits take
+   it out of the steps and of the zero-current rows. err_mv went from 2.60
+   to 1.43 mV at ff_hot, and reads 0.57 (tt), 1.25 (ss_hot) and 1.19 mV
+   (ss_cold), with model_vr at 0.04 to 0.91 mV (``signoff sim
+   signoff/wascol.toml model`` at each corner, commit 3360ec2, extracted
+   core).
+
+Hold shift taken from the steps
+   The held output less amp_out at the sample edge varies by 5 mV over the
+   eight steps (-1.5 mV at 0.24 V, +3.5 mV at 0.85 V) and not smoothly, so
+   a second column of the table carried it as the S&H's shift. That gave
+   err_mv 1.18 mV at ff_hot but put model_vr at 2.31 mV (Vr 1.30 V),
+   because the test slots and the pixel rows read other shifts at the same
+   level (-1.0 mV at 0.244 V in the test mode against -1.5 mV at 0.242 V in
+   a step slot), so the wiggle is not the S&H's alone. The table keeps the
+   amplifier's input only, against the held output level, and the fit of
+   the steps keeps the S&H's and buffer's gain in Ca as before (the
+   model bench's figures replayed from the ff_hot run's files).
+
+What the model still misses
+   Over the sweep a lit row at code 7 reads 0.25 to 0.82 mV under the model
+   at every corner, while the zero-current rows that set Cint and Qsel are
+   matched within 0.04 mV at their own Vr. A dark row's det starts from
+   another level than a lit row's (the lag below), so the dark rows carry a
+   charge that the lit rows do not; the model has no term for it. It
+   stays inside model_margin at every corner with the margins above.
+
+Icarus and a string parameter
+   The model's table file name, a ``parameter string``, could not be passed
+   on from the records testbench to the model's instance ("Unable to bind
+   variable"). An untyped parameter holding the string is passed, with a
+   comment at the parameter.
+
+Supply-order shift read as a missing prefix
+   The new supply_order_shift row first came out unjudged: signoff took
+   0.007 mV against a 0.6 mV limit for a figure without its unit's prefix.
+   The bench lists the figure as printed.
