@@ -882,3 +882,42 @@ Supply-order shift read as a missing prefix
    The new supply_order_shift row first came out unjudged: signoff took
    0.007 mV against a 0.6 mV limit for a figure without its unit's prefix.
    The bench lists the figure as printed.
+
+Amplifier offset against the 1.7 mV aim
+   The amplifier's offset was split by device on the schematic (each
+   device's sensitivity times its mismatch, read from the operating point
+   of ``signoff sim signoff/wascol.toml offset --schematic`` at tt, commit
+   b108a31): the input pair 1.635 mV, the mirror sinks 0.586, the top
+   sources 0.470, the input cascodes 0.30 and the rest under 0.02 mV, 1.825
+   mV in all. On the extracted core each 6.5 um finger of the pair is a
+   device of its own with the kit's small-device term, so the pair alone
+   gives 1.786 mV and the whole 1.965 mV expected. Splitting each extracted
+   sample by device gives the pair 1.686, 1.592, 1.956 and 2.115 mV for
+   seeds 1 to 4 (pooled 1.849), and the measured offsets 1.651, 1.433,
+   1.824 and 2.339 mV (pooled 1.843, ``offset --seed N`` for N = 1 to 4,
+   30 samples each). Thirteen changes of the other devices were run on the
+   schematic with the reset loop at ss_hot and ss_cold (schematic
+   baseline: pooled 1.775 mV, 70.96 and 72.35 degrees):
+
+   - Top sources at L 4 um with their bias sources at 3.47 um: pooled
+     1.722 mV, 71.07 and 70.70 degrees (the cold branch current falls from
+     7.12 to 6.16 uA).
+   - That, with the mirror sinks at 7/0.7 um: 1.664 mV, 67.41 and 66.61
+     degrees; at 10/0.7 um 1.657 mV, 65.59 and 64.76 degrees. The mirror's
+     gate area sits on its own pole.
+   - That, with longer input cascodes (6/0.6 um): 1.716 mV, 70.23 and 69.75
+     degrees; they lower the pair's drain and raise every other device's
+     share.
+   - The best mix, mirror 10/0.7 um, cascodes 6/0.45 um and 70 fF on the
+     mirror's sink node (which adds about 0.8 degree a 10 fF there): 1.648
+     mV at 68.07 and 67.14 degrees on the schematic, about 4 degrees under
+     the extracted core's 66-degree row and about 1.85 mV expected on the
+     extracted core.
+
+   None reaches 1.7 mV on the extracted core without the reset margin, so
+   the amplifier is unchanged and the aim stays in the pending list. The
+   pair's finger width is the lever left: 13, 26 and 52 um fingers would
+   bring the pair's term to 1.705, 1.665 and 1.645 mV, which the core's
+   redraw into the column strip can take. Judged over 120 samples, the
+   drawn amplifier reads 1.972 mV at tt (``signoff sim signoff/wascol.toml
+   offset --corner tt``, commit 3360ec2).
