@@ -8,7 +8,7 @@ xbias ota buf vdd 0 wascol_bias
 vmota ota dota 0
 xnota dota dota 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 vmbuf buf dbuf 0
-xnbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The mirror gate line is held by vbreak, so every mirror branch carries the
 * current that the line sets, and the loop's pull on the line (weak-inversion

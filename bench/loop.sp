@@ -41,7 +41,7 @@ vq_ref q_inp 0 {vref}
 vq_vr q_vr 0 {vr}
 vq_vdi q_vdi 0 {vdi}
 xq_bias q_ibias q_ibias_buf q_vdd 0 wascol_bias
-xq_buf_load q_ibias_buf q_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xq_buf_load q_ibias_buf q_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xq_core q_vg q_inn q_vg q_out q_hold q_inp q_ibias q_vdd 0 0 q_vdd q_vdd 0 wascol_core
 xq_bus q_vg q_far q_vr q_inp q_vdd 0 wascol_bus
 xq_pix q_far 0 0 q_vdd q_vr q_inp q_vdi 0 q_det q_vdd 0 wascol_pixel
@@ -55,7 +55,7 @@ vu_ref u_inp 0 {vref}
 vu_vr u_vr 0 {vr}
 vu_vdi u_vdi 0 {vdi}
 xu_bias u_ibias u_ibias_buf u_vdd 0 wascol_bias
-xu_buf_load u_ibias_buf u_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xu_buf_load u_ibias_buf u_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xu_core u_vg u_inn u_vg u_out u_hold u_inp u_ibias 0 u_vdd u_vdd 0 u_vdd 0 wascol_core
 xu_bus u_vg u_far u_vr u_inp u_vdd 0 wascol_bus
 xu_pix u_far u_vdd u_vdd 0 u_vr u_inp u_vdi 0 u_det u_vdd 0 wascol_pixel

@@ -25,7 +25,7 @@ xs_bus s_vg s_bus_far vr vref vdd 0 wascol_bus
 xs_core s_vg s_vg s_vg_sw s_amp s_hold vref s_ibias_ota s_amp_rst_t s_amp_rst_b s_sample_t s_sample_b vdd 0 wascol_core
 xs_comp s_vg s_comp_t vdd wascol_comp
 xs_bias s_ibias_ota s_ibias_buf vdd 0 wascol_bias
-xs_buf_load s_ibias_buf s_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs_buf_load s_ibias_buf s_ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vswitch s_vg s_vg_sw 0
 fcharge 0 reset_charge vswitch 1
 ccharge reset_charge 0 1

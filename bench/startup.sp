@@ -7,7 +7,7 @@ xfast otaf buff vddf 0 wascol_bias
 vmotaf otaf dotaf 0
 xnotaf dotaf dotaf 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 vmbuff buff dbuff 0
-xnbuff dbuff dbuff 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnbuff dbuff dbuff 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * slow ramp
 vslow vdds 0 pwl(0 0 1m {vdd})
@@ -15,7 +15,7 @@ xslow otas bufs vdds 0 wascol_bias
 vmotas otas dotas 0
 xnotas dotas dotas 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 vmbufs bufs dbufs 0
-xnbufs dbufs dbufs 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnbufs dbufs dbufs 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * supply already up, core held in its zero-current state at the start
 vheld vddh 0 {vdd}
@@ -23,7 +23,7 @@ xheld otah bufh vddh 0 wascol_bias
 vmotah otah dotah 0
 xnotah dotah dotah 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 vmbufh bufh dbufh 0
-xnbufh dbufh dbufh 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnbufh dbufh dbufh 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ic v(vddh)={vdd} v(xheld.vpg)={vdd} v(xheld.vng)=0 v(xheld.vg3)=0 v(xheld.kick)=0 v(otah)=0 v(bufh)=0
 
 .control
