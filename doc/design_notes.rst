@@ -921,3 +921,39 @@ Amplifier offset against the 1.7 mV aim
    redraw into the column strip can take. Judged over 120 samples, the
    drawn amplifier reads 1.972 mV at tt (``signoff sim signoff/wascol.toml
    offset --corner tt``, commit 3360ec2).
+
+Buffer offset against the 1.7 mV aim
+   The buffer's offset read 2.039, 1.986, 1.469 and 1.940 mV over seeds 1
+   to 4 (pooled 1.872, ``signoff sim signoff/wascol.toml offset --corner tt
+   --samples 30 --seed N``, commit b108a31). Split by device on the
+   schematic (each gate's sensitivity from a 1 mV step in series with it,
+   times its threshold mismatch), the pair (160/1 um) gave 1.218 mV, the
+   folded sinks (32/2 um, gm/Id 16.4) 1.058 and the top mirror (28/2 um)
+   1.058, with everything else under 0.07 mV. The sinks and the mirror were
+   moved to low gm/Id and the pair enlarged:
+
+   - Sinks 12/6 um, their gate line at L 6 um, mirror 8/4 um: 1.376 mV on
+     seed 1, but the follow error rose to 0.268 mV at ss_cold. At 0.85 V in
+     the tail leaves saturation at 1.62 V, the branches carry up to 18 uA,
+     and the high-overdrive mirror took an input cascode out of
+     saturation.
+   - Sinks 18/6 um, mirror 10/4 um, the pair's drains lowered: 1.366 mV, 0.077
+     mV follow error, 59.74 degrees at ff_hot.
+   - With the pair at 200/1.2 um: pooled 1.143 mV, but 58.21 degrees at
+     ff_hot, from the pole on the mirror's gate area.
+   - Sinks 24/6 um, mirror 6/3.5 um: pooled 1.174 mV, 61.64 degrees, but
+     0.130 mV follow error at ss_cold.
+   - Mirror 7/3.5 um (kept): 1.211, 1.285, 0.782 and 1.355 mV, pooled 1.180
+     mV; 1.206 mV over 120 samples on seed 1. pm_buffer 61.06 degrees at
+     ff_hot, follow error 0.085 mV at ss_cold, 187 to 202 uA.
+
+   The sinks now carry 0.399 mV, the mirror 0.814 and the pair 0.994, 1.346
+   mV expected. The buffer's input capacitance grew from 0.23 to 0.35 pF on
+   about 1 pF of hold, its noise fell from 0.179 to 0.137 mV and the
+   column's from 0.505 to 0.489 mV at tt, and settling at ff_hot moved from
+   172.3 to 174.8 ns (``signoff sim`` of loop, buffer_dc, readout, noise
+   and settle on the change, extracted core). A smaller Miller capacitor is
+   not bought by this change: 1800 um2 (two MIMs of 30 um) gives 58.5
+   degrees at ff_hot, 60.8 with the output device widened from 140 to 180
+   um (about 40 uA more), from an AC deck that gives the loop bench's
+   buffer figures.
