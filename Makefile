@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all rtl logic setup pytest signoff test check readout crossings model-records plots datasheet flow flow-sim clean
+.PHONY: all rtl stimulus logic setup pytest signoff test check readout crossings model-records plots datasheet flow flow-sim clean
 
 all: rtl
 
@@ -20,6 +20,21 @@ build/rtl/wascol_seq.vvp: $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top wascol_seq; check -assert; opt_clean; \
 	  select -assert-none o:* %ci1 c:* %i t:\$$_DFF_* %d"
 
+# The sequencer's outputs from its own Icarus run, as PWL sources for the
+# sweep benches that replay them in place of the live sequencer
+STIMULI := linearity zero model_vr testmode
+STIMULUS_TB := tb/wascol_seq_stimulus.sv
+
+stimulus: $(STIMULI:%=build/stimulus/%.inc)
+
+build/stimulus/wascol_seq_stimulus.vvp: $(RTL) $(STIMULUS_TB)
+	mkdir -p build/stimulus
+	iverilog -g2012 -Wall -o $@ $(RTL) $(STIMULUS_TB)
+
+build/stimulus/%.inc: build/stimulus/wascol_seq_stimulus.vvp
+	vvp -n $< +bench=$* +out=$@.tmp > /dev/null
+	mv $@.tmp $@
+
 logic:
 	sh scripts/logic_bench.sh
 
@@ -31,7 +46,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Readout of a zero-current and a full-scale row at the typical corner
-readout: rtl layout
+readout: rtl layout stimulus
 	signoff sim signoff/wascol.toml readout --corner tt
 
 # The column's configuration runs in the foreground; the drawn core's and the
@@ -41,7 +56,7 @@ readout: rtl layout
 COLUMN := signoff/wascol.toml
 SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL sh -c 'start=$$(date +%s); signoff run $$1; status=$$?; \
   echo "time $$1: $$(( $$(date +%s) - start )) s"; exit $$status' run
-signoff: rtl layout
+signoff: rtl layout stimulus
 	@pids=""; for config in $(filter-out $(COLUMN),$(RUNS)); do \
 	  $(SIGNOFF_RUN) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -82,19 +97,19 @@ layout-png: layout
 	fi
 
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
-crossings: rtl layout
+crossings: rtl layout stimulus
 	$(PYTHON) scripts/crossings.py
 
 # The model's long records at the four corners, outside CI, with its zero-current
 # rows against the transistors' rows over Vr; writes doc/model_records.rst
-model-records: rtl layout
+model-records: rtl layout stimulus
 	rm -rf build/records
 	signoff sim signoff/wascol.toml model --samples 0 --out build/records
 	$(PYTHON) scripts/model_records.py build/records doc/model_records.rst \
 	  "signoff sim signoff/wascol.toml model at commit $$(git describe --always --dirty)"
 
 # Datasheet plots in doc/, from one run of each bench at the corner its plot shows
-plots: rtl layout
+plots: rtl layout stimulus
 	signoff sim signoff/wascol.toml model --corner tt --samples 0 --out build/plots/model
 	signoff sim signoff/wascol.toml settle --corner ss_hot --samples 0 --out build/plots/settle
 	signoff sim signoff/wascol.toml testmode --corner tt --samples 0 --out build/plots/testmode
