@@ -5,6 +5,10 @@ save v(rst) v(sample) @m.xcol.xpix.xmtest.msky130_fd_pr__nfet_01v8[id]
 
 .include linearity.sp
 
+* The model bench reads these points against the model to hundredths of a
+* millivolt, so the sweep runs tighter than the linearity row needs.
+.option reltol=1e-4
+
 * test current over the last row's integration, release to sample edge
 .control
 let half = vecmax(v(sample))/2

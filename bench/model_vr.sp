@@ -1,6 +1,5 @@
 wascol model bench: zero-current rows of the column at five Vr points
 .include ../circuit/wascol_column.spice
-.include sequencer.inc
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -10,17 +9,19 @@ vvref vref_src 0 {vref}
 rvref vref_src vref 50
 vvtest vtest 0 0
 
-* Frames of one row, Tint code 7, from 1.5 us: a row every microsecond, read
-* at 19.5 clocks of its slot. Vr moves with 50 ns edges just after each read,
-* 160 ns before the next row's release, while the pixel is held in reset.
+* The sequencer's outputs from its Icarus run (make stimulus): frames of one
+* row, Tint code 7, from 1.5 us, a row every microsecond, read at 19.5 clocks
+* of its slot
+.include "$ROOT/build/stimulus/model_vr.inc"
+
+* as tight as the model's transistor sweep
+.option reltol=1e-4
+
+* Vr moves with 50 ns edges just after each read, 160 ns before the next
+* row's release, while the pixel is held in reset.
 vvr vr_src 0 pwl(0 1.30
 + 2.515u 1.30 2.565u 1.40 3.515u 1.40 3.565u 1.45 4.515u 1.45 4.565u 1.50 5.515u 1.50 5.565u 1.55)
 rvr vr_src vr 50
-vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
-vstart start 0 pwl(0 0 1.5u 0 1.502u {vdd})
-vtint tint_code 0 7
-vmode mode 0 0
-vrows rows_code 0 0
 
 xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p

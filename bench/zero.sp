@@ -1,18 +1,17 @@
 wascol zero level: one zero-current row through the sequencer
 .include ../circuit/wascol_column.spice
-.include sequencer.inc
 
 .include supplies.inc
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
 vvtest vtest 0 0
 
-* one-row frame, shortest integration
-vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
-vstart start 0 pwl(0 0 1.0u 0 1.002u {vdd})
-vmode mode 0 0
-vtint tint_code 0 7
-vrows rows_code 0 0
+* The sequencer's outputs from its Icarus run (make stimulus): one-row
+* frames from 1 us, shortest integration
+.include "$ROOT/build/stimulus/zero.inc"
+
+* trtol as ngspice forced it with the live sequencer's XSPICE devices
+.option trtol=1
 
 xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p
