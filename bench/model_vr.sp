@@ -14,8 +14,10 @@ vvtest vtest 0 0
 * of its slot
 .include "$ROOT/build/stimulus/model_vr.inc"
 
-* as tight as the model's transistor sweep
-.option reltol=1e-4
+* The model's Cint and select charge come from the 1.45 and 1.50 V rows, and
+* its check extrapolates them to 1.30 V, so these rows are solved to 0.05 mV.
+* At the default reltol they were up to 0.2 mV off at ff_hot.
+.option reltol=1e-5
 
 * Vr moves with 50 ns edges just after each read, 160 ns before the next
 * row's release, while the pixel is held in reset.
@@ -28,7 +30,7 @@ cload out 0 5p
 
 .control
 save v(out) v(sel) v(rst) v(vr)
-tran 1n 6.6u 0 10n
+tran 1n 6.6u 0 2n
 echo "vr_v vout_v" > model_vr_points.txt
 let k = 0
 while k < 5

@@ -1,5 +1,6 @@
 * Test-mode run shared by the testmode decks: five Vref steps and the AC reference
 .include ../circuit/wascol_column.spice
+.include sequencer.inc
 
 .include supplies.inc
 vvtest vtest 0 0
@@ -11,12 +12,11 @@ bstep step_code 0 v = (4*v(step2) + 2*v(step1) + v(step0))/{vdd}
 rvref vref_src vref 50
 cvref vref 0 200p
 
-* The sequencer's outputs from its Icarus run (make stimulus): the test mode
-* from 1 us, Tint code 250 and 13 rows, with vref_step on step2 to step0
-.include "$ROOT/build/stimulus/testmode.inc"
-
-* trtol as ngspice forced it with the live sequencer's XSPICE devices
-.option trtol=1
+vrst_n rst_n 0 pwl(0 0 100n 0 102n {vdd})
+vstart start 0 pwl(0 0 1.0u 0 1.002u {vdd})
+vmode mode 0 {vdd}
+vtint tint_code 0 250
+vrows rows_code 0 12
 
 xcol out vg amp_out amp_rst amp_rst_b sel sel_b rst rst_b sample sample_b comp comp_b vr vref vdi vtest vdd 0 wascol_column
 cload out 0 5p

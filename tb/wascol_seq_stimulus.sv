@@ -12,8 +12,7 @@ module wascol_seq_stimulus;
   localparam realtime RAMP = 2.0;
   localparam int SOURCE_OHMS = 200;
 
-  localparam int OUTPUTS = 13;
-  localparam int SWITCHES = 10;
+  localparam int OUTPUTS = 10;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -41,11 +40,10 @@ module wascol_seq_stimulus;
   // Output changes
 
   logic [OUTPUTS-1:0] outputs;
-  assign outputs = {amp_rst, amp_rst_b, sample, sample_b, sel, sel_b, rst, rst_b, comp, comp_b,
-                    vref_step};
+  assign outputs = {amp_rst, amp_rst_b, sample, sample_b, sel, sel_b, rst, rst_b, comp, comp_b};
 
   string names [OUTPUTS] = '{"amp_rst", "amp_rst_b", "sample", "sample_b", "sel", "sel_b",
-                             "rst", "rst_b", "comp", "comp_b", "step2", "step1", "step0"};
+                             "rst", "rst_b", "comp", "comp_b"};
 
   realtime change_time [$];
   int      change_index [$];
@@ -116,23 +114,12 @@ module wascol_seq_stimulus;
     start = 1'b1;
   endtask
 
-  task automatic testmode();
-    mode = 1'b1;
-    tint = 8'd250;
-    rows = 7'd12;
-    release_reset();
-    at(1001.0);
-    start = 1'b1;
-  endtask
-
   // PWL include
 
-  // Icarus cannot concatenate the names, so the node suffix is written apart.
   task automatic write_source(input int file, input int k);
     bit last = 1'b0;
     int points = 0;
-    if (k < SWITCHES) $fwrite(file, "v%s %s_src 0 pwl(0 0", names[k], names[k]);
-    else $fwrite(file, "v%s %s 0 pwl(0 0", names[k], names[k]);
+    $fwrite(file, "v%s %s_src 0 pwl(0 0", names[k], names[k]);
     foreach (change_time[n]) begin
       if (change_index[n] != k) continue;
       if (points % 4 == 0) $fwrite(file, "\n+");
@@ -142,8 +129,7 @@ module wascol_seq_stimulus;
       points++;
     end
     $fwrite(file, ")\n");
-    if (k < SWITCHES)
-      $fwrite(file, "rs_%s %s_src %s %0d\n", names[k], names[k], names[k], SOURCE_OHMS);
+    $fwrite(file, "rs_%s %s_src %s %0d\n", names[k], names[k], names[k], SOURCE_OHMS);
   endtask
 
   string bench, path;
@@ -157,14 +143,12 @@ module wascol_seq_stimulus;
     if (bench == "linearity") stop = 82250;
     else if (bench == "zero") stop = 2200;
     else if (bench == "model_vr") stop = 6600;
-    else if (bench == "testmode") stop = 6200;
     else $fatal(1, "no stimulus for bench %s", bench);
 
     fork
       if (bench == "linearity") linearity();
       else if (bench == "zero") one_row(1001.0);
-      else if (bench == "model_vr") one_row(1501.0);
-      else testmode();
+      else one_row(1501.0);
     join_none
     at(stop);
 
@@ -177,7 +161,7 @@ module wascol_seq_stimulus;
     $fwrite(file, "* through %0d ns, with the 200 Ohm source resistors into the column's drivers\n",
             int'(stop));
     for (int k = 0; k < OUTPUTS; k++)
-      if (k < SWITCHES || bench == "testmode") write_source(file, k);
+      write_source(file, k);
     $fclose(file);
     $display("%s: %0d output edges through %0d ns", path, change_time.size(), int'(stop));
     $finish;
