@@ -4,7 +4,7 @@
 
 * The clock reaches only the bridge into the sequencer. Its 5 ns ramps cross
 * mid-supply at 26 and 51 ns, where 2 ns ramps from 25 ns did, and let ngspice
-* take longer steps after each corner: a quarter off the sweep benches' time.
+* take longer steps after each corner.
 vclk clk 0 pulse(0 {vdd} 23.5n 5n 5n 20n 50n)
 
 * code bits

@@ -373,8 +373,6 @@ def run():
     vref = float(environment("SIGNOFF_VREF"))
     bench = ROOT / "bench"
 
-    icarus(folder, "-o", "wascol_seq.vvp", str(ROOT / "rtl/wascol_seq.sv"))
-
     # Lone MIMs
     text = ngspice(bench / "model_mim.sp", header, netlist, folder)
     ca_mim, c_step = need(read_values(text), ["ca_mim_f", "c_step_f"], "model_mim")
