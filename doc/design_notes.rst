@@ -957,3 +957,43 @@ Buffer offset against the 1.7 mV aim
    degrees at ff_hot, 60.8 with the output device widened from 140 to 180
    um (about 40 uA more), from an AC deck that gives the loop bench's
    buffer figures.
+
+Sweep benches bound by the clock
+   The linearity sweep took about 214 s of CPU a run at tt, 37154 time
+   points over 82 us, because ngspice restarts its step at each corner of
+   the sequencer's clock. The sequencer's outputs are now written as PWL
+   edges by its own Icarus run at build time (``make stimulus``), at the
+   times that the live bridges gave them: 215 of the linearity deck's 225
+   edges agree to 1 ps, and the other 10 (amp_rst and sample) came 0.5 ns
+   early in the live run, where ngspice's point after the clock's crossing
+   fell 0.5 ns after it. Replayed at ngspice's defaults the sweep took 34.6
+   s, but without an XSPICE device ngspice no longer forces trtol to 1, and
+   the points drifted by up to 0.67 mV with Tint (INL 0.087 mV against
+   0.167). Tighter steps were tried on the replay at tt (CPU s, largest
+   move of a point against b108a31's): trtol 1, 50.1 s and 0.245 mV;
+   reltol 3e-4, 64.5 s and 0.061 mV; reltol 1e-4 with a 50 ns step, 49 to
+   53 s and 0.028 mV; reltol 1e-4 with a 200 ns step, 29.5 s and 0.240 mV;
+   reltol 2e-4 with a 50 ns step, 27.3 s and 0.097 mV. The linearity deck
+   keeps the last (INL 0.197 mV at tt against 0.167, 0.644 mV at ff_hot
+   against 0.599, 0.329 mV worst over 30 samples against 0.306), and the
+   model bench's sweep the one before, so the model bench takes 105 to 120
+   s a corner against 270 s (``signoff sim`` of each at the corners named,
+   extracted core, on the changed decks against b108a31's).
+
+Model's zero-current rows off by 0.2 mV at ff_hot
+   Against the same rows at reltol 1e-5, b108a31's zero-current rows of the
+   model bench were up to 0.21 mV off at ff_hot. With the sequencer
+   replayed, the rows at reltol 1e-4 and 10 ns steps were still 0.04 mV off,
+   so that deck runs at reltol 1e-5 with 2 ns steps (33 s at tt, against
+   30.7 s live). Live and replayed rows agree within 0.014 mV when both run
+   at reltol 1e-5.
+
+Test-mode replay taken back
+   Replayed, the test mode took 40.5 s against 69.4 s at tt with the same
+   figures (ratio error 2.563 against 2.579%), but over 30 samples one
+   sample read 4.264% against 2.92% worst before. That sample alone, on
+   signoff's own deck with its seed, read 2.704% live, 2.714% replayed at
+   reltol 1e-5 with 2 ns steps, and 2.394 to 3.343% at settings in between:
+   the transient AC reference moves by 0.3 to 1.5% with the time steps, and
+   only the live clock's dense steps held it. The test mode keeps the live
+   sequencer.

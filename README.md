@@ -39,6 +39,13 @@ estimated wire loads.
    -> drivers (two mirror-image inverter paths per control) -> switch gates
 ```
 
+The readout, the test mode and the supply-order bench run the sequencer
+inside ngspice through d_cosim. The linearity sweep, the zero-current row
+and the model bench's sweep replay its outputs instead, written as PWL edges
+by the sequencer's own Icarus run at build time (`make stimulus`, into
+`build/stimulus/`), so ngspice takes long steps between the row's edges
+rather than four restarts a clock.
+
 ![wascol_core layout](doc/wascol_core.png)
 
 ## Results
@@ -139,6 +146,7 @@ Other targets run outside CI:
 | `make flow` | the sequencer through the stock OpenROAD flow, into `build/flow` |
 | `make flow-sim` | the routed netlist of the sequencer under its testbench with the model, through the logic bench's script |
 | `make layout-png` | the layout picture in `doc/` |
+| `make lag` | the zero-current lag at the four corners (a dark row after a lit frame, and a 10 nA row after an overloaded frame), into `doc/lag.rst`, the datasheet's lag line |
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below
 are present, and runs `make check`.
@@ -149,7 +157,7 @@ are present, and runs `make check`.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench |
-| Icarus Verilog 13 | the sequencer in the benches, its testbench with the model, the model's sweep and records |
+| Icarus Verilog 13 | the sequencer in the benches, the sweep benches' stimulus, its testbench with the model, the model's sweep and records |
 | Yosys with read_slang | a synthesis check of the sequencer in `make` |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the sequencer's place and route on sky130hd |
 | Magic 8.3 with the kit's device generators | the core's layout, from `layout/*.tcl` |
@@ -163,11 +171,11 @@ are present, and runs `make check`.
 |---|---|
 | `circuit/` | one subcircuit a block (`wascol_comp.spice` is the select-charge compensation), `wascol_core.spice` for the drawn core, and `wascol_column.spice` that connects them |
 | `layout/` | one Magic script a drawn cell; `wascol_core.tcl` places the other four |
-| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` and the settle decks' row in `settle.inc` |
-| `rtl/`, `tb/` | the sequencer, its self-checking testbench with the model, and the testbench that the model bench and the model's records share |
+| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` (readout, test mode, supply order, lag) and the settle decks' row in `settle.inc` |
+| `rtl/`, `tb/` | the sequencer, its self-checking testbench with the model, the testbench that the model bench and the model's records share, and the one that writes the sequencer's outputs as PWL stimulus for the sweep benches |
 | `model/` | the real-number model of the column |
 | `flow/` | the sequencer's OpenROAD configuration and constraints |
-| `scripts/` | `fit.py` (Cbus/Ca fit, nonlinearity, noise estimate), `model_bench.py`, `coupling.py` (capacitance between two nets of the extracted core), `flow.sh`, `plots.py`, `datasheet.py`, `model_records.py`, `crossings.py`, `layout_png.py` and the logic bench |
+| `scripts/` | `fit.py` (Cbus/Ca fit, nonlinearity, noise estimate), `model_bench.py`, `coupling.py` (capacitance between two nets of the extracted core), `flow.sh`, `plots.py`, `datasheet.py`, `model_records.py`, `crossings.py`, `lag.py`, `layout_png.py`, `timed.py` (a command's wall and CPU time) and the logic bench |
 | `signoff/` | the configurations (column, drawn core, crossings), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, the design notes, the crossing table, the model's records and the plots |
