@@ -270,12 +270,15 @@ Output levels at each corner:
    :end-before: .. _model-parameters:
 
 With the select's charge given back by the compensation device, the zero
-level is 303.6 mV and full scale 800.5 mV at tt. Over the corners the zero
-level moves with Cint against Ca, a MOS capacitor against a MIM, from 218.3 mV
-at ff_hot to 372.7 mV at ss_cold, and stays inside the chain's linear range
-from 0.18 to 0.85 V. It drifts by -71 uV/K over -40 to 85 C at tt. An
+level is 303.8 mV and full scale 800.5 mV at tt. Over the corners the zero
+level moves with Cint against Ca, a MOS capacitor against a MIM, from 218.6 mV
+at ff_hot to 372.8 mV at ss_cold, and stays inside the chain's linear range
+from 0.18 to 0.85 V. It drifts by -72 uV/K over -40 to 85 C at tt. An
 overloaded row (the test gate at 1.0 V, about 15 uA) leaves the next zero row
-within 0.172 mV of one after a dark row at every corner.
+within 0.182 mV of one after a dark row at every corner (the column's sign-off
+in the CI run at commit cd05620, extracted core).
+
+.. include:: lag.rst
 
 Model
 -----
@@ -336,9 +339,9 @@ Sequencer implementation
 straight from a flip-flop so that no decode glitch reaches a switch. The
 stock OpenROAD flow places and routes it on the sky130hd library at 20 MHz,
 with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
-corners and a 5% derate: 557 cells and 133 tap cells on a 109.4 um square die, with the violations and
+corners and a 5% derate: 541 cells and 133 tap cells on a 108.5 um square die, with the violations and
 slack given in the characteristics table (flow in the CI run at commit
-82659c7). The routed netlist of commit 2ec4eb3 passed the sequencer's
+cd05620). The routed netlist of commit 2ec4eb3 passed the sequencer's
 testbench with the model, 143067 checks with no failure and no unknown output
 (``make flow-sim``); it was not run again after the sample moved to clock 0.
 
@@ -370,7 +373,7 @@ Plots
    and from 10 kHz.
 
 The plots, the tables above and the model records come from the run folders
-of the column's sign-off in the CI run at commit 82659c7, by ``make
+of the column's sign-off in the CI run at commit cd05620, by ``make
 datasheet``. ``make plots`` draws the same plots from separate runs of the
 four benches.
 
@@ -381,5 +384,5 @@ Layout
    :width: 480
 
 The core covers 5664 um2, with 0.0032 fF from amp_out to hold (sign-off
-of the drawn core in the CI run at commit 82659c7).
+of the drawn core in the CI run at commit cd05620).
 It has no DRC error in KLayout or Magic and matches its netlist in LVS.

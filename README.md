@@ -51,75 +51,88 @@ rather than four restarts a clock.
 ## Results
 
 The figures below are from the column's sign-off in the CI run (`.ci/run` on a
-clean clone) at commit 82659c7, that is `signoff run signoff/wascol.toml`
-with the drawn core extracted (capacitance only) and the pixel, bus,
-drivers, compensation device, buffer and bias as schematics, except where a
-row says otherwise. Each value is the worst over the corners tt (1.80 V,
-27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
-85 C), unless a corner is named. The datasheet, `doc/datasheet.rst`, gives
-minimum, typical and maximum for every row.
+clean clone beside `../shared`, empty HOME) at commit cd05620, that is
+`signoff run signoff/wascol.toml` with the drawn core extracted (capacitance
+only) and the pixel, bus, drivers, compensation device, buffer and bias as
+schematics, except where a row says otherwise. Each value is the worst over
+the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C)
+and ff_hot (1.98 V, 85 C), unless a corner is named. The datasheet,
+`doc/datasheet.rst`, gives minimum, typical and maximum for every row.
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
-| Conversion gain, typical | 1.92 to 2.08 mV/fC | 1.995 mV/fC | readout |
-| Conversion gain, every corner | 1.60 to 2.40 mV/fC | 1.770 to 2.259 mV/fC | readout |
-| Zero level, typical | 285 to 315 mV | 303.6 mV | readout |
+| Conversion gain, typical | 1.92 to 2.08 mV/fC | 1.994 mV/fC | readout |
+| Conversion gain, every corner | 1.60 to 2.40 mV/fC | 1.770 to 2.258 mV/fC | readout |
+| Zero level, typical | 285 to 315 mV | 303.8 mV | readout |
 | Full scale, typical | 780 to 820 mV | 800.5 mV | readout |
-| Zero level, every corner | at least 180 mV | 218.3 mV, ff_hot | readout |
+| Zero level, every corner | at least 180 mV | 218.6 mV, ff_hot | readout |
 | Full scale, every corner | at most 850 mV | 811.4 mV, ss_hot | readout |
-| Settling to 0.6 mV of the step after select | at most 250 ns | 172.3 ns, ff_hot | settle |
-| Settling on a step of at least 0.6 V | at most 250 ns | 172.3 ns, ff_hot | settle_full |
-| Nonlinearity over the Tint sweep | at most 3 mV | 0.599 mV, ff_hot | linearity |
-| Output sigma at zero current | at most 12 mV | 3.665 mV, tt, 30 samples | zero |
-| Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.505 mV, tt | noise |
-| Cbus/Ca fit against the AC reference | at most 5% | 2.58%, tt | testmode |
-| Zero row after an overloaded row | at most 0.6 mV | 0.172 mV, ss_cold | overload |
+| Settling to 0.6 mV of the step after select | at most 250 ns | 174.8 ns, ff_hot | settle |
+| Settling on a step of at least 0.6 V | at most 250 ns | 174.8 ns, ff_hot | settle_full |
+| Nonlinearity over the Tint sweep | at most 3 mV | 0.591 mV, ff_hot | linearity |
+| Output sigma at zero current | at most 12 mV | 3.583 mV, tt, 30 samples | zero |
+| Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.489 mV, tt | noise |
+| Cbus/Ca fit against the AC reference | at most 5% | 2.57%, tt | testmode |
+| Zero row after an overloaded row | at most 0.6 mV | 0.182 mV, ss_cold | overload |
+| Zero row with Vr and Vref up before vdd | at most 0.6 mV | 0.092 mV, ff_hot | supply_order |
 | Phase margin, amplifier in reset | at least 60 deg (66 held) | 66.66 deg, ss_hot | loop |
 | Phase margin, amplifier in transfer | at least 60 deg | 88.19 deg, ff_hot | loop |
-| Phase margin, buffer with 5 pF | at least 50 deg | 63.78 deg, ff_hot | loop |
-| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 0.60 us, ss_hot (schematic bias) | startup |
-| Power of column and buffer | at most 2.5 mW | 0.697 mW, tt | readout |
-| Model against transistors, settled output over the Tint sweep | at most 3 mV | 2.60 mV, ff_hot (model against extracted core) | model |
-| Model against transistors at zero current, Vr 1.30 and 1.40 V | at most 3 mV | 0.914 mV, ss_hot | model |
-| Amplifier input offset sigma | at most 2 mV | 1.812 mV, tt, 30 samples | offset |
-| Buffer offset sigma | at most 2 mV | 1.831 mV, tt, 30 samples | offset |
+| Phase margin, buffer with 5 pF | at least 50 deg | 61.06 deg, ff_hot | loop |
+| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 0.62 us, ss_hot (schematic bias) | startup |
+| Power of column and buffer | at most 2.5 mW | 0.689 mW, tt | readout |
+| Model against transistors, settled output over the Tint sweep | at most 3 mV (1.5 held) | 1.425 mV, ss_hot (model against extracted core) | model |
+| Model against transistors at zero current, Vr 1.30 and 1.40 V | at most 3 mV | 0.818 mV, ss_hot | model |
+| Amplifier input offset sigma | at most 2 mV | 1.972 mV, tt, 120 samples | offset |
+| Buffer offset sigma | at most 2 mV | 1.136 mV, tt, 120 samples | offset |
 | Settling, 30 mismatch samples | at most 250 ns | 186.3 ns, tt | settle |
-| Cbus/Ca error, 30 mismatch samples | at most 5% | 2.92%, tt | testmode |
-| Nonlinearity, 30 mismatch samples | at most 3 mV | 0.306 mV, tt | linearity |
+| Cbus/Ca error, 30 mismatch samples | at most 5% | 2.97%, tt | testmode |
+| Nonlinearity, 30 mismatch samples | at most 3 mV | 0.296 mV, tt | linearity |
 | Sequencer testbench with the model, failed checks | 0 | 0 (Icarus) | logic |
 | Sequencer outputs unknown after reset | 0 | 0 (Icarus) | logic |
 | Sequencer place and route, routing and antenna violations | 0 | 0 (OpenROAD, sky130hd) | flow |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 26.24 ns | flow |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 28.04 ns | flow |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.28 ns | flow |
 
-The zero level moves with Cint against Ca over the corners, from 218 mV at
+The zero level moves with Cint against Ca over the corners, from 219 mV at
 ff_hot to 373 mV at ss_cold, and stays inside the chain's linear range; the
-full-step row raises Vr where the zero level sits above 0.3 V (to 1.578 V at
-ss_cold) so that the step is at least 0.6 V. The compensation device leaves
--5.3 to +4.3 fC of the select's charge at the four corners (model bench). The zero
-level drifts by -71 uV/K at tt (-85 uV/K at ff_hot) over -40 to 85 C, against about 340 uV/K before the
-compensation, which the stretch row asks to hold within 120 uV/K.
+full-step row raises Vr where the zero level sits above 0.3 V (to 1.580 V at
+ss_hot) so that the step is at least 0.6 V. The compensation device leaves
+-5.1 to +2.0 fC of the select's charge at the four corners (model bench). The
+zero level drifts by -72 uV/K at tt (-83 uV/K at ff_hot) over -40 to 85 C,
+against about 340 uV/K before the compensation, which the stretch row asks to
+hold within 120 uV/K.
 
 Magic puts about 0.09 fF/um2 between a MIM's plates on top of the device, so
 Ca's MIM is drawn 4.5% small and comes to 0.500 pF only with its extracted
 plate and strap capacitance. The model bench reads the effective Ca of the
-extracted core in closed loop at each corner, 4.4 to 5.2% above the lone MIM.
+extracted core in closed loop at each corner, 4.1 to 5.2% above the lone MIM,
+and the amplifier's input at eight output levels from 0.85 to 0.17 V, which
+the model carries as the amplifier's finite gain.
 
 With the reset loop's bias cell, bus and pixel in place of the locked
-figure's current source and lumped bus, the loop bench prints 79.1 deg at ss_hot in
-reset and at least 94.4 deg in transfer (same run); that loop leaves out
-the compensation device, which adds gate capacitance at vg in reset.
+figure's current source and lumped bus, the loop bench prints 79.1 deg at
+ss_hot in reset and at least 94.4 deg in transfer (same run); that loop
+leaves out the compensation device, which adds gate capacitance at vg in
+reset.
 
 The drawn core (`signoff run signoff/wascol_core.toml`, same CI run) has no
-DRC error in KLayout or Magic, matches its schematic in LVS, and holds the settle row at every corner. It covers 5664 um2, and its open S&H couples
+DRC error in KLayout or Magic, matches its schematic in LVS, and holds the
+settle row at every corner. It covers 5664 um2, and its open S&H couples
 0.0032 fF from amp_out to hold against the 0.3 fF budget. The crossing
 corners (`signoff run signoff/wascol_crossings.toml`, same CI run) hold the
 dark droop, the cold transfer and the amplifier's Cin; the drivers' skew at
 fs, 85 C, 1.62 V is the one open row there.
 
-The stretch rows give 172.3 ns at ff_hot of settling (150 ns asked), 0.505 mV at tt of noise
-(0.5 mV asked) and -84.5 uV/K at ff_hot of zero-level drift (120 uV/K asked). Every open
-item is listed in `signoff/pending`, which CI prints.
+The stretch rows give 174.8 ns at ff_hot of settling (150 ns asked), 0.489
+mV at tt of noise (0.5 mV asked, met) and -83.1 uV/K at ff_hot of zero-level
+drift (120 uV/K asked, met). Every open item is listed in `signoff/pending`,
+which CI prints.
+
+CI's run at commit cd05620 took 914 s of wall time on 8 cores for `make
+test`, and 119.0 CPU-minutes in all: the column's configuration 112.9 (the
+sequencer's flow 7.7 of them), the drawn core's 2.2 and the crossings' 3.3,
+with the unit tests beside them. CI prints each configuration's wall and CPU
+time, and the total, as its `time` lines.
 
 ## Use
 
