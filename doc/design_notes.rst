@@ -948,7 +948,13 @@ Buffer offset against the 1.7 mV aim
      ff_hot, follow error 0.085 mV at ss_cold, 187 to 202 uA.
 
    The sinks now carry 0.399 mV, the mirror 0.814 and the pair 0.994, 1.346
-   mV expected. The buffer's input capacitance grew from 0.23 to 0.35 pF on
+   mV expected. pm_buffer at ff_hot fell from 63.78 to 61.06 degrees, from
+   the pole on the larger mirror's gate area, and stays over the plan's 55.
+   The supply-order row's shift at ff_hot reads 0.092 mV against 0.014 mV
+   with the old buffer (``signoff sim signoff/wascol.toml supply_order
+   --corner ff_hot`` at commit b108a31, and the column's sign-off in the CI
+   run at commit cd05620), against its 0.6 mV; the cause was not looked
+   into further. The buffer's input capacitance grew from 0.23 to 0.35 pF on
    about 1 pF of hold, its noise fell from 0.179 to 0.137 mV and the
    column's from 0.505 to 0.489 mV at tt, and settling at ff_hot moved from
    172.3 to 174.8 ns (``signoff sim`` of loop, buffer_dc, readout, noise
@@ -978,7 +984,11 @@ Sweep benches bound by the clock
    against 0.599, 0.329 mV worst over 30 samples against 0.306), and the
    model bench's sweep the one before, so the model bench takes 105 to 120
    s a corner against 270 s (``signoff sim`` of each at the corners named,
-   extracted core, on the changed decks against b108a31's).
+   extracted core, on the changed decks against b108a31's). With the test
+   mode kept live (below), CI at commit cd05620 spent 119.0 CPU-minutes in
+   ``make test`` against 223 at b108a31: 112.9 in the column's
+   configuration, of which the sequencer's flow took 7.7, 2.2 in the drawn
+   core's and 3.3 in the crossings', in 914 s of wall time on 8 cores.
 
 Model's zero-current rows off by 0.2 mV at ff_hot
    Against the same rows at reltol 1e-5, b108a31's zero-current rows of the
