@@ -14,7 +14,6 @@ import fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TINT_MATCH_S = 1e-9
-CLOCK_S = 50e-9
 
 # Held output levels that the known-MIM steps aim at, from below the lowest
 # zero level of the corners to near the reset level
