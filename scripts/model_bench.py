@@ -22,10 +22,10 @@ STEP_LEVELS_V = [0.17, 0.20, 0.24, 0.30, 0.40, 0.55, 0.70, 0.85]
 # Effective Ca over the lone MIM, for aiming the steps only
 CA_AIM_RATIO = 1.05
 
-# Slots of the core bench: MIM steps, the dark pixel, the five test points
+# Slots of the core bench: eight MIM steps, the dark pixel, the five test points
 STEP_SLOTS = range(0, 8)
-PIXEL_SLOT = 8
 TEST_SLOTS = range(9, 14)
+SLOTS = 14
 
 # Tint codes of the transistor sweep
 SWEEP_CODES = [7, 31, 56, 80, 104, 128, 153, 177, 201, 226, 250]
@@ -393,7 +393,7 @@ def run():
     vg_offset, t_select = need(read_values(text), ["vg_offset_v", "select_time_s"], "model_core")
     points = read_columns(folder / "model_core_points.txt",
                           ["slot", "step_v", "vref_v", "vout_v", "amp_out_v", "vin_v"])
-    if [int(p["slot"]) for p in points] != list(range(len(STEP_SLOTS) + 1 + len(TEST_SLOTS))):
+    if [int(p["slot"]) for p in points] != list(range(SLOTS)):
         raise BenchError("model_core_points.txt does not hold every slot")
     test = fit.cbus_ratio([points[k]["vref_v"] for k in TEST_SLOTS],
                           [points[k]["vout_v"] for k in TEST_SLOTS])
@@ -436,7 +436,9 @@ def run():
                                      row_charges([v for _, v in own], out_zero, ca_eff, table, row_load),
                                      vref)
     row_load = 1.0 + (cx + cint) / ca_eff
-    zero_row = column[COLUMN_VR.index(vr)][1] if vr in COLUMN_VR else own[-1][1]
+    if vr not in COLUMN_VR:
+        raise BenchError(f"Vr of {vr} V is not one of the zero-current rows' {COLUMN_VR}")
+    zero_row = column[COLUMN_VR.index(vr)][1]
     gain_share = (table_input(table, zero_row) - table_input(table, out_zero)) * row_load
 
     # Model in Icarus through the records testbench: the sweep, then each Vr
