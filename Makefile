@@ -22,7 +22,7 @@ build/rtl/wascol_seq.vvp: $(RTL)
 
 # The sequencer's outputs from its own Icarus run, as PWL sources for the
 # sweep benches that replay them in place of the live sequencer
-STIMULI := linearity zero model_vr
+STIMULI := linearity zero model_vr testmode
 STIMULUS_TB := tb/wascol_seq_stimulus.sv
 
 stimulus: $(STIMULI:%=build/stimulus/%.inc)

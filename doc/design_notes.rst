@@ -985,10 +985,15 @@ Sweep benches bound by the clock
    model bench's sweep the one before, so the model bench takes 105 to 120
    s a corner against 270 s (``signoff sim`` of each at the corners named,
    extracted core, on the changed decks against b108a31's). With the test
-   mode kept live (below), CI at commit cd05620 spent 119.0 CPU-minutes in
+   mode still live (below), CI at commit cd05620 spent 119.0 CPU-minutes in
    ``make test`` against 223 at b108a31: 112.9 in the column's
    configuration, of which the sequencer's flow took 7.7, 2.2 in the drawn
-   core's and 3.3 in the crossings', in 914 s of wall time on 8 cores.
+   core's and 3.3 in the crossings', in 914 s of wall time on 8 cores. The
+   same CI run again at commit ff384ff, with no change to any bench, spent
+   132.8 CPU-minutes (125.9 in the column's configuration, the flow 7.8, in
+   1043 s), so the machine's CPU time moves by about 12% from run to run and
+   one CPU-minute under the budget was no margin. That led to the test
+   mode's replay below.
 
 Model's zero-current rows off by 0.2 mV at ff_hot
    Against the same rows at reltol 1e-5, b108a31's zero-current rows of the
@@ -998,12 +1003,24 @@ Model's zero-current rows off by 0.2 mV at ff_hot
    30.7 s live). Live and replayed rows agree within 0.014 mV when both run
    at reltol 1e-5.
 
-Test-mode replay taken back
+Test-mode replay with a transient reference
    Replayed, the test mode took 40.5 s against 69.4 s at tt with the same
    figures (ratio error 2.563 against 2.579%), but over 30 samples one
    sample read 4.264% against 2.92% worst before. That sample alone, on
    signoff's own deck with its seed, read 2.704% live, 2.714% replayed at
    reltol 1e-5 with 2 ns steps, and 2.394 to 3.343% at settings in between:
    the transient AC reference moves by 0.3 to 1.5% with the time steps, and
-   only the live clock's dense steps held it. The test mode keeps the live
-   sequencer.
+   only the live clock's dense steps held it. That reference had been a
+   transient only because d_cosim cannot be set up again for a second
+   analysis. With the sequencer replayed there is no d_cosim in the deck,
+   so the reference is now an ``.ac`` of the reference column at 1 MHz, one
+   drive on vg and one on amp_out, and the test mode is replayed with
+   reltol 2e-4. Against the live deck (the column's sign-off in the CI run
+   at commit cd05620) the fitted ratio reads 3.2194 against 3.2191 at tt and
+   3.5921 against 3.5929 at ff_hot; the reference's Ca reads 0.08% (tt) and
+   0.18% (ff_hot) under the transient's, so the ratio error moves from
+   2.566 to 2.650% at tt, 2.012 to 2.242% at ff_hot and 2.509 to 2.492% with
+   150 fF more on the bus, and the worst of 30 samples from 2.974 to 2.898%
+   (``signoff sim`` of testmode and testmode_bus150 at tt and ff_hot and of
+   the 30 samples at tt, extracted core, on the change). Each run takes
+   about 36 s against 66 s.

@@ -12,7 +12,10 @@ module wascol_seq_stimulus;
   localparam realtime RAMP = 2.0;
   localparam int SOURCE_OHMS = 200;
 
-  localparam int OUTPUTS = 10;
+  // The switch controls, then the tester's Vref step code, which only the
+  // test mode writes
+  localparam int SWITCHES = 10;
+  localparam int OUTPUTS = 13;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -40,10 +43,11 @@ module wascol_seq_stimulus;
   // Output changes
 
   logic [OUTPUTS-1:0] outputs;
-  assign outputs = {amp_rst, amp_rst_b, sample, sample_b, sel, sel_b, rst, rst_b, comp, comp_b};
+  assign outputs = {amp_rst, amp_rst_b, sample, sample_b, sel, sel_b, rst, rst_b, comp, comp_b,
+                    vref_step};
 
   string names [OUTPUTS] = '{"amp_rst", "amp_rst_b", "sample", "sample_b", "sel", "sel_b",
-                             "rst", "rst_b", "comp", "comp_b"};
+                             "rst", "rst_b", "comp", "comp_b", "step2", "step1", "step0"};
 
   realtime change_time [$];
   int      change_index [$];
@@ -106,6 +110,16 @@ module wascol_seq_stimulus;
     end
   endtask
 
+  // Test mode: five Vref steps from one start, tint 250, 13 rows
+  task automatic test_mode();
+    mode = 1'b1;
+    tint = 8'd250;
+    rows = 7'd12;
+    release_reset();
+    at(1001.0);
+    start = 1'b1;
+  endtask
+
   task automatic one_row(input realtime when);
     tint = 8'd7;
     rows = 7'd0;
@@ -143,11 +157,13 @@ module wascol_seq_stimulus;
     if (bench == "linearity") stop = 82250;
     else if (bench == "zero") stop = 2200;
     else if (bench == "model_vr") stop = 6600;
+    else if (bench == "testmode") stop = 6200;
     else $fatal(1, "no stimulus for bench %s", bench);
 
     fork
       if (bench == "linearity") linearity();
       else if (bench == "zero") one_row(1001.0);
+      else if (bench == "testmode") test_mode();
       else one_row(1501.0);
     join_none
     at(stop);
@@ -160,7 +176,7 @@ module wascol_seq_stimulus;
     $fwrite(file, "* wascol_seq outputs for the %s bench, written by tb/wascol_seq_stimulus.sv\n", bench);
     $fwrite(file, "* through %0d ns, with the 200 Ohm source resistors into the column's drivers\n",
             int'(stop));
-    for (int k = 0; k < OUTPUTS; k++)
+    for (int k = 0; k < (bench == "testmode" ? OUTPUTS : SWITCHES); k++)
       write_source(file, k);
     $fclose(file);
     $display("%s: %0d output edges through %0d ns", path, change_time.size(), int'(stop));

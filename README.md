@@ -39,9 +39,10 @@ estimated wire loads.
    -> drivers (two mirror-image inverter paths per control) -> switch gates
 ```
 
-The readout, the test mode and the supply-order bench run the sequencer
-inside ngspice through d_cosim. The linearity sweep, the zero-current row
-and the model bench's sweep replay its outputs instead, written as PWL edges
+The readout, the supply-order bench and the lag benches run the sequencer
+inside ngspice through d_cosim. The linearity sweep, the test mode, the
+zero-current row and the model bench's sweep replay its outputs instead,
+written as PWL edges
 by the sequencer's own Icarus run at build time (`make stimulus`, into
 `build/stimulus/`), so ngspice takes long steps between the row's edges
 rather than four restarts a clock.
@@ -184,7 +185,7 @@ are present, and runs `make check`.
 |---|---|
 | `circuit/` | one subcircuit a block (`wascol_comp.spice` is the select-charge compensation), `wascol_core.spice` for the drawn core, and `wascol_column.spice` that connects them |
 | `layout/` | one Magic script a drawn cell; `wascol_core.tcl` places the other four |
-| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` (readout, test mode, supply order, lag) and the settle decks' row in `settle.inc` |
+| `bench/` | ngspice decks, with the sequencer's d_cosim bridges in `sequencer.inc` (readout, supply order, lag) and the settle decks' row in `settle.inc` |
 | `rtl/`, `tb/` | the sequencer, its self-checking testbench with the model, the testbench that the model bench and the model's records share, and the one that writes the sequencer's outputs as PWL stimulus for the sweep benches |
 | `model/` | the real-number model of the column |
 | `flow/` | the sequencer's OpenROAD configuration and constraints |
