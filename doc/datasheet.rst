@@ -276,7 +276,7 @@ at ff_hot to 372.8 mV at ss_cold, and stays inside the chain's linear range
 from 0.18 to 0.85 V. It drifts by -72 uV/K over -40 to 85 C at tt. An
 overloaded row (the test gate at 1.0 V, about 15 uA) leaves the next zero row
 within 0.182 mV of one after a dark row at every corner (the column's sign-off
-in the CI run at commit cd05620, extracted core).
+in the CI run at commit 6e2d1e4, extracted core).
 
 .. include:: lag.rst
 
@@ -341,7 +341,7 @@ stock OpenROAD flow places and routes it on the sky130hd library at 20 MHz,
 with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
 corners and a 5% derate: 541 cells and 133 tap cells on a 108.5 um square die, with the violations and
 slack given in the characteristics table (flow in the CI run at commit
-cd05620). The routed netlist of commit 2ec4eb3 passed the sequencer's
+6e2d1e4, 439 s of CPU). The routed netlist of commit 2ec4eb3 passed the sequencer's
 testbench with the model, 143067 checks with no failure and no unknown output
 (``make flow-sim``); it was not run again after the sample moved to clock 0.
 
@@ -373,7 +373,7 @@ Plots
    and from 10 kHz.
 
 The plots, the tables above and the model records come from the run folders
-of the column's sign-off in the CI run at commit cd05620, by ``make
+of the column's sign-off in the CI run at commit 6e2d1e4, by ``make
 datasheet``. ``make plots`` draws the same plots from separate runs of the
 four benches.
 
@@ -384,5 +384,5 @@ Layout
    :width: 480
 
 The core covers 5664 um2, with 0.0032 fF from amp_out to hold (sign-off
-of the drawn core in the CI run at commit cd05620).
+of the drawn core in the CI run at commit 6e2d1e4).
 It has no DRC error in KLayout or Magic and matches its netlist in LVS.

@@ -52,7 +52,7 @@ rather than four restarts a clock.
 ## Results
 
 The figures below are from the column's sign-off in the CI run (`.ci/run` on a
-clean clone beside `../shared`, empty HOME) at commit cd05620, that is
+clean clone beside `../shared`, empty HOME) at commit 6e2d1e4, that is
 `signoff run signoff/wascol.toml` with the drawn core extracted (capacitance
 only) and the pixel, bus, drivers, compensation device, buffer and bias as
 schematics, except where a row says otherwise. Each value is the worst over
@@ -73,7 +73,7 @@ and ff_hot (1.98 V, 85 C), unless a corner is named. The datasheet,
 | Nonlinearity over the Tint sweep | at most 3 mV | 0.591 mV, ff_hot | linearity |
 | Output sigma at zero current | at most 12 mV | 3.583 mV, tt, 30 samples | zero |
 | Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.489 mV, tt | noise |
-| Cbus/Ca fit against the AC reference | at most 5% | 2.57%, tt | testmode |
+| Cbus/Ca fit against the AC reference | at most 5% | 2.65%, tt | testmode |
 | Zero row after an overloaded row | at most 0.6 mV | 0.182 mV, ss_cold | overload |
 | Zero row with Vr and Vref up before vdd | at most 0.6 mV | 0.092 mV, ff_hot | supply_order |
 | Phase margin, amplifier in reset | at least 60 deg (66 held) | 66.66 deg, ss_hot | loop |
@@ -86,7 +86,7 @@ and ff_hot (1.98 V, 85 C), unless a corner is named. The datasheet,
 | Amplifier input offset sigma | at most 2 mV | 1.972 mV, tt, 120 samples | offset |
 | Buffer offset sigma | at most 2 mV | 1.136 mV, tt, 120 samples | offset |
 | Settling, 30 mismatch samples | at most 250 ns | 186.3 ns, tt | settle |
-| Cbus/Ca error, 30 mismatch samples | at most 5% | 2.97%, tt | testmode |
+| Cbus/Ca error, 30 mismatch samples | at most 5% | 2.90%, tt | testmode |
 | Nonlinearity, 30 mismatch samples | at most 3 mV | 0.296 mV, tt | linearity |
 | Sequencer testbench with the model, failed checks | 0 | 0 (Icarus) | logic |
 | Sequencer outputs unknown after reset | 0 | 0 (Icarus) | logic |
@@ -129,11 +129,12 @@ mV at tt of noise (0.5 mV asked, met) and -83.1 uV/K at ff_hot of zero-level
 drift (120 uV/K asked, met). Every open item is listed in `signoff/pending`,
 which CI prints.
 
-CI's run at commit cd05620 took 914 s of wall time on 8 cores for `make
-test`, and 119.0 CPU-minutes in all: the column's configuration 112.9 (the
-sequencer's flow 7.7 of them), the drawn core's 2.2 and the crossings' 3.3,
-with the unit tests beside them. CI prints each configuration's wall and CPU
-time, and the total, as its `time` lines.
+CI's run at commit 6e2d1e4 took 825 s of wall time on 8 cores for `make
+test`, and 105.3 CPU-minutes in all: the column's configuration 98.9 (the
+sequencer's flow 7.3 of them), the drawn core's 2.2 and the crossings' 3.5,
+with the unit tests beside them. The same CI has read up to 12% more CPU
+time on this machine with no change to a bench (design notes). CI prints
+each configuration's wall and CPU time, and the total, as its `time` lines.
 
 ## Use
 
