@@ -273,10 +273,15 @@ With the select's charge given back by the compensation device, the zero
 level is 303.8 mV and full scale 800.5 mV at tt. Over the corners the zero
 level moves with Cint against Ca, a MOS capacitor against a MIM, from 218.6 mV
 at ff_hot to 372.8 mV at ss_cold, and stays inside the chain's linear range
-from 0.18 to 0.85 V. It drifts by -72 uV/K over -40 to 85 C at tt. An
-overloaded row (the test gate at 1.0 V, about 15 uA) leaves the next zero row
-within 0.182 mV of one after a dark row at every corner (the column's sign-off
-in the CI run at commit 6e2d1e4, extracted core).
+from 0.18 to 0.85 V. It drifts by -72 uV/K over -40 to 85 C at tt. Two
+overloaded rows (the test gate at 1.0 V, about 15 uA) whose current stops at
+clock 14 of the second, one clock into its pixel reset and about 480 ns
+before the next release, leave the next zero row within 0.182 mV of one after
+a dark row at every corner (the column's sign-off in the CI run at commit
+6e2d1e4, extracted core, other blocks schematic). It was measured for that
+stop alone: a current that stops later in the reset leaves more, because det
+then has less time to recover and starts the next integration lower (the
+zero-current lag below).
 
 .. include:: lag.rst
 

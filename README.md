@@ -74,7 +74,7 @@ and ff_hot (1.98 V, 85 C), unless a corner is named. The datasheet,
 | Output sigma at zero current | at most 12 mV | 3.583 mV, tt, 30 samples | zero |
 | Read noise at zero current (estimate from .noise, from 10 Hz) | at most 0.8 mV | 0.489 mV, tt | noise |
 | Cbus/Ca fit against the AC reference | at most 5% | 2.65%, tt | testmode |
-| Zero row after an overloaded row | at most 0.6 mV | 0.182 mV, ss_cold | overload |
+| Zero row after an overloaded row (current stopped at clock 14) | at most 0.6 mV | 0.182 mV, ss_cold | overload |
 | Zero row with Vr and Vref up before vdd | at most 0.6 mV | 0.092 mV, ff_hot | supply_order |
 | Phase margin, amplifier in reset | at least 60 deg (66 held) | 66.66 deg, ss_hot | loop |
 | Phase margin, amplifier in transfer | at least 60 deg | 88.19 deg, ff_hot | loop |
